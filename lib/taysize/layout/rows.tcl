@@ -1,0 +1,555 @@
+namespace eval taysize::layout {
+    namespace export nm um box_nm rect metal hwire vwire via label_port device finish_row \
+        solve_row fold fit_row place_row row_bbox row_diff bbox
+    # Magic's internal grid on this kit, in nm
+    variable grid 5
+    # where generated device cells are written
+    variable magdir build/mag
+    variable devices [dict create]
+    # drawing rules used by the placer and the router, in nm
+    variable rule [dict create \
+        active_space 210 \
+        m1_width 160 m1_space 180 m1_area 90000 \
+        m2_width 200 m2_space 210 m2_area 144000 \
+        m3_width 200 m3_space 210 m3_area 144000 \
+        via 200 via_endcap 45 contact 160 \
+        lmin 130]
+}
+
+# UNITS
+
+proc taysize::layout::nm {um} {
+    variable grid
+    set value [expr {round($um * 1000.0)}]
+    if {$value % $grid != 0} {
+        error "$um um is off the ${grid} nm grid"
+    }
+    return $value
+}
+
+proc taysize::layout::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc taysize::layout::snap {nm} {
+    variable grid
+    return [expr {int(round(double($nm) / $grid)) * $grid}]
+}
+
+# PAINT
+
+proc taysize::layout::box_nm {x0 y0 x1 y1} {
+    foreach value [list $x0 $y0 $x1 $y1] {
+        if {$value != [snap $value]} {
+            error "coordinate $value nm is off the grid"
+        }
+    }
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "empty rectangle $x0 $y0 $x1 $y1"
+    }
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+proc taysize::layout::rect {layer x0 y0 x1 y1} {
+    box_nm [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] \
+        [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
+    paint $layer
+}
+
+# a metal rectangle grown to the minimum area along its long side
+proc taysize::layout::metal {layer x0 y0 x1 y1} {
+    variable rule
+    set area [dict get $rule ${layer}_area]
+    lassign [list [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] \
+        [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]] x0 y0 x1 y1
+    set w [expr {$x1 - $x0}]
+    set h [expr {$y1 - $y0}]
+    if {$w * $h < $area} {
+        if {$w >= $h} {
+            set grow [snap [expr {($area / double($h) - $w) / 2.0 + 5}]]
+            set x0 [expr {$x0 - $grow}]
+            set x1 [expr {$x1 + $grow}]
+        } else {
+            set grow [snap [expr {($area / double($w) - $h) / 2.0 + 5}]]
+            set y0 [expr {$y0 - $grow}]
+            set y1 [expr {$y1 + $grow}]
+        }
+    }
+    rect $layer $x0 $y0 $x1 $y1
+}
+
+proc taysize::layout::hwire {layer x0 x1 y {width 0}} {
+    variable rule
+    if {$width == 0} {set width [dict get $rule ${layer}_width]}
+    set half [expr {$width / 2}]
+    metal $layer [expr {min($x0,$x1) - $half}] [expr {$y - $half}] \
+        [expr {max($x0,$x1) + $half}] [expr {$y - $half + $width}]
+}
+
+proc taysize::layout::vwire {layer x y0 y1 {width 0}} {
+    variable rule
+    if {$width == 0} {set width [dict get $rule ${layer}_width]}
+    set half [expr {$width / 2}]
+    metal $layer [expr {$x - $half}] [expr {min($y0,$y1) - $half}] \
+        [expr {$x - $half + $width}] [expr {max($y0,$y1) + $half}]
+}
+
+# Via1 or via2 centred on x y; the metal above and below is grown to the
+# endcap along dir (h or v) and to the minimum area.
+proc taysize::layout::via {level x y {dir v}} {
+    set lower [expr {$level == 1 ? "m1" : "m2"}]
+    set upper [expr {$level == 1 ? "m2" : "m3"}]
+    set cut [expr {$level == 1 ? "via1" : "via2"}]
+    set h 100
+    set e 145
+    if {$dir eq "v"} {
+        metal $lower [expr {$x - $h - 5}] [expr {$y - $e}] [expr {$x + $h + 5}] [expr {$y + $e}]
+        metal $upper [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    } else {
+        metal $lower [expr {$x - $e}] [expr {$y - $h - 5}] [expr {$x + $e}] [expr {$y + $h + 5}]
+        metal $upper [expr {$x - $e}] [expr {$y - $h}] [expr {$x + $e}] [expr {$y + $h}]
+    }
+    rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc taysize::layout::label_port {name layer x0 y0 x1 y1} {
+    box_nm $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# DEVICE CELLS
+
+proc taysize::layout::read_mag {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set unit 10
+    set layers [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} {
+            set unit [expr {10 * $a / $b}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            dict lappend layers $layer [list [expr {$x0*$unit}] [expr {$y0*$unit}] \
+                [expr {$x1*$unit}] [expr {$y1*$unit}]]
+        }
+    }
+    return $layers
+}
+
+proc taysize::layout::bbox {rects} {
+    set x0 1e12; set y0 1e12; set x1 -1e12; set y1 -1e12
+    foreach r $rects {
+        lassign $r a b c d
+        set x0 [expr {min($x0,$a)}]; set y0 [expr {min($y0,$b)}]
+        set x1 [expr {max($x1,$c)}]; set y1 [expr {max($y1,$d)}]
+    }
+    return [list [expr {int($x0)}] [expr {int($y0)}] [expr {int($x1)}] [expr {int($y1)}]]
+}
+
+proc taysize::layout::by_x {a b} {
+    return [expr {[lindex $a 0] - [lindex $b 0]}]
+}
+
+# Draws (once) a kit transistor with fw per finger, nf fingers and length l,
+# its gate contacts on side up or down, and returns its geometry in nm
+# relative to the cell origin.
+proc taysize::layout::device {kind fw l nf side} {
+    variable devices
+    variable magdir
+    set key [list $kind $fw $l $nf $side]
+    if {[dict exists $devices $key]} {
+        return [dict get $devices $key]
+    }
+    set topc [expr {$side eq "up"}]
+    set botc [expr {$side eq "down"}]
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind \
+        w $fw l $l nf $nf m 1 guard 0 topc $topc botc $botc \
+        conn_gates 0 gate_ring 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+    cellname filepath $cell $magdir
+    set current [cellname list self]
+    load $cell
+    save
+    load $current
+    set layers [read_mag [file join $magdir $cell.mag]]
+    set d [expr {$kind eq "nmos" ? "n" : "p"}]
+    set gates [lsort -command taysize::layout::by_x [dict get $layers ${kind}]]
+    set contacts [lsort -command taysize::layout::by_x [dict get $layers ${d}diffc]]
+    set pads [lsort -command taysize::layout::by_x [dict get $layers polycont]]
+    set diff [bbox [concat [dict get $layers ${d}diff] $contacts]]
+    # each gate finger is drawn as one rectangle; check the drawn width
+    set wnm [nm $fw]
+    set lnm [nm $l]
+    if {[llength $gates] != $nf || [llength $contacts] != $nf + 1} {
+        error "$cell: expected $nf gates and [expr {$nf+1}] contacts, drew [llength $gates] and [llength $contacts]"
+    }
+    foreach g $gates {
+        lassign $g x0 y0 x1 y1
+        if {$y1 - $y0 != $wnm || $x1 - $x0 != $lnm} {
+            error "$cell: drawn finger [expr {$x1-$x0}] x [expr {$y1-$y0}] nm, asked $lnm x $wnm nm"
+        }
+    }
+    set all {}
+    dict for {layer rects} $layers {
+        if {$layer ni {properties nwell}} {set all [concat $all $rects]}
+    }
+    set geometry [dict create cell $cell kind $kind fw $fw l $l nf $nf side $side \
+        gates $gates contacts $contacts pads $pads diff $diff \
+        bbox [bbox $all] layers $layers]
+    dict set devices $key $geometry
+    return $geometry
+}
+
+# ROW SOLVER
+#
+# A slot is a dict: name, kind, fw, l, nf, nets {a b} (the two diffusion
+# nets; contacts alternate a b a ...), gate, dummy (0 or 1), prefer (a net
+# wanted at the slot's outer end, optional).  A row is a list of slots from
+# left to right.  solve_row chooses for each slot which net sits on the
+# even contacts, so that neighbours on the same net share a diffusion
+# contact, and returns the slots with x offsets (origin of each device cell)
+# relative to the row centre, plus contacts with their nets.
+
+proc taysize::layout::contact_nets {slot flip} {
+    lassign [dict get $slot nets] a b
+    if {$flip} {lassign [list $b $a] a b}
+    set nets {}
+    for {set i 0} {$i <= [dict get $slot nf]} {incr i} {
+        lappend nets [expr {$i % 2 == 0 ? $a : $b}]
+    }
+    return $nets
+}
+
+proc taysize::layout::chain {slots flips side} {
+    variable rule
+    set x 0
+    set placed {}
+    set previous {}
+    set breaks 0
+    foreach slot $slots flip $flips {
+        set geometry [device [dict get $slot kind] [dict get $slot fw] \
+            [dict get $slot l] [dict get $slot nf] $side]
+        set nets [contact_nets $slot $flip]
+        set first [lindex [dict get $geometry contacts] 0]
+        set firstx [expr {([lindex $first 0] + [lindex $first 2]) / 2}]
+        if {$previous eq ""} {
+            set x [expr {-[lindex [dict get $geometry diff] 0]}]
+        } else {
+            lassign $previous pgeo px pnets
+            set last [lindex [dict get $pgeo contacts] end]
+            set lastx [expr {([lindex $last 0] + [lindex $last 2]) / 2}]
+            # a shared contact needs equal widths: the narrower device's
+            # poly would otherwise come too close to the wider diffusion
+            if {[lindex $pnets end] eq [lindex $nets 0] && [dict get $pgeo fw] == [dict get $geometry fw]} {
+                set x [expr {$px + $lastx - $firstx}]
+            } else {
+                incr breaks
+                set x [expr {$px + [lindex [dict get $pgeo diff] 2] \
+                    + [dict get $rule active_space] - [lindex [dict get $geometry diff] 0]}]
+            }
+        }
+        set previous [list $geometry $x $nets]
+        lappend placed [dict merge $slot [dict create geometry $geometry x $x contact_nets $nets]]
+    }
+    set right [expr {$x + [lindex [dict get $geometry diff] 2]}]
+    return [list $placed $right $breaks]
+}
+
+proc taysize::layout::solve_row {slots side mirror} {
+    set n [llength $slots]
+    set free {}
+    for {set i 0} {$i < $n} {incr i} {
+        set slot [lindex $slots $i]
+        lassign [dict get $slot nets] a b
+        if {$a ne $b} {lappend free $i}
+    }
+    set best {}
+    set bestcost {}
+    for {set code 0} {$code < (1 << [llength $free])} {incr code} {
+        set flips [lrepeat $n 0]
+        set bit 0
+        foreach i $free {
+            lset flips $i [expr {($code >> $bit) & 1}]
+            incr bit
+        }
+        lassign [chain $slots $flips $side] placed width breaks
+        # mirror symmetry and preferred outer nets break ties
+        set asym 0
+        set miss 0
+        for {set i 0} {$i < $n} {incr i} {
+            set left [lindex $placed $i]
+            set right [lindex $placed [expr {$n - 1 - $i}]]
+            set lnets [dict get $left contact_nets]
+            set rnets [dict get $right contact_nets]
+            set mapped [lreverse [lmap net $rnets {mirror_net $mirror $net}]]
+            if {$lnets ne $mapped} {incr asym}
+            if {[dict exists $left prefer]} {
+                set outer [expr {$i < $n / 2 ? [lindex $lnets 0] : [lindex $lnets end]}]
+                if {$outer ne [dict get $left prefer]} {incr miss}
+            }
+        }
+        set cost [list $width $asym $miss]
+        if {$bestcost eq "" || [cost_less $cost $bestcost]} {
+            set bestcost $cost
+            set best $placed
+        }
+    }
+    # centre the row on x = 0
+    set width [lindex $bestcost 0]
+    set shift [expr {-[snap [expr {$width / 2.0}]]}]
+    set result {}
+    foreach slot $best {
+        dict set slot x [expr {[dict get $slot x] + $shift}]
+        lappend result $slot
+    }
+    return [dict create slots $result width $width]
+}
+
+proc taysize::layout::cost_less {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {return 1}
+        if {$x > $y} {return 0}
+    }
+    return 0
+}
+
+proc taysize::layout::mirror_net {mirror net} {
+    if {[dict exists $mirror $net]} {return [dict get $mirror $net]}
+    return $net
+}
+
+# Splits every device of a row into k rows of fingers (first rows get the
+# remainder); dummies repeat in every row.
+proc taysize::layout::fold {slots k} {
+    set rows {}
+    for {set r 0} {$r < $k} {incr r} {
+        set row {}
+        foreach slot $slots {
+            if {[dict get $slot dummy]} {
+                lappend row $slot
+                continue
+            }
+            set nf [dict get $slot nf]
+            set share [expr {$nf / $k + ($r < $nf % $k ? 1 : 0)}]
+            if {$share > 0} {
+                dict set slot nf $share
+                lappend row $slot
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Fits a row into the width available: first as drawn, then with dummies of
+# minimum length, then folded into 2, 3, ... rows.  Returns a list of solved
+# rows.
+proc taysize::layout::fit_row {name slots side mirror available} {
+    variable rule
+    set maxnf 1
+    foreach slot $slots {
+        if {![dict get $slot dummy]} {set maxnf [expr {max($maxnf, [dict get $slot nf])}]}
+    }
+    set short [lmap slot $slots {
+        if {[dict get $slot dummy]} {dict set slot l [um [dict get $rule lmin]]}
+        set slot
+    }]
+    set tried {}
+    for {set k 1} {$k <= $maxnf} {incr k} {
+        foreach variant [list $slots $short] {
+            set solved {}
+            set fits 1
+            foreach row [fold $variant $k] {
+                set solution [solve_row $row $side $mirror]
+                lappend tried [dict get $solution width]
+                if {[dict get $solution width] > $available} {set fits 0}
+                lappend solved $solution
+            }
+            if {$fits} {return $solved}
+        }
+    }
+    error "row $name does not fit in [um $available] um (widths tried: [lmap w $tried {um $w}])"
+}
+
+# Places the device cells of a solved row with its gate edge at y and its
+# centre at xc; returns the slots with absolute geometry:
+#   contacts {x0 y0 x1 y1 net}, gates {x0 y0 x1 y1}, pads {x0 y0 x1 y1}.
+proc taysize::layout::place_row {solution xc y prefix} {
+    set placed {}
+    set index 0
+    foreach slot [dict get $solution slots] {
+        set geometry [dict get $slot geometry]
+        set gate [lindex [dict get $geometry gates] 0]
+        if {[dict get $geometry side] eq "up"} {
+            set oy [expr {$y - [lindex $gate 3]}]
+        } else {
+            set oy [expr {$y - [lindex $gate 1]}]
+        }
+        set ox [expr {$xc + [dict get $slot x]}]
+        box values 0 0 0 0
+        getcell [dict get $geometry cell] child 0 0 parent [um $ox] [um $oy]
+        identify ${prefix}_[dict get $slot name]_$index
+        incr index
+        set shift [list $ox $oy $ox $oy]
+        set move {{r shift} {lmap a $r b $shift {expr {$a + $b}}}}
+        set contacts {}
+        foreach c [dict get $geometry contacts] net [dict get $slot contact_nets] {
+            lappend contacts [concat [apply $move $c $shift] [list $net]]
+        }
+        dict set slot contacts $contacts
+        dict set slot gates [lmap g [dict get $geometry gates] {apply $move $g $shift}]
+        dict set slot pads [lmap g [dict get $geometry pads] {apply $move $g $shift}]
+        dict set slot diff [apply $move [dict get $geometry diff] $shift]
+        dict set slot bbox [apply $move [dict get $geometry bbox] $shift]
+        dict set slot ox $ox
+        dict set slot oy $oy
+        lappend placed $slot
+    }
+    return $placed
+}
+
+# extent of a placed row: {x0 y0 x1 y1} of diffusion, poly and pads
+proc taysize::layout::row_bbox {placed} {
+    return [bbox [lmap slot $placed {dict get $slot bbox}]]
+}
+
+proc taysize::layout::row_diff {placed} {
+    return [bbox [lmap slot $placed {dict get $slot diff}]]
+}
+
+# ROW WIRING
+#
+# finish_row draws what belongs to a placed row alone: Metal1 over each
+# contact, gate bars of multi-finger devices, dummy ties, stubs from rail
+# contacts to the rail on the diffusion side (rail_y is the near edge of
+# that rail's Metal1, or "" when none) and ties of end dummies to the ring
+# (ring is {x_left x_right}, the inner edges of the ring's Metal1, or "").
+# It registers every shape with the router and returns the pins: every
+# signal contact and gate, and rail contacts that no stub or tie reaches.
+
+proc taysize::layout::finish_row {row rails rail_y ring} {
+    set side [dict get $row side]
+    # direction from the diffusion towards the contact side
+    set out [expr {$side eq "up" ? -1 : 1}]
+    set pins {}
+    set slots [dict get $row slots]
+    set covered {}
+    set index 0
+    foreach slot $slots {
+        set contacts [dict get $slot contacts]
+        set pads [dict get $slot pads]
+        if {[dict get $slot dummy]} {
+            set net [lindex $contacts 0 4]
+            set first [lindex $contacts 0]
+            set last [lindex $contacts end]
+            set cy0 [lindex $first 1]
+            set cy1 [lindex $first 3]
+            set bx0 [expr {[lindex $first 0] - 50}]
+            set bx1 [expr {[lindex $last 2] + 50}]
+            shape m1 $bx0 $cy0 $bx1 $cy1 $net raw
+            foreach pad $pads {
+                lassign $pad px0 py0 px1 py1
+                shape m1 $px0 [expr {min($py0, $cy0)}] $px1 [expr {max($py1, $cy1)}] $net raw
+            }
+            foreach c $contacts {
+                lappend covered [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
+            }
+            set tied 0
+            if {$ring ne "" && $index == 0} {
+                shape m1 [lindex $ring 0] $cy0 $bx1 $cy1 $net raw
+                set tied 1
+            } elseif {$ring ne "" && $index == [llength $slots] - 1} {
+                shape m1 $bx0 $cy0 [lindex $ring 1] $cy1 $net raw
+                set tied 1
+            }
+            if {$rail_y ne ""} {
+                foreach c $contacts {rail_stub $c $out $rail_y}
+            } elseif {!$tied} {
+                set cx [expr {([lindex $first 0] + [lindex $first 2]) / 2}]
+                lappend pins [dict create net $net x $cx ys [strip_ys $cy0 $cy1 $out] layer m1 kind rail]
+            }
+        }
+        incr index
+    }
+    foreach slot $slots {
+        if {[dict get $slot dummy]} continue
+        set contacts [dict get $slot contacts]
+        set pads [dict get $slot pads]
+        foreach c $contacts {
+            lassign $c cx0 cy0 cx1 cy1 net
+            set cx [expr {($cx0 + $cx1) / 2}]
+            if {$net in $rails} {
+                shape m1 [expr {$cx0 - 50}] $cy0 [expr {$cx1 + 50}] $cy1 $net raw
+                if {$rail_y ne ""} {
+                    rail_stub $c $out $rail_y
+                    continue
+                }
+                if {$cx in $covered} continue
+            }
+            # Metal1 over the contact, lengthened towards the contact side
+            # until a via fits and the area holds
+            set height [expr {$cy1 - $cy0}]
+            if {$height >= 350} {
+                shape m1 [expr {$cx0 - 50}] $cy0 [expr {$cx1 + 50}] $cy1 $net raw
+                set ys [strip_ys $cy0 $cy1 $out]
+            } else {
+                set grow [expr {350 - $height}]
+                if {$out < 0} {
+                    shape m1 [expr {$cx0 - 50}] [expr {$cy0 - $grow}] [expr {$cx1 + 50}] $cy1 $net raw
+                    set ys [list [expr {$cy0 - $grow + 145}]]
+                } else {
+                    shape m1 [expr {$cx0 - 50}] $cy0 [expr {$cx1 + 50}] [expr {$cy1 + $grow}] $net raw
+                    set ys [list [expr {$cy1 + $grow - 145}]]
+                }
+            }
+            lappend pins [dict create net $net x $cx ys $ys layer m1 kind contact]
+        }
+        # gate: a bar over the pads of a multi-finger device and Metal1
+        # for a via beside the middle pad, away from the diffusion
+        set net [dict get $slot gate]
+        set px0 [lindex $pads 0 0]
+        set px1 [lindex $pads end 2]
+        lassign [lindex $pads 0] a py0 b py1
+        shape m1 $px0 $py0 $px1 $py1 $net raw
+        set middle [lindex $pads [expr {[llength $pads] / 2}]]
+        set mx [expr {([lindex $middle 0] + [lindex $middle 2]) / 2}]
+        if {$out < 0} {
+            set ya $py0
+            set yb [expr {$py0 + 430}]
+            set vy [expr {$py0 + 145}]
+        } else {
+            set ya [expr {$py1 - 430}]
+            set yb $py1
+            set vy [expr {$py1 - 145}]
+        }
+        shape m1 [expr {$mx - 105}] $ya [expr {$mx + 105}] $yb $net raw
+        lappend pins [dict create net $net x $mx ys [list $vy] layer m1 kind gate]
+    }
+    return $pins
+}
+
+# via centres along a contact strip, middle first
+proc taysize::layout::strip_ys {cy0 cy1 out} {
+    set height [expr {$cy1 - $cy0}]
+    set mid [expr {($cy0 + $cy1) / 2 / 5 * 5}]
+    if {$height < 290} {return [list $mid]}
+    set ys {}
+    for {set d 0} {$d <= ($height - 290) / 2} {incr d 25} {
+        lappend ys [expr {$mid + $d * $out}]
+        if {$d > 0} {lappend ys [expr {$mid - $d * $out}]}
+    }
+    return $ys
+}
+
+proc taysize::layout::rail_stub {contact out rail_y} {
+    lassign $contact cx0 cy0 cx1 cy1 net
+    if {$out < 0} {
+        shape m1 [expr {$cx0 - 50}] $rail_y [expr {$cx1 + 50}] $cy1 $net raw
+    } else {
+        shape m1 [expr {$cx0 - 50}] $cy0 [expr {$cx1 + 50}] $rail_y $net raw
+    }
+}

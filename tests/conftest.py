@@ -1,0 +1,71 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def require_tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def pdk_root():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (path / "ihp-sg13g2" / "libs.tech").is_dir():
+        pytest.fail(f"the kit ihp-sg13g2 is not under PDK_ROOT={path}")
+    return path
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    return require_tool("ngspice")
+
+
+@pytest.fixture(scope="session")
+def xschem():
+    return require_tool("xschem")
+
+
+@pytest.fixture(scope="session")
+def tool_env(pdk_root):
+    # The machine's PDK names another kit, and xschem fails without ~/.xschem
+    env = dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2")
+    if not env.get("HOME"):
+        env["HOME"] = str(ROOT / "build" / "home")
+    (Path(env["HOME"]) / ".xschem").mkdir(parents=True, exist_ok=True)
+    return env
+
+
+@pytest.fixture(scope="session")
+def size_schematic(root, pdk_root, xschem, tool_env):
+    """Runs lib/taysize/schematic.tcl as the Makefile does, from the root."""
+
+    def run(schematic, sizes, netlist, mode="netlist"):
+        script = (
+            "set undo_type memory; array set taysize {"
+            f"mode {mode} schematic {schematic} sizes {sizes} netlist {netlist}}}"
+        )
+        command = [
+            xschem, "-r", "-q", "-x", "-s",
+            "--rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/xschem/xschemrc"),
+            "--tcl", script,
+            "--script", "lib/taysize/schematic.tcl",
+        ]
+        return subprocess.run(
+            command, cwd=root, env=tool_env, stdin=subprocess.DEVNULL,
+            capture_output=True, text=True, timeout=120,
+        )
+
+    return run

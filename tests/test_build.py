@@ -1,0 +1,110 @@
+import subprocess
+from decimal import Decimal, InvalidOperation
+
+import pytest
+
+CELL = "senseamp"
+SIZES = f"cells/{CELL}/{CELL}.sizes"
+SCHEMATIC = f"cells/{CELL}/{CELL}.sch"
+COMMITTED = f"cells/{CELL}/{CELL}.spice"
+GRID = Decimal("0.01")
+
+
+def read_sizes(path):
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        assert len(fields) == 5, f"{path.name}:{number}: expected 5 fields, got {line!r}"
+        instance, kind, finger_width, fingers, length = fields
+        try:
+            row = (instance, kind, Decimal(finger_width), int(fingers), Decimal(length))
+        except (InvalidOperation, ValueError):
+            pytest.fail(f"{path.name}:{number}: not numbers in {line!r}")
+        rows.append((number,) + row)
+    assert rows, f"{path} holds no sizes"
+    return rows
+
+
+# SIZES FILE
+def test_sizes_file_parses(root):
+    rows = read_sizes(root / SIZES)
+    names = [row[1].upper() for row in rows]
+    assert len(names) == len(set(names)), "an instance is sized twice"
+    for number, instance, kind, finger_width, fingers, length in rows:
+        assert kind in ("nmos", "pmos"), f"line {number}: kind {kind}"
+        assert fingers >= 1, f"line {number}: {fingers} fingers"
+        assert length >= Decimal("0.13"), f"line {number}: length {length} um"
+
+
+def test_widths_on_grid(root):
+    for number, instance, kind, finger_width, fingers, length in read_sizes(root / SIZES):
+        assert finger_width % GRID == 0, f"{instance}: finger width {finger_width} um is off the 10 nm grid"
+        assert finger_width >= Decimal("0.15"), f"{instance}: finger width {finger_width} um is under 0.15 um"
+
+
+# NETLIST
+def test_built_netlist_equals_committed(root, size_schematic, tmp_path):
+    built = tmp_path / f"{CELL}.spice"
+    result = size_schematic(SCHEMATIC, SIZES, built)
+    assert result.returncode == 0, result.stdout + result.stderr
+    committed = root / COMMITTED
+    assert committed.is_file(), f"{COMMITTED} is not committed (make schematic writes it)"
+    assert built.read_text() == committed.read_text(), (
+        f"{COMMITTED} differs from the netlist built from {SCHEMATIC} and {SIZES}: run make schematic"
+    )
+
+
+def test_sized_pair_netlists(size_schematic, tmp_path):
+    built = tmp_path / "pair.spice"
+    result = size_schematic("tests/cases/pair.sch", "tests/cases/pair.sizes", built)
+    assert result.returncode == 0, result.stdout + result.stderr
+    devices = [line.split() for line in built.read_text().splitlines() if line.startswith("X")]
+    assert [device[0] for device in devices] == ["XMNIN_L", "XMNIN_R"]
+    for device in devices:
+        assert device[-4:] == ["w=2.00u", "l=0.50u", "ng=2", "m=1"], " ".join(device)
+
+
+@pytest.mark.parametrize(
+    "schematic, sizes, says",
+    [
+        ("pair.sch", "pair_garbled.sizes", "expected 'instance kind finger_width_um fingers length_um'"),
+        ("pair.sch", "pair_unknown.sizes", "instance MNGHOST is missing in the schematic"),
+        ("pair.sch", "pair_unsized.sizes", "device MNIN_R of the schematic has no sizes line"),
+        ("pair.sch", "pair_off_grid.sizes", "finger width '1.005' is not a multiple of 0.01 um"),
+        ("pair_missing_symbol.sch", "pair.sizes", "sg13_lv_nmos_nokit.sym of MNIN_R is missing"),
+    ],
+)
+def test_bad_input_fails(size_schematic, tmp_path, schematic, sizes, says):
+    built = tmp_path / "pair.spice"
+    result = size_schematic(f"tests/cases/{schematic}", f"tests/cases/{sizes}", built)
+    output = result.stdout + result.stderr
+    assert result.returncode != 0, output
+    assert says in output, output
+    assert not built.exists(), "a netlist was written from bad input"
+
+
+# SPICE START-UP
+def test_spiceinit_loads_the_kit(root, pdk_root, ngspice, tool_env, tmp_path):
+    deck = tmp_path / "nmos.sp"
+    deck.write_text(
+        "one nmos through the project's .spiceinit\n"
+        f".lib {pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+        "vd d 0 1.2\nvg g 0 1.2\n"
+        "x1 d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
+        ".control\nop\nprint -i(vd)\necho threads = $num_threads\n.endc\n.end\n"
+    )
+    # Another kit in PDK must not matter
+    env = dict(tool_env, PDK="nokit")
+    result = subprocess.run(
+        [ngspice, "-b", str(deck)], cwd=root, env=env, stdin=subprocess.DEVNULL,
+        capture_output=True, text=True, timeout=120,
+    )
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "error" not in output.lower(), output
+    assert "threads = 1" in output, output
+    current = [line for line in output.splitlines() if line.strip().startswith("-i(vd)")]
+    assert current, output
+    assert float(current[0].split("=")[1]) > 1e-5, current[0]
