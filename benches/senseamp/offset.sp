@@ -1,7 +1,7 @@
 * senseamp offset bench: input-referred offset by a bracketing and bisection search
 * A positive offset means BL must sit above BLB by that much for Q to go high.
 .param vdd=1.2 split=0
-.param ten=150p tedge=50p
+.param ten=200p tedge=50p
 
 * SUPPLY
 VDD vdd 0 {vdd}

@@ -1,0 +1,5 @@
+* CORNER
+.lib cornerMOSlv.lib @PROCESS@
+.temp @TEMP@
+.options @OPTIONS@
+.include @NETLIST@

@@ -1,0 +1,83 @@
+# Sense amplifier
+
+The sense amplifier `senseamp` is a StrongARM latch with PMOS input isolation and buffered outputs. It decides which of two precharged bitlines sits lower when SAE rises, and it is pitch-matched to two bitcell columns. Its specification is the locked limits file of the sense amplifier, and `signoff run signoff/senseamp.toml` judges it on the extracted netlist at five corners.
+
+## Circuit
+
+| port | direction | meaning |
+| --- | --- | --- |
+| BL, BLB | in | bitline pair, precharged to VDD |
+| SAE | in | sense enable, high to decide |
+| Q, QB | out | buffered decision, Q high when BL is above BLB |
+| VDD, VSS | supply | 1.2 V core supply and ground |
+
+While SAE is low the isolation devices MPISO_L and MPISO_R connect the bitlines to the input gates INP and INN, and the reset devices hold LN, RN, X and Y at VDD. When SAE rises the isolation devices open, the tail MNTAIL turns on, and the input pair MNIN_L and MNIN_R discharge X and Y at rates set by the stored input voltages. The cross-coupled pairs MNLAT and MPLAT then regenerate LN and RN to the rails, and the inverters MPOUT and MNOUT drive Q and QB. With BL above BLB, X falls first, LN falls, and Q rises.
+
+| instance | kind | finger width (um) | fingers | length (um) | role |
+| --- | --- | --- | --- | --- | --- |
+| MPISO_L, MPISO_R | pmos | 0.15 | 1 | 0.13 | input isolation, gate on SAE |
+| MNCAP_L, MNCAP_R | nmos | 0.50 | 2 | 0.50 | hold capacitor on INP and INN |
+| MNIN_L, MNIN_R | nmos | 2.00 | 4 | 0.13 | input pair |
+| MNTAIL | nmos | 1.00 | 2 | 0.13 | tail |
+| MNLAT_L, MNLAT_R | nmos | 1.00 | 2 | 0.26 | latch, nmos pair |
+| MPLAT_L, MPLAT_R | pmos | 0.30 | 1 | 0.13 | latch, pmos pair |
+| MPRST_L, MPRST_R | pmos | 0.30 | 1 | 0.13 | reset of LN and RN |
+| MPRSTX_L, MPRSTX_R | pmos | 0.30 | 1 | 0.13 | reset of X and Y |
+| MPOUT_L, MPOUT_R | pmos | 0.60 | 1 | 0.13 | output inverters |
+| MNOUT_L, MNOUT_R | nmos | 0.30 | 1 | 0.13 | output inverters |
+
+The sizes live in cells/senseamp/senseamp.sizes, one line per instance. The schematic, the netlist and the layout are all built from that file.
+
+The isolated input gates float once SAE rises. When the tail node falls from about VDD minus a threshold to ground, the gate-source capacitance of the input pair drags the floating gates down with it, and the input pair loses most of its overdrive. In our first schematic runs the input gates fell from 1.1 V to 0.5 V at ss_cold and the decision took over a nanosecond. The hold capacitors MNCAP_L and MNCAP_R, nmos gates tied to VSS, divide that coupling. They also load the bitline while SAE is low, by about 7 fF on each side, which the array's timing must allow for.
+
+## Enable path
+
+The enable path was settled by a sweep before any sizing (design review finding DR7). The two candidates were direct drive, where SAE drives the tail, the reset devices and the isolation gates, and a separate isolation input ISO that the array asserts a fixed setup time before SAE. The sweep measured ss_cold delay, tt energy and ff_cold kickback at schematic level with the decide bench's definitions, counting the drive of every enable source on its rising edge and taking the kickback reference before the first of ISO and SAE moves.
+
+SWEEP_TABLE
+
+We chose direct drive. Both arrangements meet the delay, energy and kickback rows at schematic level with the same sizes, and they differ by DIFFERENCE. Direct drive keeps the port list of the plan and puts no setup requirement on the array's timing, so the sense amplifier has one timing input. The race at ff_cold, where the tail turns on before the isolation devices are fully open, costs about 1.5 mV of kickback against the 20 mV limit.
+
+## Hand sizing
+
+We sized the cell from the offset rows first, because offset sets the input area, and then checked delay, energy and kickback at schematic level. The mismatch constants are the kit's own one-sigma threshold parameters, 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos (threshold sigma of one device is the constant over the square root of its gate area).
+
+**Input pair.** Its contribution to the offset sigma is
+
+    sigma_in = sqrt(2) * A_VTn / sqrt(W * L)
+
+We give the input pair and the nmos latch pair about 5.3 mV each, so that their sum in quadrature stays near 7.5 mV, under the 8 mV row. That asks for W L of at least 1.08 um2, and we take 8 um by 0.13 um (1.04 um2, 5.4 mV). The input gates sit near VDD, so the pair runs at a large overdrive, and the integration gain before the latch turns on is roughly (gm / I) times the latch threshold. A wide, short pair at a modest tail current keeps gm / I high, which is why we spend the area on width and not on length.
+
+**Latch pair.** A threshold shift of the nmos latch pair reaches the input divided by the integration gain. The offset budget study (`bash studies/offset_budget/run.sh`, a 10 mV gate shift planted on one device at a time, tt, schematic netlist) gives the share of each device at the input:
+
+OFFSET_BUDGET
+
+With the latch pair's share of 0.68, its contribution is 0.68 sqrt(2) A_VTn / sqrt(W L), and 5.3 mV asks for W L of at least 0.52 um2. We take 2 um by 0.26 um. The pmos latch pair's share is 0.14, so minimum-width devices contribute 2.2 mV. The sum in quadrature of the three is 7.8 mV. The reset, isolation, hold and output devices contribute less than 0.3 mV each.
+
+**Tail.** The tail sets the integration time, t_int = 2 C_X V_TN / I_T, with C_X the capacitance on X and V_TN the latch threshold with body effect. A larger tail shortens the decision but lowers gm / I of the input pair and so raises the latch's share of the offset. We took 1 um in two fingers, which gives the delay below with about 7% margin at ss_cold at schematic level.
+
+**Isolation.** The charge that an isolation device releases onto its bitline when it opens is its overlap charge plus about half its channel charge,
+
+    dV_BL = (C_ov W VDD + C_ox W L (VDD - V_TP) / 2) / C_BL
+
+With the kit's pmos oxide (1.97 nm, about 17.5 fF/um2) and overlap (25 nm, about 0.44 fF/um), a 0.15 um device gives about 12 mV at ff_cold on 20 fF. The limit is 20 mV, so we take the minimum width.
+
+**Hold capacitors.** The floating input gate falls by the tail swing times C_gs / (C_gs + C_hold). A larger hold capacitor keeps more overdrive and shortens the decision, but it also shortens the integration phase relative to regeneration and raises the latch's share of the offset. We took 1 um by 0.5 um in two fingers as the middle of that trade. The sizing tool will revisit it.
+
+**Reset, latch pmos and output devices.** These are minimum or near-minimum devices. The output inverters drive 5 fF, and their pmos is twice the nmos.
+
+The schematic-level figures of these sizes come from `signoff sim signoff/senseamp.toml decide standby --schematic` and `signoff sim signoff/senseamp.toml offset --schematic --corner tt --samples 40`. Offset sigma at tt was 9.1 mV, above the 8 mV row, so the hand sizes do not close the offset row even before extraction. The other contributors are the mobility mismatch of the kit's model and the 11% sampling error of a 40-sample sigma. Closing the row is the work of the sizing tool.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/senseamp/ that instantiates the cell by name and is fed from {vdd}. The bitlines are 20 fF capacitors precharged by a bench switch and released 100 ps before enable, one at VDD and the other split below it. Each output carries 5 fF, and the enable source has 50 ps edges.
+
+| bench | figures | definition |
+| --- | --- | --- |
+| offset | offset_mv | split at which the decision changes sign, by a bracket from 20 mV doubling up to 300 mV and bisection to 0.1 mV, printed signed |
+| decide | delay_ps, energy_fj, kickback_mv | for each input sense, with a 50 mV split: SAE at vdd/2 to the resolving output at vdd/2, supply energy over the whole cycle plus vdd times the charge that SAE delivers on its rising edge, and the largest excursion of either bitline from its value just before SAE moves until SAE falls |
+| standby | current_na | supply current with SAE low and the bitlines at VDD, from an operating point |
+
+The offset search runs inside one ngspice run with `alterparam` and `reset`, which keep one mismatch sample under `signoff`. Each decision is a 1.6 ns transient from the start, and the decision is the sign of Q minus QB near its end. A search that cannot bracket by 300 mV prints no value, and the run fails. Its measures are listed in the bench's may_fail.
+
+The energy of the enable drive is counted on the rising edge only. An ideal source takes back on the falling edge the charge it delivered, so the integral over the whole cycle would cancel the drive that a real driver draws from its supply.
