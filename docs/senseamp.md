@@ -34,9 +34,18 @@ The isolated input gates float once SAE rises. When the tail node falls from abo
 
 The enable path was settled by a sweep before any sizing (design review finding DR7). The two candidates were direct drive, where SAE drives the tail, the reset devices and the isolation gates, and a separate isolation input ISO that the array asserts a fixed setup time before SAE. The sweep measured ss_cold delay, tt energy and ff_cold kickback at schematic level with the decide bench's definitions, counting the drive of every enable source on its rising edge and taking the kickback reference before the first of ISO and SAE moves.
 
-SWEEP_TABLE
+The table is the result of `tclsh studies/enable_path/run.tcl` on the committed netlist, at schematic level.
 
-We chose direct drive. Both arrangements meet the delay, energy and kickback rows at schematic level with the same sizes, and they differ by DIFFERENCE. Direct drive keeps the port list of the plan and puts no setup requirement on the array's timing, so the sense amplifier has one timing input. The race at ff_cold, where the tail turns on before the isolation devices are fully open, costs about 1.5 mV of kickback against the 20 mV limit.
+| candidate | setup (ps) | ss_cold delay (ps) | tt energy (fJ) | ff_cold kickback (mV) |
+| --- | --- | --- | --- | --- |
+| A, isolation on SAE | none | 373 | 57.5 | 8.6 |
+| B, isolation on ISO | 30 | 371 | 57.5 | 7.1 |
+| B, isolation on ISO | 60 | 371 | 57.4 | 7.0 |
+| B, isolation on ISO | 100 | 371 | 57.4 | 7.0 |
+
+For candidate B the bitline precharge is released 100 ps before ISO, so that the precharge switch does not absorb the kick of the ISO edge.
+
+We chose direct drive. Both arrangements meet the delay, energy and kickback rows at schematic level with the same sizes, and they differ by 2 ps of delay and 1.6 mV of kickback. Direct drive keeps the port list of the plan and puts no setup requirement on the array's timing, so the sense amplifier has one timing input. The race at ff_cold, where the tail turns on before the isolation devices are fully open, costs about 1.6 mV of kickback against the 20 mV limit.
 
 ## Hand sizing
 
@@ -50,7 +59,13 @@ We give the input pair and the nmos latch pair about 5.3 mV each, so that their 
 
 **Latch pair.** A threshold shift of the nmos latch pair reaches the input divided by the integration gain. The offset budget study (`bash studies/offset_budget/run.sh`, a 10 mV gate shift planted on one device at a time, tt, schematic netlist) gives the share of each device at the input:
 
-OFFSET_BUDGET
+| device | offset after 10 mV (mV) | share at the input |
+| --- | --- | --- |
+| MNIN_L | -9.80 | 0.98 |
+| MNLAT_L | -6.76 | 0.68 |
+| MPLAT_L | -1.37 | 0.14 |
+| MNCAP_L | -0.20 | 0.02 |
+| MPRST_L, MPRSTX_L, MPISO_L, MNOUT_L, MNTAIL | 0.04 or less | 0.00 |
 
 With the latch pair's share of 0.68, its contribution is 0.68 sqrt(2) A_VTn / sqrt(W L), and 5.3 mV asks for W L of at least 0.52 um2. We take 2 um by 0.26 um. The pmos latch pair's share is 0.14, so minimum-width devices contribute 2.2 mV. The sum in quadrature of the three is 7.8 mV. The reset, isolation, hold and output devices contribute less than 0.3 mV each.
 
