@@ -2,16 +2,15 @@ if {[catch {
 
 # SETTINGS
 
-set root [pwd]
 source lib/taysize/layout/sizes.tcl
 source lib/taysize/layout/rows.tcl
 source lib/taysize/layout/router.tcl
 namespace import taysize::layout::*
 
+# Magic passes the script's own name in argv, so the sizes file comes from
+# the environment or the default path only
 if {[info exists env(TAYSIZE_SIZES)] && $env(TAYSIZE_SIZES) ne ""} {
     set sizes_path $env(TAYSIZE_SIZES)
-} elseif {[llength $argv] > 0} {
-    set sizes_path [lindex $argv end]
 } else {
     set sizes_path cells/senseamp/senseamp.sizes
 }
@@ -25,8 +24,9 @@ if {[file exists cells/floorplan.tcl]} {
 set width [expr {2 * [nm $column_pitch_um]}]
 set xc [expr {$width / 2}]
 
-# ISO is a port of its own; with 0 the isolation gates are tied to SAE
-set iso_port 1
+# With iso_port 1 the isolation gates have a port ISO of their own; with 0
+# (direct drive, the current design) they are on SAE
+set iso_port 0
 set ports [expr {$iso_port ? {BL BLB ISO SAE Q QB VDD VSS} : {BL BLB SAE Q QB VDD VSS}}]
 
 file mkdir build/mag build/gds
@@ -39,6 +39,8 @@ set isogate [expr {$iso_port ? "ISO" : "SAE"}]
 set topology [dict create \
     MPISO_L  [list INP $isogate BL] \
     MPISO_R  [list INN $isogate BLB] \
+    MNCAP_L  {VSS INP VSS} \
+    MNCAP_R  {VSS INN VSS} \
     MNIN_L   {X INP TAIL} \
     MNIN_R   {Y INN TAIL} \
     MNTAIL   {TAIL SAE VSS} \
@@ -95,15 +97,13 @@ proc dummy {like} {
 
 set ring 300
 set ring_narrow 150
-set ring_gap 200
 set nwell_ring 240
 set nwell_pdiff 310
 set nwell_ndiff 310
 set tap 300
-set tap_pdiff 240
-set strap 200
 set m1_space 180
-set poly_gap 200
+# room for the router's jogs in every channel between rows
+set channel [expr {[info exists env(TAYSIZE_CHANNEL)] ? $env(TAYSIZE_CHANNEL) : 400}]
 
 # an nmos row may come up to a narrowed ring (activ without contacts)
 set nmos_room [expr {$width - 2 * ($ring_narrow + 210)}]
@@ -113,38 +113,86 @@ set pmos_room [expr {$width - 2 * ($well_x0 + $nwell_pdiff)}]
 
 # ROWS
 #
-# Slots from left to right.  The tail is split into two halves at the ends
-# of the input row.  Dummies share a diffusion only with rail contacts.
+# Slots run from left to right; a dummy shares a diffusion only with a rail
+# contact of a device of its own width.  Plan "joined" puts the tail's two
+# halves at the ends of the input row and the output nmos beside the latch
+# nmos; it fits when the tail and input fingers are equally wide.  Plan
+# "apart" gives the tail and output nmos a row of their own.
 
 set tail_nf [dict get $sizes MNTAIL nf]
 set tail_left [slot MNTAIL nf [expr {($tail_nf + 1) / 2}]]
 set tail_right [slot MNTAIL nf [expr {$tail_nf / 2}]]
-set inslots [list [dummy MNTAIL] $tail_left [slot MNIN_L] [slot MNIN_R]]
-if {[dict get $tail_right nf] > 0} {lappend inslots $tail_right}
-lappend inslots [dummy MNTAIL]
+set joined_in [list [dummy MNTAIL] $tail_left [slot MNIN_L] [slot MNIN_R]]
+if {[dict get $tail_right nf] > 0} {lappend joined_in $tail_right}
+lappend joined_in [dummy MNTAIL]
 
-set rowspec [dict create \
-    iso [list pmos up [list [slot MPRSTX_L] [dummy MPISO_L] [slot MPISO_L] [slot MPISO_R] [dummy MPISO_R] [slot MPRSTX_R]]] \
-    lp  [list pmos down [list [slot MPOUT_L] [dummy MPRST_L] [slot MPRST_L] [slot MPLAT_L] [slot MPLAT_R] [slot MPRST_R] [dummy MPRST_R] [slot MPOUT_R]]] \
-    ln  [list nmos up [list [dummy MNOUT_L] [slot MNOUT_L] [slot MNLAT_L] [slot MNLAT_R] [slot MNOUT_R] [dummy MNOUT_R]]] \
-    in  [list nmos up $inslots]]
+set pmos_rows [dict create \
+    lp  [list pmos down [list [dummy MPRST_L] [slot MPRST_L] [slot MPLAT_L] [slot MPLAT_R] [slot MPRST_R] [dummy MPRST_R]]] \
+    rx  [list pmos up [list [slot MPOUT_L prefer Q] [slot MPRSTX_L] [slot MPRSTX_R] [slot MPOUT_R prefer QB]]] \
+    iso [list pmos up [list [dummy MPISO_L] [slot MPISO_L prefer BL] [slot MPISO_R prefer BLB] [dummy MPISO_R]]]]
+set cap_row [list cap [list nmos up [list [dummy MNCAP_L] [slot MNCAP_L] [slot MNCAP_R] [dummy MNCAP_R]]]]
+set plans [list \
+    joined [dict merge [dict create {*}$cap_row \
+        in [list nmos up $joined_in] \
+        ln [list nmos up [list [dummy MNOUT_L] [slot MNOUT_L] [slot MNLAT_L] [slot MNLAT_R] [slot MNOUT_R] [dummy MNOUT_R]]]] \
+        $pmos_rows] \
+    apart [dict merge [dict create {*}$cap_row \
+        in [list nmos up [list [dummy MNIN_L] [slot MNIN_L] [slot MNIN_R] [dummy MNIN_R]]] \
+        t  [list nmos up [list [dummy MNOUT_L] [slot MNOUT_L] [dummy MNTAIL] [slot MNTAIL] [dummy MNTAIL] [slot MNOUT_R] [dummy MNOUT_R]]] \
+        ln [list nmos up [list [dummy MNLAT_L] [slot MNLAT_L] [slot MNLAT_R] [dummy MNLAT_R]]]] \
+        $pmos_rows]]
+set stacks [dict create \
+    joined {ring cap in ln lp tap rx iso ring} \
+    apart {ring cap in t ln lp tap rx iso ring}]
 
 cellname create senseamp
 load senseamp
 drc off
 
-set solved [dict create]
-dict for {name spec} $rowspec {
-    lassign $spec kind side slots
-    set room [expr {$kind eq "nmos" ? $nmos_room : $pmos_room}]
-    set rows [fit_row $name $slots $side $mirror $room]
-    if {[llength $rows] != 1} {
-        error "row $name needs [llength $rows] folded rows; the router handles one"
+# every plan is fitted; the one with the fewest rows wins
+set misses {}
+set best {}
+foreach {plan rowspec} $plans {
+    set solved [dict create]
+    if {[catch {
+        dict for {name spec} $rowspec {
+            lassign $spec kind side slots
+            set room [expr {$kind eq "nmos" ? $nmos_room : $pmos_room}]
+            set rows [fit_row $name $slots $side $mirror $room]
+            set index 0
+            foreach row $rows {
+                dict set row side $side
+                dict set row kind $kind
+                dict set solved [expr {[llength $rows] == 1 ? $name : "$name$index"}] $row
+                incr index
+            }
+        }
+    } miss]} {
+        lappend misses "$plan: $miss"
+        continue
     }
-    set row [lindex $rows 0]
-    dict set row side $side
-    dict set solved $name [list $row]
+    if {$best eq "" || [dict size $solved] <= [dict size [lindex $best 1]]} {
+        set best [list $plan $solved]
+    }
 }
+if {$best eq ""} {
+    error "no plan fits: [join $misses {; }]"
+}
+lassign $best plan solved
+# a folded row stands in the stack as its parts
+set stack {}
+foreach item [dict get $stacks $plan] {
+    if {$item in {ring tap} || [dict exists $solved $item]} {
+        lappend stack $item
+    } else {
+        set index 0
+        while {[dict exists $solved $item$index]} {
+            lappend stack $item$index
+            incr index
+        }
+    }
+}
+puts "senseamp: plan $plan"
 
 # extent of a solved row around its gate edge: below above, diffusion below above
 proc extent {row} {
@@ -172,63 +220,101 @@ proc stub {row} {
     return [expr {max(0, 360 - int($least))}]
 }
 
-# PLACEMENT, bottom to top
-
 # reach of a row's gate side beyond its gate edge: the generator's pads,
 # or the Metal1 of the gate vias (430 nm beyond the pad's near edge)
 proc gate_reach {row} {
     lassign [extent $row] below above
-    set reach [expr {[dict get $row side] eq "up" ? $above : $below}]
-    return [expr {max($reach, 140 + 430)}]
+    set up [expr {[dict get $row side] eq "up"}]
+    set reach [expr {$up ? $above : $below}]
+    foreach slot [dict get $row slots] {
+        set g [dict get $slot geometry]
+        set gate [lindex [dict get $g gates] 0]
+        foreach pad [dict get $g pads] {
+            if {$up} {
+                set reach [expr {max($reach, [lindex $pad 1] - [lindex $gate 3] + 430)}]
+            } else {
+                set reach [expr {max($reach, [lindex $gate 1] - [lindex $pad 3] + 430)}]
+            }
+        }
+    }
+    return $reach
 }
 
-set placed [dict create]
-proc put {name row ref} {
-    global xc placed
-    set slots [place_row $row $xc $ref $name]
-    dict set placed $name [dict create slots $slots ref $ref side [dict get $row side] \
-        diff [row_diff $slots] bbox [row_bbox $slots]]
-}
+# PLACEMENT, bottom to top
+#
+# Each item faces the one below with its diffusion side (sd), its gate
+# side (gate) or a rail (ring, tap); the gap follows from the two faces.
+
 set fet_tap 330
-
-# input row, contacts facing the ring
-set inrow [lindex [dict get $solved in] 0]
-lassign [extent $inrow] below above dbelow dabove
-set in_diff_y0 [expr {$ring + max($fet_tap, [stub $inrow] + $m1_space)}]
-put in $inrow [expr {$in_diff_y0 + $dbelow}]
-set in_gate_top [expr {[dict get $placed in ref] + [gate_reach $inrow]}]
-
-# latch and output nmos, contacts facing the input gates
-set lnrow [lindex [dict get $solved ln] 0]
-lassign [extent $lnrow] below above dbelow dabove
-set ln_diff_y0 [expr {$in_gate_top + $m1_space + [stub $lnrow]}]
-put ln $lnrow [expr {$ln_diff_y0 + $dbelow}]
-set ln_gate_top [expr {[dict get $placed ln ref] + [gate_reach $lnrow]}]
-
-# latch, reset and output pmos, gates facing the latch nmos gates across
-# the well edge
-set lprow [lindex [dict get $solved lp] 0]
-lassign [extent $lprow] below above dbelow dabove
-set ndiff_top [lindex [dict get $placed ln diff] 3]
-set lp_ref [expr {max($ln_gate_top + $m1_space + [gate_reach $lprow], \
-    $ndiff_top + $nwell_ndiff + $nwell_pdiff + $dbelow)}]
-put lp $lprow $lp_ref
-set well_y0 [expr {[lindex [dict get $placed lp diff] 1] - $nwell_pdiff}]
-
-# VDD tap
-set tap_y0 [expr {[lindex [dict get $placed lp diff] 3] + max($fet_tap, [stub $lprow] + $m1_space)}]
-set tap_y1 [expr {$tap_y0 + $tap}]
-
-# isolation and reset pmos, contacts facing the tap
-set isorow [lindex [dict get $solved iso] 0]
-lassign [extent $isorow] below above dbelow dabove
-set iso_diff_y0 [expr {$tap_y1 + max($fet_tap, [stub $isorow] + $m1_space)}]
-put iso $isorow [expr {$iso_diff_y0 + $dbelow}]
-
-set iso_gate_top [expr {[dict get $placed iso ref] + [gate_reach $isorow]}]
-set iso_diff_top [lindex [dict get $placed iso diff] 3]
-set height [expr {max($iso_gate_top + $m1_space + $ring, $iso_diff_top + $nwell_pdiff + $nwell_ring + $ring)}]
-set height [expr {($height + 9) / 10 * 10}]
+set placed [dict create]
+set frontier [dict create type rail y $ring stub 0]
+set last_ndiff_top ""
+set rail_below [dict create]
+set previous ring
+foreach item [lrange $stack 1 end] {
+    set ftype [dict get $frontier type]
+    set fy [dict get $frontier y]
+    set fstub [dict get $frontier stub]
+    if {$item eq "tap"} {
+        set gap [expr {$ftype eq "sd" ? max($fet_tap, $fstub + $m1_space) : $m1_space}]
+        set tap_y0 [expr {$fy + $gap}]
+        set tap_y1 [expr {$tap_y0 + $tap}]
+        if {$ftype eq "sd"} {dict set placed $previous rail_y $tap_y0}
+        set frontier [dict create type rail y $tap_y1 stub 0]
+        set previous tap
+        continue
+    }
+    if {$item eq "ring"} {
+        set gap [expr {$ftype eq "sd" ? max($fet_tap, $fstub + $m1_space) : $m1_space}]
+        set height [expr {$fy + $gap + $ring}]
+        set row [dict get $solved $previous]
+        if {[dict get $row kind] eq "pmos"} {
+            set height [expr {max($height, [lindex [dict get $placed $previous diff] 3] + $nwell_pdiff + $nwell_ring + $ring)}]
+        }
+        set height [expr {($height + 9) / 10 * 10}]
+        if {$ftype eq "sd"} {dict set placed $previous rail_y [expr {$height - $ring}]}
+        continue
+    }
+    set row [dict get $solved $item]
+    lassign [extent $row] below above dbelow dabove
+    set reach [gate_reach $row]
+    set rstub [stub $row]
+    if {[dict get $row side] eq "up"} {
+        # diffusion side down
+        switch $ftype {
+            rail {set gap [expr {max($fet_tap, $rstub + $m1_space)}]}
+            gate {set gap [expr {$m1_space + $rstub + $channel}]}
+            sd   {set gap [expr {max(210, $fstub + $rstub + $m1_space) + $channel}]}
+        }
+        set ref [expr {$fy + $gap + $dbelow}]
+    } else {
+        switch $ftype {
+            rail {set gap $m1_space}
+            gate {set gap [expr {$m1_space + $channel}]}
+            sd   {set gap [expr {$m1_space + $fstub + $channel}]}
+        }
+        set ref [expr {$fy + $gap + $reach}]
+    }
+    if {[dict get $row kind] eq "pmos" && $last_ndiff_top ne ""} {
+        set ref [expr {max($ref, $last_ndiff_top + $nwell_ndiff + $nwell_pdiff + $dbelow)}]
+        set well_y0 [expr {$ref - $dbelow - $nwell_pdiff}]
+        set last_ndiff_top ""
+    }
+    set slots [place_row $row $xc $ref $item]
+    set rail_y ""
+    if {[dict get $row side] eq "up" && $ftype eq "rail"} {set rail_y $fy}
+    dict set placed $item [dict create slots $slots ref $ref side [dict get $row side] \
+        kind [dict get $row kind] diff [row_diff $slots] bbox [row_bbox $slots] rail_y $rail_y]
+    if {[dict get $row kind] eq "nmos"} {
+        set last_ndiff_top [lindex [dict get $placed $item diff] 3]
+    }
+    if {[dict get $row side] eq "up"} {
+        set frontier [dict create type gate y [expr {$ref + $reach}] stub 0]
+    } else {
+        set frontier [dict create type sd y [lindex [dict get $placed $item diff] 3] stub $rstub]
+    }
+    set previous $item
+}
 set well_y1 [expr {$height - $ring - $nwell_ring}]
 
 # RING, WELL AND TAP
@@ -249,16 +335,16 @@ rect m1 0 [expr {$height - $ring}] $width $height
 rect m1 0 0 $ring $height
 rect m1 [expr {$width - $ring}] 0 $width $height
 
-# narrow the ring beside nmos rows that need the room
-foreach name {in ln} {
-    lassign [dict get $placed $name diff] dx0 dy0 dx1 dy1
+# narrow the ring's activ beside nmos rows that need the room
+dict for {name row} $placed {
+    if {[dict get $row kind] ne "nmos"} continue
+    lassign [dict get $row diff] dx0 dy0 dx1 dy1
     if {$dx0 < $ring + 210} {
         set ya [expr {$dy0 - 210}]
         set yb [expr {$dy1 + 210}]
         foreach {a b} [list 0 $ring [expr {$width - $ring}] $width] {
             box_nm $a [expr {$ya - 70}] $b [expr {$yb + 70}]
             erase psc
-            box_nm $a [expr {$ya - 70}] $b [expr {$yb + 70}]
             paint psd
         }
         rect m1 0 [expr {$ya - 70}] $ring [expr {$yb + 70}]
@@ -281,7 +367,7 @@ puts "senseamp: [um $width] x [um $height] um, area [format %.2f [expr {$width *
 dict for {name row} $placed {
     puts "  row $name: ref [um [dict get $row ref]] diff [lmap v [dict get $row diff] {um $v}]"
     foreach slot [dict get $row slots] {
-        puts "    [dict get $slot name] nf [dict get $slot nf] l [dict get $slot l] x [um [dict get $slot ox]] nets [dict get $slot contact_nets] contacts [lmap c [dict get $slot contacts] {um [expr {([lindex $c 0]+[lindex $c 2])/2}]}]"
+        puts "    [dict get $slot name] w [dict get $slot fw] nf [dict get $slot nf] l [dict get $slot l] nets [dict get $slot contact_nets] contacts [lmap c [dict get $slot contacts] {um [expr {([lindex $c 0]+[lindex $c 2])/2}]}]"
     }
 }
 
@@ -294,28 +380,33 @@ foreach r [list [list 0 0 $width $ring] [list 0 [expr {$height - $ring}] $width 
 }
 shape m1 $tap_x0 $tap_y0 $tap_x1 $tap_y1 VDD none
 
-set pins {}
-lappend pins {*}[finish_row [dict get $placed in] {VSS} $ring]
-lappend pins {*}[finish_row [dict get $placed ln] {VSS} ""]
-lappend pins {*}[finish_row [dict get $placed lp] {VDD} $tap_y0]
-lappend pins {*}[finish_row [dict get $placed iso] {VDD} $tap_y1]
-
-# nmos dummies at the row ends tie to the ring
-foreach name {in ln} {
-    set slots [dict get $placed $name slots]
-    foreach slot [list [lindex $slots 0] [lindex $slots end]] {
-        if {![dict get $slot dummy]} continue
-        set c [lindex [dict get $slot contacts] 0]
-        lassign $c cx0 cy0 cx1 cy1
-        if {$cx0 < $xc} {
-            shape m1 0 $cy0 $cx1 $cy1 VSS raw
-        } else {
-            shape m1 [lindex [dict get $slot contacts] end 0] $cy0 $width $cy1 VSS raw
-        }
+set rowpins [dict create]
+dict for {name row} $placed {
+    if {[dict get $row kind] eq "nmos"} {
+        dict set rowpins $name [finish_row $row {VSS} [dict get $row rail_y] [list $ring [expr {$width - $ring}]]]
+    } else {
+        dict set rowpins $name [finish_row $row {VDD} [dict get $row rail_y] ""]
     }
 }
+# the latch gates meet across the channel between the two latch rows
+set pins {}
+set lower_latch [lindex [lsearch -all -inline [dict keys $placed] ln*] end]
+set upper_latch [lindex [lsearch -all -inline [dict keys $placed] lp*] 0]
+if {[dict get $placed $lower_latch side] eq "up" && [dict get $placed $upper_latch side] eq "down"} {
+    set ln_top [expr {[dict get $placed $lower_latch ref] + [gate_reach [dict get $solved $lower_latch]]}]
+    set lp_bottom [expr {[dict get $placed $upper_latch ref] - [gate_reach [dict get $solved $upper_latch]]}]
+    set pins [join_facing [dict get $rowpins $lower_latch] [dict get $rowpins $upper_latch] $ln_top $lp_bottom]
+    set done [list $lower_latch $upper_latch]
+} else {
+    set done {}
+}
+dict for {name list} $rowpins {
+    if {$name ni $done} {set pins [concat $pins $list]}
+}
 
-# port pins on the edges
+# rails and ports as pins: a rail pin takes the trunk's x
+lappend pins [dict create net VSS x "" ys [list [expr {$ring / 2}]] layer m1 kind rail]
+lappend pins [dict create net VDD x "" ys [list [expr {($tap_y0 + $tap_y1) / 2}]] layer m1 kind rail]
 set top $height
 lappend pins [dict create net BL layer edge y $top] [dict create net BLB layer edge y $top]
 if {$iso_port} {lappend pins [dict create net ISO layer edge y $top]}
@@ -326,19 +417,40 @@ set bynet [dict create]
 foreach pin $pins {dict lappend bynet [dict get $pin net] $pin}
 set xmin 300
 set xmax [expr {$width - 300}]
-set routed {}
-foreach net {SAE TAIL ISO} {
-    if {![dict exists $bynet $net]} continue
-    route_net $net [dict get $bynet $net] $xmin $xmax $xc
-    lappend routed $net
+set groups {}
+foreach net {TAIL ISO} {
+    if {[dict exists $bynet $net]} {lappend groups [list net $net $xc]}
 }
-foreach {net other} {INP INN X Y LN RN Q QB BL BLB} {
-    set mirrored [route_pair $net [dict get $bynet $net] $other [dict get $bynet $other] $xc $xmin $xmax]
-    puts "routed $net and $other[expr {$mirrored ? " mirrored" : " apart"}]"
-    lappend routed $net $other
+lappend groups {pair LN RN} {pair BL BLB} {pair X Y} {pair INP INN} {net SAE ""} {pair Q QB}
+foreach net {VSS VDD} {
+    if {[llength [dict get $bynet $net]] > 1} {lappend groups [list net $net ""]}
 }
+set grouped [concat {*}[lmap g $groups {lrange $g 1 [expr {[lindex $g 0] eq "pair" ? 2 : 1}]}]]
 foreach net [dict keys $bynet] {
-    if {$net ni $routed} {error "net $net has pins but no route"}
+    if {$net ni $grouped && [llength [dict get $bynet $net]] > 1} {error "net $net has pins but no route"}
+}
+# TAYSIZE_ROUTE=0 leaves the signal nets unrouted (placement, ties, rails)
+# and labels no ports; such a layout is for looking at, never for sign-off
+set routed [expr {![info exists env(TAYSIZE_ROUTE)] || $env(TAYSIZE_ROUTE) ne "0"}]
+if {$routed} {
+    route_all $groups $bynet $xc $xmin $xmax
+}
+
+# PORTS, in the order of the port list, on the metal of the shape under them
+
+if {$routed} {
+    foreach port $ports {
+        switch $port {
+            VSS {label_port VSS m1 $ring 0 [expr {$width - $ring}] $ring}
+            VDD {label_port VDD m1 $tap_x0 $tap_y0 $tap_x1 $tap_y1}
+            default {
+                set x [dict get $taysize::layout::trunk_x $port]
+                set edge [expr {$port in {BL BLB ISO} ? $height : 0}]
+                set y0 [expr {$edge == 0 ? 0 : $edge - 200}]
+                label_port $port m2 [expr {$x - 100}] $y0 [expr {$x + 100}] [expr {$y0 + 200}]
+            }
+        }
+    }
 }
 
 # OUTPUT
@@ -352,11 +464,22 @@ puts "magic drc: $drc_count"
 foreach {why boxes} [drc listall why] {
     puts "  [llength $boxes] x $why: [lmap b [lrange $boxes 0 2] {lmap v $b {format %.3f $v}}]"
 }
-cellname filepath senseamp build/mag
-save
-gds write build/gds/senseamp.gds
+# an unrouted drawing never stands in for the cell
+if {$routed} {
+    cellname filepath senseamp build/mag
+    save
+    gds write build/gds/senseamp.gds
+} else {
+    file mkdir build/layout
+    gds write build/layout/placed.gds
+}
 
 } message]} {
+    # the drawing so far, for a look
+    catch {
+        file mkdir build/layout
+        gds write build/layout/failed.gds
+    }
     puts stderr "senseamp_layout: $message"
     puts stderr $::errorInfo
     exit 1

@@ -1,5 +1,5 @@
 namespace eval taysize::layout {
-    namespace export nm um box_nm rect metal hwire vwire via label_port device finish_row \
+    namespace export nm um box_nm rect metal hwire vwire via label_port device finish_row join_facing \
         solve_row fold fit_row place_row row_bbox row_diff bbox
     # Magic's internal grid on this kit, in nm
     variable grid 5
@@ -12,6 +12,7 @@ namespace eval taysize::layout {
         m1_width 160 m1_space 180 m1_area 90000 \
         m2_width 200 m2_space 210 m2_area 144000 \
         m3_width 200 m3_space 210 m3_area 144000 \
+        m4_width 200 m4_space 210 m4_area 144000 \
         via 200 via_endcap 45 contact 160 \
         lmin 130]
 }
@@ -470,11 +471,12 @@ proc taysize::layout::finish_row {row rails rail_y ring} {
                 foreach c $contacts {rail_stub $c $out $rail_y}
             } elseif {!$tied} {
                 set cx [expr {([lindex $first 0] + [lindex $first 2]) / 2}]
-                lappend pins [dict create net $net x $cx ys [strip_ys $cy0 $cy1 $out] layer m1 kind rail]
+                lappend pins [dict create net $net x $cx ys [strip_ys $cy0 $cy1 $out] layer m1 kind rail out $out]
             }
         }
         incr index
     }
+    set gates {}
     foreach slot $slots {
         if {[dict get $slot dummy]} continue
         set contacts [dict get $slot contacts]
@@ -506,17 +508,41 @@ proc taysize::layout::finish_row {row rails rail_y ring} {
                     set ys [list [expr {$cy1 + $grow - 145}]]
                 }
             }
-            lappend pins [dict create net $net x $cx ys $ys layer m1 kind contact]
+            lappend pins [dict create net $net x $cx ys $ys layer m1 kind contact out $out]
         }
-        # gate: a bar over the pads of a multi-finger device and Metal1
-        # for a via beside the middle pad, away from the diffusion
+        # gate: a bar over the pads; pins at every pad
         set net [dict get $slot gate]
         set px0 [lindex $pads 0 0]
         set px1 [lindex $pads end 2]
         lassign [lindex $pads 0] a py0 b py1
         shape m1 $px0 $py0 $px1 $py1 $net raw
-        set middle [lindex $pads [expr {[llength $pads] / 2}]]
-        set mx [expr {([lindex $middle 0] + [lindex $middle 2]) / 2}]
+        set xs [lmap pad $pads {expr {([lindex $pad 0] + [lindex $pad 2]) / 2}}]
+        set last [lindex $gates end]
+        if {$last ne "" && [dict get $last net] eq $net && [dict get $last y0] == $py0 && [dict get $last next] == $slot} {
+            # the neighbour has the same gate: one bar for both
+            shape m1 [dict get $last x1] $py0 $px0 $py1 $net raw
+            set between [expr {([dict get $last x1] + $px0) / 2 / 5 * 5}]
+            # a via between the two pads only where it keeps clear of theirs
+            if {$between - [lindex [dict get $last xs] end] >= 390 && [lindex $xs 0] - $between >= 390} {
+                dict set last xs [concat [dict get $last xs] [list $between] $xs]
+            } else {
+                dict set last xs [concat [dict get $last xs] $xs]
+            }
+            dict set last x1 $px1
+            lset gates end $last
+        } else {
+            lappend gates [dict create net $net y0 $py0 y1 $py1 xs $xs x1 $px1]
+        }
+        set following [lindex $slots [expr {[lsearch -exact $slots $slot] + 1}]]
+        set g [lindex $gates end]
+        dict set g next $following
+        lset gates end $g
+    }
+    # Metal1 for a via beside each pad, away from the diffusion
+    foreach g $gates {
+        set net [dict get $g net]
+        set py0 [dict get $g y0]
+        set py1 [dict get $g y1]
         if {$out < 0} {
             set ya $py0
             set yb [expr {$py0 + 430}]
@@ -526,8 +552,10 @@ proc taysize::layout::finish_row {row rails rail_y ring} {
             set yb $py1
             set vy [expr {$py1 - 145}]
         }
-        shape m1 [expr {$mx - 105}] $ya [expr {$mx + 105}] $yb $net raw
-        lappend pins [dict create net $net x $mx ys [list $vy] layer m1 kind gate]
+        foreach mx [dict get $g xs] {
+            shape m1 [expr {$mx - 105}] $ya [expr {$mx + 105}] $yb $net raw
+        }
+        lappend pins [dict create net $net x [lindex [dict get $g xs] 0] xs [dict get $g xs] ys [list $vy] layer m1 kind gate out [expr {-$out}]]
     }
     return $pins
 }
@@ -552,4 +580,47 @@ proc taysize::layout::rail_stub {contact out rail_y} {
     } else {
         shape m1 [expr {$cx0 - 50}] $cy0 [expr {$cx1 + 50}] $rail_y $net raw
     }
+}
+
+# Two rows whose gate sides face each other: a gate net with pins in both
+# is joined on Metal1 across the channel where the way is clear, and its
+# two pins become one with the spots of both.  top_lower is the top of the
+# lower row's gate Metal1, bottom_upper the bottom of the upper row's.
+proc taysize::layout::join_facing {lower upper top_lower bottom_upper} {
+    set joined {}
+    set used {}
+    foreach a $lower {
+        set done 0
+        foreach b $upper {
+            if {[dict get $a net] ne [dict get $b net] || [dict get $a kind] ne "gate" || [dict get $b kind] ne "gate"} continue
+            if {$b in $used} continue
+            set best {}
+            foreach xa [spot_xs $a] {
+                foreach xb [spot_xs $b] {
+                    set d [expr {abs($xa - $xb)}]
+                    if {$best eq "" || $d < [lindex $best 0]} {set best [list $d $xa $xb]}
+                }
+            }
+            lassign $best d xa xb
+            set r [list m1 [expr {min($xa,$xb) - 105}] [expr {$top_lower - 160}] \
+                [expr {max($xa,$xb) + 105}] [expr {$bottom_upper + 160}]]
+            if {![clear_raw [list $r] [dict get $a net]]} continue
+            shape {*}$r [dict get $a net] raw
+            set merged $a
+            # the join's middle is the freest place for a via
+            set mx [snap [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
+            set my [snap [expr {($top_lower + $bottom_upper) / 2.0}]]
+            dict set merged x $mx
+            dict set merged spots [concat [list [list $mx [list $my]]] [spots $a] [spots $b]]
+            lappend joined $merged
+            lappend used $b
+            set done 1
+            break
+        }
+        if {!$done} {lappend joined $a}
+    }
+    foreach b $upper {
+        if {$b ni $used} {lappend joined $b}
+    }
+    return $joined
 }
