@@ -10,7 +10,8 @@ The first block is the sense amplifier `senseamp`. The sizing tool itself (`bin/
 | --- | --- |
 | cells/CELL/ | xschem schematic and symbol, sizes file, the SPICE netlist that xschem writes (committed, generated), the Magic layout script |
 | benches/CELL/ | ngspice decks that `signoff` runs, each printing its figures as `name = number` |
-| lib/taysize/ | the tool's Tcl code, for now schematic.tcl, which applies a sizes file to a schematic inside xschem |
+| lib/taysize/ | the tool's Tcl code: schematic.tcl, which applies a sizes file to a schematic inside xschem, and layout/, which places and routes a cell in Magic |
+| studies/ | design studies run outside CI, each with its runner and its generated results |
 | signoff/ | the project's configuration of each block, the copies of the locked limits files, and the pending list |
 | tests/ | pytest suite, with inputs we write in tests/cases/, files taken from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
 | docs/ | design notes of each block |
@@ -38,9 +39,9 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 
 ## Commands
 
-`make size` builds the sense amplifier's netlist and layout from its sizes file, extracts the layout with `signoff extract signoff/senseamp.toml senseamp`, and prints the figures of the offset, decide and standby benches at tt on the extracted netlist with `signoff sim signoff/senseamp.toml offset decide standby --corner tt`. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`.
+`make size` builds the sense amplifier's netlist and placement from its sizes file and prints the figures of the offset, decide and standby benches at tt with `signoff sim signoff/senseamp.toml offset decide standby --corner tt --schematic`. The layout's routing does not close yet, so for now the figures come from the schematic netlist and not from an extracted one. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`.
 
-`make test` is what CI runs: it builds every netlist and layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
+`make test` is what CI runs: it builds every netlist and the placement of every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
 
 The other targets are for designers.
 
@@ -48,8 +49,9 @@ The other targets are for designers.
 | --- | --- |
 | `make netlist` | applies the sizes file to the schematic in xschem and writes build/netlist/senseamp.spice |
 | `make schematic` | as netlist, and also saves the sized schematic and copies the netlist to cells/senseamp/senseamp.spice, both to be committed |
-| `make layout` | runs the Magic layout script, which writes build/gds/senseamp.gds |
-| `make views` | netlist and layout |
+| `make placement` | runs the Magic layout script without routing the signal nets and writes build/layout/placed.gds, for looking at only |
+| `make layout` | runs the Magic layout script whole, which is to write build/gds/senseamp.gds; its routing does not close yet, so it fails |
+| `make views` | netlist and placement |
 | `make signoff` | `signoff run signoff/senseamp.toml`, which takes minutes |
 | `make lock` | copies the locked specification into the project (CI never runs it) |
 

@@ -17,7 +17,7 @@ While SAE is low the isolation devices MPISO_L and MPISO_R connect the bitlines 
 | --- | --- | --- | --- | --- | --- |
 | MPISO_L, MPISO_R | pmos | 0.15 | 1 | 0.13 | input isolation, gate on SAE |
 | MNCAP_L, MNCAP_R | nmos | 0.50 | 2 | 0.50 | hold capacitor on INP and INN |
-| MNIN_L, MNIN_R | nmos | 2.00 | 4 | 0.13 | input pair |
+| MNIN_L, MNIN_R | nmos | 1.00 | 8 | 0.13 | input pair |
 | MNTAIL | nmos | 1.00 | 2 | 0.13 | tail |
 | MNLAT_L, MNLAT_R | nmos | 1.00 | 2 | 0.26 | latch, nmos pair |
 | MPLAT_L, MPLAT_R | pmos | 0.30 | 1 | 0.13 | latch, pmos pair |
@@ -55,7 +55,7 @@ We sized the cell from the offset rows first, because offset sets the input area
 
     sigma_in = sqrt(2) * A_VTn / sqrt(W * L)
 
-We give the input pair and the nmos latch pair about 5.3 mV each, so that their sum in quadrature stays near 7.5 mV, under the 8 mV row. That asks for W L of at least 1.08 um2, and we take 8 um by 0.13 um (1.04 um2, 5.4 mV). The input gates sit near VDD, so the pair runs at a large overdrive, and the integration gain before the latch turns on is roughly (gm / I) times the latch threshold. A wide, short pair at a modest tail current keeps gm / I high, which is why we spend the area on width and not on length.
+We give the input pair and the nmos latch pair about 5.3 mV each, so that their sum in quadrature stays near 7.5 mV, under the 8 mV row. That asks for W L of at least 1.08 um2, and we take 8 um by 0.13 um (1.04 um2, 5.4 mV), drawn as eight fingers of 1 um so that the pair and the tail share a finger width. The input gates sit near VDD, so the pair runs at a large overdrive, and the integration gain before the latch turns on is roughly (gm / I) times the latch threshold. A wide, short pair at a modest tail current keeps gm / I high, which is why we spend the area on width and not on length.
 
 **Latch pair.** A threshold shift of the nmos latch pair reaches the input divided by the integration gain. The offset budget study (`bash studies/offset_budget/run.sh`, a 10 mV gate shift planted on one device at a time, tt, schematic netlist) gives the share of each device at the input:
 
@@ -69,7 +69,7 @@ We give the input pair and the nmos latch pair about 5.3 mV each, so that their 
 
 With the latch pair's share of 0.68, its contribution is 0.68 sqrt(2) A_VTn / sqrt(W L), and 5.3 mV asks for W L of at least 0.52 um2. We take 2 um by 0.26 um. The pmos latch pair's share is 0.14, so minimum-width devices contribute 2.2 mV. The sum in quadrature of the three is 7.8 mV. The reset, isolation, hold and output devices contribute less than 0.3 mV each.
 
-**Tail.** The tail sets the integration time, t_int = 2 C_X V_TN / I_T, with C_X the capacitance on X and V_TN the latch threshold with body effect. A larger tail shortens the decision but lowers gm / I of the input pair and so raises the latch's share of the offset. We took 1 um in two fingers, which gives the delay below with about 7% margin at ss_cold at schematic level.
+**Tail.** The tail sets the integration time, t_int = 2 C_X V_TN / I_T, with C_X the capacitance on X and V_TN the latch threshold with body effect. A larger tail shortens the decision but lowers gm / I of the input pair and so raises the latch's share of the offset. We took 1 um in two fingers, which gives about 7% delay margin at ss_cold at schematic level.
 
 **Isolation.** The charge that an isolation device releases onto its bitline when it opens is its overlap charge plus about half its channel charge,
 
