@@ -81,7 +81,7 @@ With the kit's pmos oxide (1.97 nm, about 17.5 fF/um2) and overlap (25 nm, about
 
 **Reset, latch pmos and output devices.** These are minimum or near-minimum devices. The output inverters drive 5 fF, and their pmos is twice the nmos.
 
-The schematic-level figures of these sizes come from `signoff sim signoff/senseamp.toml decide standby --schematic` and `signoff sim signoff/senseamp.toml offset --schematic --corner tt --samples 40`. Offset sigma at tt was 9.1 mV, above the 8 mV row, so the hand sizes do not close the offset row even before extraction. The other contributors are the mobility mismatch of the kit's model and the 11% sampling error of a 40-sample sigma. Closing the row is the work of the sizing tool.
+The figures of these sizes are in the results below. Offset sigma comes out at 9.3 mV at tt and 12.2 mV at ff_hot, above the 8 mV row, so the hand sizes do not close the offset rows even before extraction. The sum in quadrature above leaves out the mobility mismatch of the kit's model, and the latch pair's share grows at the fast corners, where the input pair runs at a lower gm / I. Closing these rows is the work of the sizing tool.
 
 ## Benches
 
@@ -96,3 +96,39 @@ Each bench is a plain ngspice deck in benches/senseamp/ that instantiates the ce
 The offset search runs inside one ngspice run with `alterparam` and `reset`, which keep one mismatch sample under `signoff`. Each decision is a 1.6 ns transient from the start, and the decision is the sign of Q minus QB near its end. A search that cannot bracket by 300 mV prints no value, and the run fails. Its measures are listed in the bench's may_fail.
 
 The energy of the enable drive is counted on the rising edge only. An ideal source takes back on the falling edge the charge it delivered, so the integral over the whole cycle would cancel the drive that a real driver draws from its supply.
+
+## Layout
+
+The Magic script cells/senseamp/senseamp_layout.tcl draws the cell from the sizes file with the kit's device generator and checks every drawn finger against the file. The width is two bitcell column pitches, 6.84 um (see the floorplan note). The devices stand in eight mirrored rows, each matched row with a dummy at both ends whose terminals are all on the rail. A ptap guard ring to VSS runs round the cell, and the pmos rows share one NWell with an ntap rail to VDD.
+
+The placement builds and is clean in Magic's DRC (`make placement`, which prints `magic drc: 0`). The routing does not close yet. The router runs vertical trunks on Metal4 with jogs on Metal3 and Metal2, and it fails at the latch cross-coupling, where the pins of LN and RN alternate with other nets 0.255 um apart. Until it closes, the configuration names no layout, `signoff run` judges every row on the schematic netlist only, and DRC, LVS and extraction do not run. The placement alone stands 6.84 um by 18.23 um, 124.7 um2, so the area row is missed by about half before any routing. The input pair folds into two rows and the tail takes a row of its own, and a flatter floorplan is part of the routing work.
+
+## Results
+
+The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit 225797e, pinned to cores 0 and 1. All figures are from the schematic netlist, because the layout is not routed. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples. The energy row is specified at tt only. The standby rows are at 27 C and at 85 C at each process corner.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| offset_sigma (mV) | at most 8 | 9.25 | 7.65 | 8.50 | 10.1 | 12.2 |
+| offset_spread (mV) | within -24 and 24 | -28.8 to 26.7 | -24.0 to 21.9 | -26.6 to 24.4 | -31.3 to 29.3 | -37.9 to 35.5 |
+| delay (ps) | at most 400 | 169.4 | 369.0 | 287.7 | 111.0 | 113.2 |
+| energy (fJ) | at most 60 | 56.9 | | | | |
+| standby at 27 C (nA) | at most 10 | 0.134 | 0.0099 | 0.0099 | 1.19 | 1.19 |
+| kickback (mV) | at most 20 | 6.81 | 5.21 | 5.23 | 8.65 | 7.73 |
+| standby at 85 C (nA), stretch | at most 10 | 1.44 | 0.13 | 0.13 | 9.42 | 9.42 |
+| area (um2) | at most 80 | not measured, no routed layout | | | | |
+| offset after ageing (mV), stretch | at most 8 | not measured, no aged bench | | | | |
+
+Both offset rows are missed at tt, ss_hot, ff_cold and ff_hot, by up to 4.2 mV of sigma at ff_hot. Delay at ss_cold leaves 31 ps and energy 3.1 fJ of margin at schematic level, and extraction will add wiring capacitance to both, so these two rows are the ones most at risk once the layout is routed. Kickback leaves more than half its limit.
+
+## CI time
+
+We ran `.ci/run` on a clean clone with CI=true and an empty HOME folder, pinned with `taskset -c 0,1`, and it took 3 minutes 59 seconds of wall time, about 8 core-minutes.
+
+| part | measured | budget |
+| --- | --- | --- |
+| builds and the project's own tests | under 1 minute of wall time, pytest 21 s | 20 core-minutes |
+| senseamp sign-off run, no faults yet | 208 s of the spec check on 2 cores, about 7 core-minutes | 40 core-minutes |
+| CI whole | 3 minutes 59 seconds on 2 cores, about 8 core-minutes | 120 core-minutes |
+
+These figures leave out what extraction, DRC and LVS of a routed layout will add, the 40-sample offset rows on the extracted netlist at five corners, and the planted faults. The offset search costs about 11 transients a sample.
