@@ -24,8 +24,7 @@ PYTHON := build/venv/bin/python
 
 .PHONY: views netlist schematic layout placement test size lock signoff
 
-# The routing of the layout does not close yet, so CI builds the placement
-views: netlist placement
+views: netlist layout
 
 # VIEWS
 # Views are always rebuilt: a copy of the project may not keep file times.
@@ -78,9 +77,9 @@ test: views
 	$(PYTHON) -m pytest -ra tests
 
 # FIGURES
-# Until the layout is routed the figures come from the schematic netlist
+# signoff extracts the layout and simulates the extracted netlist
 size: views
-	signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt --schematic $(SIM_FLAGS)
+	signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt $(SIM_FLAGS)
 
 # SIGN-OFF
 lock:

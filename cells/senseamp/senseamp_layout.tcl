@@ -95,8 +95,11 @@ proc dummy {like} {
 
 # RULES (nm)
 
-set ring 300
-set ring_narrow 150
+# the ring's activ stands 30 nm inside the cell, where the kit grows pSD
+# around it, so that the implant ends at the cell's edge
+set inset 30
+set ring 330
+set ring_narrow 180
 set nwell_ring 240
 set nwell_pdiff 310
 set nwell_ndiff 310
@@ -104,6 +107,9 @@ set tap 300
 set m1_space 180
 # room for the router's jogs in every channel between rows
 set channel [expr {[info exists env(TAYSIZE_CHANNEL)] ? $env(TAYSIZE_CHANNEL) : 400}]
+# the latch gates face each other across one channel that the two latch
+# nets and SAE all cross, so it holds one track more
+set gate_channel 410
 
 # an nmos row may come up to a narrowed ring (activ without contacts)
 set nmos_room [expr {$width - 2 * ($ring_narrow + 210)}]
@@ -127,7 +133,7 @@ if {[dict get $tail_right nf] > 0} {lappend joined_in $tail_right}
 lappend joined_in [dummy MNTAIL]
 
 set pmos_rows [dict create \
-    lp  [list pmos down [list [dummy MPRST_L] [slot MPRST_L] [slot MPLAT_L] [slot MPLAT_R] [slot MPRST_R] [dummy MPRST_R]]] \
+    lp  [list pmos down [list [dummy MPLAT_L] [slot MPLAT_L] [slot MPRST_L] [slot MPRST_R] [slot MPLAT_R] [dummy MPLAT_R]]] \
     rx  [list pmos up [list [slot MPOUT_L prefer Q] [slot MPRSTX_L] [slot MPRSTX_R] [slot MPOUT_R prefer QB]]] \
     iso [list pmos up [list [dummy MPISO_L] [slot MPISO_L prefer BL] [slot MPISO_R prefer BLB] [dummy MPISO_R]]]]
 set cap_row [list cap [list nmos up [list [dummy MNCAP_L] [slot MNCAP_L] [slot MNCAP_R] [dummy MNCAP_R]]]]
@@ -142,8 +148,8 @@ set plans [list \
         ln [list nmos up [list [dummy MNLAT_L] [slot MNLAT_L] [slot MNLAT_R] [dummy MNLAT_R]]]] \
         $pmos_rows]]
 set stacks [dict create \
-    joined {ring cap in ln lp tap rx iso ring} \
-    apart {ring cap in t ln lp tap rx iso ring}]
+    joined {ring cap in ln lp tap rx iso tap ring} \
+    apart {ring cap in t ln lp tap rx iso tap ring}]
 
 cellname create senseamp
 load senseamp
@@ -246,6 +252,8 @@ proc gate_reach {row} {
 # side (gate) or a rail (ring, tap); the gap follows from the two faces.
 
 set fet_tap 330
+set nwell_ntap 240
+set taps {}
 set placed [dict create]
 set frontier [dict create type rail y $ring stub 0]
 set last_ndiff_top ""
@@ -256,10 +264,14 @@ foreach item [lrange $stack 1 end] {
     set fy [dict get $frontier y]
     set fstub [dict get $frontier stub]
     if {$item eq "tap"} {
-        set gap [expr {$ftype eq "sd" ? max($fet_tap, $fstub + $m1_space) : $m1_space}]
+        # a track between the row's contacts and the tap
+        set gap [expr {$ftype eq "sd" ? max($fet_tap, $fstub + $m1_space + $channel) : $m1_space}]
         set tap_y0 [expr {$fy + $gap}]
         set tap_y1 [expr {$tap_y0 + $tap}]
+        lappend taps [list $tap_y0 $tap_y1]
         if {$ftype eq "sd"} {dict set placed $previous rail_y $tap_y0}
+        # a row whose gates face the tap ties its dummies' gates to it
+        if {$ftype eq "gate"} {dict set placed $previous gate_rail_y $tap_y0}
         set frontier [dict create type rail y $tap_y1 stub 0]
         set previous tap
         continue
@@ -267,8 +279,9 @@ foreach item [lrange $stack 1 end] {
     if {$item eq "ring"} {
         set gap [expr {$ftype eq "sd" ? max($fet_tap, $fstub + $m1_space) : $m1_space}]
         set height [expr {$fy + $gap + $ring}]
-        set row [dict get $solved $previous]
-        if {[dict get $row kind] eq "pmos"} {
+        if {$previous eq "tap"} {
+            set height [expr {max($height, $fy + $nwell_ntap + $nwell_ring + $ring)}]
+        } elseif {[dict get $solved $previous kind] eq "pmos"} {
             set height [expr {max($height, [lindex [dict get $placed $previous diff] 3] + $nwell_pdiff + $nwell_ring + $ring)}]
         }
         set height [expr {($height + 9) / 10 * 10}]
@@ -290,7 +303,7 @@ foreach item [lrange $stack 1 end] {
     } else {
         switch $ftype {
             rail {set gap $m1_space}
-            gate {set gap [expr {$m1_space + $channel}]}
+            gate {set gap [expr {$m1_space + $channel + $gate_channel}]}
             sd   {set gap [expr {$m1_space + $fstub + $channel}]}
         }
         set ref [expr {$fy + $gap + $reach}]
@@ -304,7 +317,7 @@ foreach item [lrange $stack 1 end] {
     set rail_y ""
     if {[dict get $row side] eq "up" && $ftype eq "rail"} {set rail_y $fy}
     dict set placed $item [dict create slots $slots ref $ref side [dict get $row side] \
-        kind [dict get $row kind] diff [row_diff $slots] bbox [row_bbox $slots] rail_y $rail_y]
+        kind [dict get $row kind] diff [row_diff $slots] bbox [row_bbox $slots] rail_y $rail_y gate_rail_y ""]
     if {[dict get $row kind] eq "nmos"} {
         set last_ndiff_top [lindex [dict get $placed $item diff] 3]
     }
@@ -320,16 +333,17 @@ set well_y1 [expr {$height - $ring - $nwell_ring}]
 # RING, WELL AND TAP
 
 proc ring_side {x0 x1} {
-    global height ring
-    rect psd $x0 0 $x1 $height
-    rect psc [expr {$x0 + 70}] 70 [expr {$x1 - 70}] [expr {$height - 70}]
+    global height inset
+    rect psd $x0 $inset $x1 [expr {$height - $inset}]
+    rect psc [expr {$x0 + 70}] [expr {$inset + 70}] [expr {$x1 - 70}] [expr {$height - $inset - 70}]
 }
-rect psd 0 0 $width $ring
-rect psd 0 [expr {$height - $ring}] $width $height
-rect psc 70 70 [expr {$width - 70}] [expr {$ring - 70}]
-rect psc 70 [expr {$height - $ring + 70}] [expr {$width - 70}] [expr {$height - 70}]
-ring_side 0 $ring
-ring_side [expr {$width - $ring}] $width
+set outer [expr {$width - $inset}]
+rect psd $inset $inset $outer $ring
+rect psd $inset [expr {$height - $ring}] $outer [expr {$height - $inset}]
+rect psc [expr {$inset + 70}] [expr {$inset + 70}] [expr {$outer - 70}] [expr {$ring - 70}]
+rect psc [expr {$inset + 70}] [expr {$height - $ring + 70}] [expr {$outer - 70}] [expr {$height - $inset - 70}]
+ring_side $inset $ring
+ring_side [expr {$width - $ring}] $outer
 rect m1 0 0 $width $ring
 rect m1 0 [expr {$height - $ring}] $width $height
 rect m1 0 0 $ring $height
@@ -342,7 +356,7 @@ dict for {name row} $placed {
     if {$dx0 < $ring + 210} {
         set ya [expr {$dy0 - 210}]
         set yb [expr {$dy1 + 210}]
-        foreach {a b} [list 0 $ring [expr {$width - $ring}] $width] {
+        foreach {a b} [list $inset $ring [expr {$width - $ring}] $outer] {
             box_nm $a [expr {$ya - 70}] $b [expr {$yb + 70}]
             erase psc
             paint psd
@@ -359,9 +373,13 @@ dict for {name row} $placed {
 rect nwell $well_x0 $well_y0 $well_x1 $well_y1
 set tap_x0 [expr {$well_x0 + 240}]
 set tap_x1 [expr {$well_x1 - 240}]
-rect nsd $tap_x0 $tap_y0 $tap_x1 $tap_y1
-rect nsc [expr {$tap_x0 + 70}] [expr {$tap_y0 + 70}] [expr {$tap_x1 - 70}] [expr {$tap_y1 - 70}]
-rect m1 $tap_x0 $tap_y0 $tap_x1 $tap_y1
+foreach t $taps {
+    lassign $t y0 y1
+    rect nsd $tap_x0 $y0 $tap_x1 $y1
+    rect nsc [expr {$tap_x0 + 70}] [expr {$y0 + 70}] [expr {$tap_x1 - 70}] [expr {$y1 - 70}]
+    rect m1 $tap_x0 $y0 $tap_x1 $y1
+}
+lassign [lindex $taps 0] tap_y0 tap_y1
 
 puts "senseamp: [um $width] x [um $height] um, area [format %.2f [expr {$width * $height / 1e6}]] um2"
 dict for {name row} $placed {
@@ -378,14 +396,16 @@ foreach r [list [list 0 0 $width $ring] [list 0 [expr {$height - $ring}] $width 
     [list 0 0 $ring $height] [list [expr {$width - $ring}] 0 $width $height]] {
     shape m1 {*}$r VSS none
 }
-shape m1 $tap_x0 $tap_y0 $tap_x1 $tap_y1 VDD none
+foreach t $taps {
+    shape m1 $tap_x0 [lindex $t 0] $tap_x1 [lindex $t 1] VDD none
+}
 
 set rowpins [dict create]
 dict for {name row} $placed {
     if {[dict get $row kind] eq "nmos"} {
         dict set rowpins $name [finish_row $row {VSS} [dict get $row rail_y] [list $ring [expr {$width - $ring}]]]
     } else {
-        dict set rowpins $name [finish_row $row {VDD} [dict get $row rail_y] ""]
+        dict set rowpins $name [finish_row $row {VDD} [dict get $row rail_y] "" [dict get $row gate_rail_y]]
     }
 }
 # the latch gates meet across the channel between the two latch rows
@@ -405,35 +425,66 @@ dict for {name list} $rowpins {
 }
 
 # rails and ports as pins: a rail pin takes the trunk's x
-lappend pins [dict create net VSS x "" ys [list [expr {$ring / 2}]] layer m1 kind rail]
-lappend pins [dict create net VDD x "" ys [list [expr {($tap_y0 + $tap_y1) / 2}]] layer m1 kind rail]
+# low enough for the via's Metal1, high enough for its landings inside the cell
+lappend pins [dict create net VSS x "" ys [list [expr {$ring - 135}]] layer m1 kind rail]
+foreach t $taps {
+    lappend pins [dict create net VDD x "" ys [list [expr {([lindex $t 0] + [lindex $t 1]) / 2}]] layer m1 kind rail]
+}
 set top $height
 lappend pins [dict create net BL layer edge y $top] [dict create net BLB layer edge y $top]
 if {$iso_port} {lappend pins [dict create net ISO layer edge y $top]}
-lappend pins [dict create net Q layer edge y 0] [dict create net QB layer edge y 0] \
-    [dict create net SAE layer edge y 0]
+lappend pins [dict create net Q layer edge y 0] [dict create net QB layer edge y 0]
 
+# The rails take a trunk on each side, VSS+ and VDD+ on the right, so that
+# the wiring near X, Y, LN and RN stays mirrored.  A rail pin serves both.
 set bynet [dict create]
-foreach pin $pins {dict lappend bynet [dict get $pin net] $pin}
-set xmin 300
-set xmax [expr {$width - 300}]
-set groups {}
-foreach net {TAIL ISO} {
-    if {[dict exists $bynet $net]} {lappend groups [list net $net $xc]}
+foreach pin $pins {
+    set net [dict get $pin net]
+    if {$net in {VSS VDD}} {
+        if {[dict get $pin x] eq ""} {
+            dict lappend bynet $net $pin
+            dict lappend bynet $net+ $pin
+        } elseif {[dict get $pin x] < $xc} {
+            dict lappend bynet $net $pin
+        } else {
+            dict lappend bynet $net+ $pin
+        }
+    } else {
+        dict lappend bynet $net $pin
+    }
 }
-lappend groups {pair LN RN} {pair BL BLB} {pair X Y} {pair INP INN} {net SAE ""} {pair Q QB}
-foreach net {VSS VDD} {
-    if {[llength [dict get $bynet $net]] > 1} {lappend groups [list net $net ""]}
+if {[info exists env(TAYSIZE_VERBOSE)] && $env(TAYSIZE_VERBOSE)} {
+    dict for {net list} $bynet {puts "pins of $net: [lmap p $list {list [expr {[dict exists $p x] ? [dict get $p x] : ""}] [dict get $p layer] [expr {[dict exists $p kind] ? [dict get $p kind] : ""}]}]"}
 }
-set grouped [concat {*}[lmap g $groups {lrange $g 1 [expr {[lindex $g 0] eq "pair" ? 2 : 1}]}]]
+
+# One Metal4 column a net, mirrored about the centre for each pair.  TAIL
+# and SAE share the centre: TAIL's trunk ends in the tail row's diffusion
+# side and SAE's begins on its gate side.
+set column_pitch 410
+set columns {
+    TAIL 0 SAE 0 VDD -1 VDD+ 1 LN -2 RN 2 X -3 Y 3 INP -4 INN 4
+    BL -5 BLB 5 Q -6 QB 6 VSS -7 VSS+ 7
+}
 foreach net [dict keys $bynet] {
-    if {$net ni $grouped && [llength [dict get $bynet $net]] > 1} {error "net $net has pins but no route"}
+    if {![dict exists $columns $net] && [llength [dict get $bynet $net]] > 1} {
+        error "net $net has pins but no column"
+    }
 }
+set order {}
+foreach net {SAE LN RN X Y INP INN TAIL Q QB BL BLB VDD VDD+ VSS VSS+} {
+    if {[dict exists $bynet $net]} {
+        lappend order [list $net [expr {$xc + [dict get $columns $net] * $column_pitch}]]
+    }
+}
+# SAE has no edge: the array's enable line meets its trunk from above
+set edges [dict create BL $height BLB $height Q 0 QB 0]
+if {$iso_port} {dict set edges ISO $height}
 # TAYSIZE_ROUTE=0 leaves the signal nets unrouted (placement, ties, rails)
 # and labels no ports; such a layout is for looking at, never for sign-off
 set routed [expr {![info exists env(TAYSIZE_ROUTE)] || $env(TAYSIZE_ROUTE) ne "0"}]
 if {$routed} {
-    route_all $groups $bynet $xc $xmin $xmax
+    set taysize::layout::verbose [expr {[info exists env(TAYSIZE_VERBOSE)] && $env(TAYSIZE_VERBOSE)}]
+    route_tracks $order $bynet $edges
 }
 
 # PORTS, in the order of the port list, on the metal of the shape under them
@@ -444,10 +495,14 @@ if {$routed} {
             VSS {label_port VSS m1 $ring 0 [expr {$width - $ring}] $ring}
             VDD {label_port VDD m1 $tap_x0 $tap_y0 $tap_x1 $tap_y1}
             default {
-                set x [dict get $taysize::layout::trunk_x $port]
-                set edge [expr {$port in {BL BLB ISO} ? $height : 0}]
-                set y0 [expr {$edge == 0 ? 0 : $edge - 200}]
-                label_port $port m2 [expr {$x - 100}] $y0 [expr {$x + 100}] [expr {$y0 + 200}]
+                lassign [dict get $taysize::layout::trunks $port] x ty0 ty1
+                if {[dict exists $edges $port]} {
+                    set edge [dict get $edges $port]
+                    set y0 [expr {$edge == 0 ? 0 : $edge - 200}]
+                } else {
+                    set y0 [expr {$ty1 - 200}]
+                }
+                label_port $port m4 [expr {$x - 100}] $y0 [expr {$x + 100}] [expr {$y0 + 200}]
             }
         }
     }

@@ -428,17 +428,20 @@ proc taysize::layout::row_diff {placed} {
 # contact, gate bars of multi-finger devices, dummy ties, stubs from rail
 # contacts to the rail on the diffusion side (rail_y is the near edge of
 # that rail's Metal1, or "" when none) and ties of end dummies to the ring
-# (ring is {x_left x_right}, the inner edges of the ring's Metal1, or "").
+# (ring is {x_left x_right}, the inner edges of the ring's Metal1, or ""),
+# or of all dummies to a rail that the gates face (gate_rail_y, its near edge).
 # It registers every shape with the router and returns the pins: every
 # signal contact and gate, and rail contacts that no stub or tie reaches.
 
-proc taysize::layout::finish_row {row rails rail_y ring} {
+proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
     set side [dict get $row side]
     # direction from the diffusion towards the contact side
     set out [expr {$side eq "up" ? -1 : 1}]
     set pins {}
     set slots [dict get $row slots]
     set covered {}
+    # twice the row's centre, from the first and last contacts
+    set centre [list [expr {[lindex [dict get [lindex $slots 0] contacts] 0 0] + [lindex [dict get [lindex $slots end] contacts] end 2]}]]
     set index 0
     foreach slot $slots {
         set contacts [dict get $slot contacts]
@@ -452,15 +455,37 @@ proc taysize::layout::finish_row {row rails rail_y ring} {
             set bx0 [expr {[lindex $first 0] - 50}]
             set bx1 [expr {[lindex $last 2] + 50}]
             shape m1 $bx0 $cy0 $bx1 $cy1 $net raw
+            # a dummy takes its via on its contact away from the row's
+            # centre, so that the vias of a mirrored row stay mirrored
+            set end [expr {$index == 0 || $index == [llength $slots] - 1}]
+            set outer [expr {[lindex $first 0] + [lindex $last 2] < [lindex $centre 0] ? $first : $last}]
+            lassign $outer ox0 oy0 ox1 oy1
             foreach pad $pads {
                 lassign $pad px0 py0 px1 py1
                 shape m1 $px0 [expr {min($py0, $cy0)}] $px1 [expr {max($py1, $cy1)}] $net raw
+                # Metal1 solid from the outer contact to the pad, so that
+                # the via's Metal1 leaves no notch beside the pad
+                if {$end} {
+                    shape m1 [expr {min($ox0 - 50, $px0)}] [expr {min($py0, $cy0)}] \
+                        [expr {max($ox1 + 50, $px1)}] [expr {max($py1, $cy1)}] $net raw
+                }
             }
             foreach c $contacts {
                 lappend covered [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
             }
             set tied 0
-            if {$ring ne "" && $index == 0} {
+            if {$gate_rail_y ne ""} {
+                # gates and terminals to the rail that the gates face
+                foreach pad $pads {
+                    lassign $pad px0 py0 px1 py1
+                    if {$out < 0} {
+                        shape m1 $px0 $py1 $px1 $gate_rail_y $net raw
+                    } else {
+                        shape m1 $px0 $gate_rail_y $px1 $py0 $net raw
+                    }
+                }
+                set tied 1
+            } elseif {$ring ne "" && $index == 0} {
                 shape m1 [lindex $ring 0] $cy0 $bx1 $cy1 $net raw
                 set tied 1
             } elseif {$ring ne "" && $index == [llength $slots] - 1} {
@@ -470,7 +495,7 @@ proc taysize::layout::finish_row {row rails rail_y ring} {
             if {$rail_y ne ""} {
                 foreach c $contacts {rail_stub $c $out $rail_y}
             } elseif {!$tied} {
-                set cx [expr {([lindex $first 0] + [lindex $first 2]) / 2}]
+                set cx [expr {($ox0 + $ox1) / 2}]
                 lappend pins [dict create net $net x $cx ys [strip_ys $cy0 $cy1 $out] layer m1 kind rail out $out]
             }
         }
@@ -586,32 +611,38 @@ proc taysize::layout::rail_stub {contact out rail_y} {
 # is joined on Metal1 across the channel where the way is clear, and its
 # two pins become one with the spots of both.  top_lower is the top of the
 # lower row's gate Metal1, bottom_upper the bottom of the upper row's.
+# Joins the facing gate pins of one net in two rows with Metal1: a straight
+# bar, or two legs and a jog where a straight bar would touch another net.
+# Returns the pins with each joined pair as one pin.
 proc taysize::layout::join_facing {lower upper top_lower bottom_upper} {
     set joined {}
     set used {}
+    set ya [expr {$top_lower - 160}]
+    set yb [expr {$bottom_upper + 160}]
     foreach a $lower {
         set done 0
         foreach b $upper {
             if {[dict get $a net] ne [dict get $b net] || [dict get $a kind] ne "gate" || [dict get $b kind] ne "gate"} continue
             if {$b in $used} continue
-            set best {}
+            set net [dict get $a net]
+            set pairs {}
             foreach xa [spot_xs $a] {
                 foreach xb [spot_xs $b] {
-                    set d [expr {abs($xa - $xb)}]
-                    if {$best eq "" || $d < [lindex $best 0]} {set best [list $d $xa $xb]}
+                    lappend pairs [list [expr {abs($xa - $xb)}] $xa $xb]
                 }
             }
-            lassign $best d xa xb
-            set r [list m1 [expr {min($xa,$xb) - 105}] [expr {$top_lower - 160}] \
-                [expr {max($xa,$xb) + 105}] [expr {$bottom_upper + 160}]]
-            if {![clear_raw [list $r] [dict get $a net]]} continue
-            shape {*}$r [dict get $a net] raw
+            set join ""
+            foreach pair [lsort -integer -index 0 $pairs] {
+                lassign $pair d xa xb
+                set join [join_shapes $xa $xb $ya $yb $net]
+                if {$join ne ""} break
+            }
+            if {$join eq ""} continue
+            lassign $join rects spots
+            foreach r $rects {shape {*}$r $net raw}
             set merged $a
-            # the join's middle is the freest place for a via
-            set mx [snap [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]]
-            set my [snap [expr {($top_lower + $bottom_upper) / 2.0}]]
-            dict set merged x $mx
-            dict set merged spots [concat [list [list $mx [list $my]]] [spots $a] [spots $b]]
+            dict set merged x [lindex $spots 0 0]
+            dict set merged spots [concat $spots [spots $a] [spots $b]]
             lappend joined $merged
             lappend used $b
             set done 1
@@ -623,4 +654,41 @@ proc taysize::layout::join_facing {lower upper top_lower bottom_upper} {
         if {$b ni $used} {lappend joined $b}
     }
     return $joined
+}
+
+# Metal1 joining x xa at ya to x xb at yb, clear of other nets: {rects spots}
+# with the via spots along it, or "" when no shape fits
+proc taysize::layout::join_shapes {xa xb ya yb net} {
+    set bar [list m1 [expr {min($xa,$xb) - 105}] $ya [expr {max($xa,$xb) + 105}] $yb]
+    if {[clear_raw [list $bar] $net]} {
+        set mx [snap [expr {($xa + $xb) / 2.0}]]
+        return [list [list $bar] [list [list $mx [span_ys $ya $yb]]]]
+    }
+    # a jog 160 nm high, tried from the middle outwards
+    set my [snap [expr {($ya + $yb) / 2.0}]]
+    for {set d 0} {$my - $d - 80 >= $ya} {incr d 25} {
+        foreach yj [lsort -unique [list [expr {$my - $d}] [expr {$my + $d}]]] {
+            if {$yj + 80 > $yb} continue
+            set rects [list \
+                [list m1 [expr {$xa - 105}] $ya [expr {$xa + 105}] [expr {$yj + 80}]] \
+                [list m1 [expr {min($xa,$xb) - 105}] [expr {$yj - 80}] [expr {max($xa,$xb) + 105}] [expr {$yj + 80}]] \
+                [list m1 [expr {$xb - 105}] [expr {$yj - 80}] [expr {$xb + 105}] $yb]]
+            if {[clear_raw $rects $net]} {
+                set spots [list [list $xa [span_ys $ya [expr {$yj + 80}]]] [list $xb [span_ys [expr {$yj - 80}] $yb]]]
+                return [list $rects $spots]
+            }
+        }
+    }
+    return ""
+}
+
+# via centres on a vertical Metal1 strip from y0 to y1, middle first
+proc taysize::layout::span_ys {y0 y1} {
+    set my [snap [expr {($y0 + $y1) / 2.0}]]
+    set ys {}
+    for {set d 0} {$my - $d - 145 >= $y0 && $my + $d + 145 <= $y1} {incr d 25} {
+        lappend ys [expr {$my - $d}]
+        if {$d > 0} {lappend ys [expr {$my + $d}]}
+    }
+    return $ys
 }

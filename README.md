@@ -39,9 +39,9 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 
 ## Commands
 
-`make size` builds the sense amplifier's netlist and placement from its sizes file and prints the figures of the offset, decide and standby benches at tt with `signoff sim signoff/senseamp.toml offset decide standby --corner tt --schematic`. The layout's routing does not close yet, so for now the figures come from the schematic netlist and not from an extracted one. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`.
+`make size` builds the sense amplifier's netlist and layout from its sizes file and prints the figures of the offset, decide and standby benches at tt on the extracted netlist, with `signoff sim signoff/senseamp.toml offset decide standby --corner tt`. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`, or `--schematic` for the schematic netlist.
 
-`make test` is what CI runs: it builds every netlist and the placement of every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
+`make test` is what CI runs: it builds every netlist and every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
 
 The other targets are for designers.
 
@@ -50,8 +50,8 @@ The other targets are for designers.
 | `make netlist` | applies the sizes file to the schematic in xschem and writes build/netlist/senseamp.spice |
 | `make schematic` | as netlist, and also saves the sized schematic and copies the netlist to cells/senseamp/senseamp.spice, both to be committed |
 | `make placement` | runs the Magic layout script without routing the signal nets and writes build/layout/placed.gds, for looking at only |
-| `make layout` | runs the Magic layout script whole, which is to write build/gds/senseamp.gds; its routing does not close yet, so it fails |
-| `make views` | netlist and placement |
+| `make layout` | runs the Magic layout script, which places and routes the cell from the sizes file and writes build/gds/senseamp.gds |
+| `make views` | netlist and layout |
 | `make signoff` | `signoff run signoff/senseamp.toml`, which takes minutes |
 | `make lock` | copies the locked specification into the project (CI never runs it) |
 

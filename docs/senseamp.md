@@ -99,9 +99,41 @@ The energy of the enable drive is counted on the rising edge only. An ideal sour
 
 ## Layout
 
-The Magic script cells/senseamp/senseamp_layout.tcl draws the cell from the sizes file with the kit's device generator and checks every drawn finger against the file. The width is two bitcell column pitches, 6.84 um (see the floorplan note). The devices stand in eight mirrored rows, each matched row with a dummy at both ends whose terminals are all on the rail. A ptap guard ring to VSS runs round the cell, and the pmos rows share one NWell with an ntap rail to VDD.
+The Magic script cells/senseamp/senseamp_layout.tcl places and routes the cell from the sizes file with the kit's device generator, and it checks every drawn finger against the file. The width is two bitcell column pitches, 6.84 um (see the floorplan note). A ptap guard ring to VSS runs round the cell. Its activ stands 30 nm inside the cell's edge, because the kit grows pSD 30 nm round it, so that the bounding box is exactly two pitches wide.
 
-The placement builds and is clean in Magic's DRC (`make placement`, which prints `magic drc: 0`). The routing does not close yet. The router runs vertical trunks on Metal4 with jogs on Metal3 and Metal2, and it fails at the latch cross-coupling, where the pins of LN and RN alternate with other nets 0.255 um apart. Until it closes, the configuration names no layout, `signoff run` judges every row on the schematic netlist only, and DRC, LVS and extraction do not run. The placement alone stands 6.84 um by 18.23 um, 124.7 um2, so the area row is missed by about half before any routing. The input pair folds into two rows and the tail takes a row of its own, and a flatter floorplan is part of the routing work.
+The devices stand in eight mirrored rows, with an ntap rail to VDD below and above the pmos rows, which share one NWell. From the bottom:
+
+| row | devices | gates |
+| --- | --- | --- |
+| cap | MNCAP_L, MNCAP_R | up |
+| in0, in1, in2 | MNIN_L, MNIN_R, eight fingers each folded over three rows | up |
+| t | MNOUT_L, MNTAIL, MNOUT_R | up |
+| ln | MNLAT_L, MNLAT_R | up |
+| lp | MPLAT_L, MPRST_L, MPRST_R, MPLAT_R | down |
+| ntap | | |
+| rx | MPOUT_L, MPRSTX_L, MPRSTX_R, MPOUT_R | up |
+| iso | MPISO_L, MPISO_R | up |
+| ntap | | |
+
+Each matched row has a dummy at both ends, and the tail has one on each side. A dummy has all its terminals on the rail. The nmos dummies at the row ends tie to the ring, and the isolation row's dummies tie their gates to the upper ntap.
+
+Every signal net has one vertical Metal4 trunk in a column of its own. The columns are 0.41 um apart and mirrored about the cell's centre for each pair. TAIL and SAE share the centre column, because TAIL's trunk ends below the tail row and SAE's begins above it. VSS and VDD take a trunk on each side of the centre, so that the wiring next to X, Y, LN and RN is mirrored too. Each pin reaches its trunk through a Via1 on its own Metal1 and a horizontal Metal2 or Metal3 wire at a free height.
+
+| port | layer | where |
+| --- | --- | --- |
+| BL, BLB | Metal4 | trunks run to the top edge |
+| Q, QB | Metal4 | trunks run to the bottom edge |
+| SAE | Metal4 | top end of the centre trunk, where an enable line on a higher metal can cross the row of amplifiers |
+| VSS | Metal1 | bottom of the guard ring |
+| VDD | Metal1 | lower ntap |
+
+Three choices in the latch region are not what the row picture suggests.
+
+- The latch pmos row puts the two SAE reset devices in the middle, so that their gates share one bar under the SAE trunk and each latch pmos gate stands over the nmos gate of its own net.
+- The facing gates of LN and of RN are joined on Metal1 across the channel between the two latch rows, with a jog where a straight bar would come too near an SAE pad. LN, RN and SAE all cross this channel, so it is one track, 0.41 um, wider than the other channels.
+- The isolation row's dummies tie to an ntap of their own, because a VDD wire from them would have to cross BL, INP and SAE.
+
+`make layout` builds the cell with no error in Magic's DRC. The cell stands 6.84 um by 19.79 um, 135.4 um2, against the area row's 80 um2. The input pair alone takes three rows, and a flatter floorplan is left to the sizing loop, which sets the fingers that the rows hold.
 
 ## Results
 
