@@ -133,34 +133,45 @@ Three choices in the latch region are not what the row picture suggests.
 - The facing gates of LN and of RN are joined on Metal1 across the channel between the two latch rows, with a jog where a straight bar would come too near an SAE pad. LN, RN and SAE all cross this channel, so it is one track, 0.41 um, wider than the other channels.
 - The isolation row's dummies tie to an ntap of their own, because a VDD wire from them would have to cross BL, INP and SAE.
 
-`make layout` builds the cell with no error in Magic's DRC. The cell stands 6.84 um by 19.79 um, 135.4 um2, against the area row's 80 um2. The input pair alone takes three rows, and a flatter floorplan is left to the sizing loop, which sets the fingers that the rows hold.
+`make layout` builds the cell with no error in Magic's DRC. In the CI run of the results below, the kit's KLayout DRC deck found no violation, LVS matched 19 devices and 7 ports, and extraction gave 44.5 fF of wiring capacitance. The cell stands 6.84 um by 19.79 um, 135.36 um2, against the area row's 80 um2. The input pair alone takes three rows, and a flatter floorplan is left to the sizing loop, which sets the fingers that the rows hold.
 
 ## Results
 
-The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit 225797e, pinned to cores 0 and 1. All figures are from the schematic netlist, because the layout is not routed. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples. The energy row is specified at tt only. The standby rows are at 27 C and at 85 C at each process corner.
+The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit e3d23d2, pinned to cores 0 and 1. Every figure is from the netlist that `signoff` extracts from the layout, with 44.5 fF of wiring capacitance and no wire resistance. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples. The delay, energy and kickback entries are the worse of the two input senses. The energy row is specified at tt only, and the standby rows are at 27 C and at 85 C at each process corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 8 | 9.25 | 7.65 | 8.50 | 10.1 | 12.2 |
-| offset_spread (mV) | within -24 and 24 | -28.8 to 26.7 | -24.0 to 21.9 | -26.6 to 24.4 | -31.3 to 29.3 | -37.9 to 35.5 |
-| delay (ps) | at most 400 | 169.4 | 369.0 | 287.7 | 111.0 | 113.2 |
-| energy (fJ) | at most 60 | 56.9 | | | | |
-| standby at 27 C (nA) | at most 10 | 0.134 | 0.0099 | 0.0099 | 1.19 | 1.19 |
-| kickback (mV) | at most 20 | 6.81 | 5.21 | 5.23 | 8.65 | 7.73 |
-| standby at 85 C (nA), stretch | at most 10 | 1.44 | 0.13 | 0.13 | 9.42 | 9.42 |
-| area (um2) | at most 80 | not measured, no routed layout | | | | |
+| offset_sigma (mV) | at most 8 | 6.34 | 5.81 | 6.01 | 6.67 | 7.75 |
+| offset_spread (mV) | within -24 and 24 | -18.6 to 19.5 | -17.8 to 17.1 | -18.0 to 18.0 | -19.1 to 20.9 | -21.6 to 24.9 |
+| delay (ps) | at most 400 | 248.9 | 632.3 | 452.6 | 157.0 | 165.4 |
+| energy (fJ) | at most 60 | 86.9 | | | | |
+| standby at 27 C (nA) | at most 10 | 0.131 | 0.0092 | 0.0092 | 1.17 | 1.17 |
+| kickback (mV) | at most 20 | 13.6 | 12.7 | 12.9 | 14.1 | 15.0 |
+| standby at 85 C (nA), stretch | at most 10 | 1.43 | 0.129 | 0.129 | 9.40 | 9.40 |
+| area (um2) | at most 80 | 135.36 | | | | |
 | offset after ageing (mV), stretch | at most 8 | not measured, no aged bench | | | | |
 
-Both offset rows are missed at tt, ss_hot, ff_cold and ff_hot, by up to 4.2 mV of sigma at ff_hot. Delay at ss_cold leaves 31 ps and energy 3.1 fJ of margin at schematic level, and extraction will add wiring capacitance to both, so these two rows are the ones most at risk once the layout is routed. Kickback leaves more than half its limit.
+Four rows are unmet, and each stands on the pending list with its figure.
+
+| row | worst | gap |
+| --- | --- | --- |
+| delay | 632.3 ps at ss_cold | 232 ps, 58% over the limit, and 53 ps over at ss_hot |
+| energy | 86.9 fJ at tt | 26.9 fJ, 45% over |
+| area | 135.36 um2 | 55.4 um2, 69% over |
+| offset_spread | 24.87 mV at ff_hot | 0.87 mV over |
+
+Extraction moved the rows a long way from the schematic figures of commit 225797e. Delay at ss_cold rose from 369 ps to 632 ps, energy from 56.9 fJ to 86.9 fJ and kickback at tt from 6.8 mV to 13.6 mV, while offset sigma at ff_hot fell from 12.2 mV to 7.75 mV. Summing the capacitors of the extracted netlist by net gives 8.9 fF of wiring on each of X and Y, the largest share of it coupling to the input gates inside the folded input pair. A larger C_X lengthens the integration phase, t_int = 2 C_X V_TN / I_T, which delays the decision. The same longer integration gives the input pair more gain before the latch turns on, which lowers the latch's share of the offset. Both X and Y swing the full supply in every decision, so their 17.9 fF cost about 17.9 fF times (1.2 V)^2, or 26 fJ, of the 30 fJ rise in energy.
+
+Kickback, which the issue named as a row at risk, holds with 5 mV of margin at ff_hot. Delay at ss_cold, the other, is the largest miss. Closing it means less wiring on X and Y and a flatter floorplan, which the sizing loop on extracted netlists has to weigh against the offset rows.
 
 ## CI time
 
-We ran `.ci/run` on a clean clone with CI=true and an empty HOME folder, pinned with `taskset -c 0,1`, and it took 3 minutes 59 seconds of wall time, about 8 core-minutes.
+We ran `.ci/run` on a clean clone of commit e3d23d2 with CI=true and an empty HOME folder, pinned with `taskset -c 0,1`. It took 15 minutes 22 seconds of wall time, about 31 core-minutes.
 
 | part | measured | budget |
 | --- | --- | --- |
-| builds and the project's own tests | under 1 minute of wall time, pytest 21 s | 20 core-minutes |
-| senseamp sign-off run, no faults yet | 208 s of the spec check on 2 cores, about 7 core-minutes | 40 core-minutes |
-| CI whole | 3 minutes 59 seconds on 2 cores, about 8 core-minutes | 120 core-minutes |
+| builds and the project's own tests | under 1 minute of wall time, pytest 38 s | 20 core-minutes |
+| senseamp sign-off run, no faults yet | DRC, LVS and extraction 23 s, the spec check 859 s on 2 cores, about 29 core-minutes | 40 core-minutes |
+| CI whole | 15 minutes 22 seconds on 2 cores, about 31 core-minutes | 120 core-minutes |
 
-These figures leave out what extraction, DRC and LVS of a routed layout will add, the 40-sample offset rows on the extracted netlist at five corners, and the planted faults. The offset search costs about 11 transients a sample.
+The extracted netlist made the spec check about four times slower than the schematic netlist did, 859 s against 208 s in the CI run of commit 225797e. The planted faults are not in these figures yet, and each fault that `signoff` re-runs adds a share of the spec check. The offset search costs about 11 transients a sample.
