@@ -41,8 +41,8 @@ proc taysize::layout::index_shapes {} {
     foreach s $shapes {dict lappend bylayer [lindex $s 0] $s}
 }
 
-# records a shape that the router must keep clear of (and paints it unless
-# paint is 0)
+# records a shape that the router must keep clear of, and paints it as it
+# is (raw), grown to the minimum area (grow) or not at all (none)
 proc taysize::layout::shape {layer x0 y0 x1 y1 net {mode grow}} {
     variable shapes
     lassign [list [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] \
@@ -69,7 +69,7 @@ proc taysize::layout::too_close {a b space} {
     return [expr {$dx * $dx + $dy * $dy < $space * $space}]
 }
 
-# the rectangles that a via of level 1 or 2 at x y draws: lower metal,
+# the rectangles that a via of level 1, 2 or 3 at x y draws: lower metal,
 # cut, upper metal; dir h or v gives the endcap direction of each metal
 proc taysize::layout::via_rects {level x y lowerdir upperdir} {
     set lower m$level
@@ -105,6 +105,11 @@ proc taysize::layout::grown {layer x0 y0 x1 y1} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# a trunk named NET+ belongs to NET
+proc taysize::layout::same_net {a b} {
+    return [expr {[string trimright $a +] eq [string trimright $b +]}]
+}
+
 proc taysize::layout::clear_raw {candidates net} {
     variable bylayer
     variable spacing
@@ -114,7 +119,7 @@ proc taysize::layout::clear_raw {candidates net} {
         set space [dict get $spacing $layer]
         if {![dict exists $bylayer $layer]} continue
         foreach s [dict get $bylayer $layer] {
-            if {[string trimright [lindex $s 5] +] eq [string trimright $net +]} continue
+            if {[same_net [lindex $s 5] $net]} continue
             if {[too_close [list $x0 $y0 $x1 $y1] [lrange $s 1 4] $space]} {
                 set blocker [list $c $s]
                 return 0
@@ -206,7 +211,7 @@ proc taysize::layout::clear_own {rects net} {
         set space [dict get $spacing $layer]
         if {[covered $c $net]} continue
         foreach s [dict get $bylayer $layer] {
-            if {[string trimright [lindex $s 5] +] ne [string trimright $net +]} continue
+            if {![same_net [lindex $s 5] $net]} continue
             lassign $s l u0 v0 u1 v1
             set dx [expr {max($x0,$u0) - min($x1,$u1)}]
             set dy [expr {max($y0,$v0) - min($y1,$v1)}]
@@ -240,7 +245,7 @@ proc taysize::layout::covered {c net} {
     variable bylayer
     lassign $c layer x0 y0 x1 y1
     foreach s [dict get $bylayer $layer] {
-        if {[string trimright [lindex $s 5] +] ne [string trimright $net +]} continue
+        if {![same_net [lindex $s 5] $net]} continue
         lassign $s l u0 v0 u1 v1
         if {$u0 <= $x0 && $u1 >= $x1 && $v0 <= $y0 && $v1 >= $y1} {return 1}
     }
@@ -265,7 +270,7 @@ proc taysize::layout::bridged_drawn {a b net} {
     # corner to corner gaps are left to the spacing check
     if {$g0 > $g1 || $h0 > $h1} {return 0}
     foreach s [dict get $bylayer $layer] {
-        if {[string trimright [lindex $s 5] +] ne [string trimright $net +]} continue
+        if {![same_net [lindex $s 5] $net]} continue
         lassign $s l s0 t0 s1 t1
         if {$s0 <= $g0 && $s1 >= $g1 && $t0 <= $h0 && $t1 >= $h1} {return 1}
     }
@@ -284,7 +289,7 @@ proc taysize::layout::record {rects net} {
     }
 }
 
-# joins one pin to the trunk of its net at column tx; returns the Via2 y
+# joins one pin to the trunk of its net at column tx; returns the wire's y
 proc taysize::layout::link_pin {pin net tx} {
     variable trunks
     variable blocker

@@ -441,7 +441,7 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
     set slots [dict get $row slots]
     set covered {}
     # twice the row's centre, from the first and last contacts
-    set centre [list [expr {[lindex [dict get [lindex $slots 0] contacts] 0 0] + [lindex [dict get [lindex $slots end] contacts] end 2]}]]
+    set centre2 [expr {[lindex [dict get [lindex $slots 0] contacts] 0 0] + [lindex [dict get [lindex $slots end] contacts] end 2]}]
     set index 0
     foreach slot $slots {
         set contacts [dict get $slot contacts]
@@ -458,7 +458,7 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
             # a dummy takes its via on its contact away from the row's
             # centre, so that the vias of a mirrored row stay mirrored
             set end [expr {$index == 0 || $index == [llength $slots] - 1}]
-            set outer [expr {[lindex $first 0] + [lindex $last 2] < [lindex $centre 0] ? $first : $last}]
+            set outer [expr {[lindex $first 0] + [lindex $last 2] < $centre2 ? $first : $last}]
             lassign $outer ox0 oy0 ox1 oy1
             foreach pad $pads {
                 lassign $pad px0 py0 px1 py1
@@ -608,12 +608,10 @@ proc taysize::layout::rail_stub {contact out rail_y} {
 }
 
 # Two rows whose gate sides face each other: a gate net with pins in both
-# is joined on Metal1 across the channel where the way is clear, and its
-# two pins become one with the spots of both.  top_lower is the top of the
-# lower row's gate Metal1, bottom_upper the bottom of the upper row's.
-# Joins the facing gate pins of one net in two rows with Metal1: a straight
-# bar, or two legs and a jog where a straight bar would touch another net.
-# Returns the pins with each joined pair as one pin.
+# is joined on Metal1 across the channel where the way is clear, by a
+# straight bar or by two legs and a jog, and its two pins become one with
+# the spots of both.  top_lower is the top of the lower row's gate Metal1,
+# bottom_upper the bottom of the upper row's.
 proc taysize::layout::join_facing {lower upper top_lower bottom_upper} {
     set joined {}
     set used {}
@@ -662,7 +660,7 @@ proc taysize::layout::join_shapes {xa xb ya yb net} {
     set bar [list m1 [expr {min($xa,$xb) - 105}] $ya [expr {max($xa,$xb) + 105}] $yb]
     if {[clear_raw [list $bar] $net]} {
         set mx [snap [expr {($xa + $xb) / 2.0}]]
-        return [list [list $bar] [list [list $mx [span_ys $ya $yb]]]]
+        return [list [list $bar] [list [list $mx [strip_ys $ya $yb 1]]]]
     }
     # a jog 160 nm high, tried from the middle outwards
     set my [snap [expr {($ya + $yb) / 2.0}]]
@@ -674,21 +672,10 @@ proc taysize::layout::join_shapes {xa xb ya yb net} {
                 [list m1 [expr {min($xa,$xb) - 105}] [expr {$yj - 80}] [expr {max($xa,$xb) + 105}] [expr {$yj + 80}]] \
                 [list m1 [expr {$xb - 105}] [expr {$yj - 80}] [expr {$xb + 105}] $yb]]
             if {[clear_raw $rects $net]} {
-                set spots [list [list $xa [span_ys $ya [expr {$yj + 80}]]] [list $xb [span_ys [expr {$yj - 80}] $yb]]]
+                set spots [list [list $xa [strip_ys $ya [expr {$yj + 80}] 1]] [list $xb [strip_ys [expr {$yj - 80}] $yb 1]]]
                 return [list $rects $spots]
             }
         }
     }
     return ""
-}
-
-# via centres on a vertical Metal1 strip from y0 to y1, middle first
-proc taysize::layout::span_ys {y0 y1} {
-    set my [snap [expr {($y0 + $y1) / 2.0}]]
-    set ys {}
-    for {set d 0} {$my - $d - 145 >= $y0 && $my + $d + 145 <= $y1} {incr d 25} {
-        lappend ys [expr {$my - $d}]
-        if {$d > 0} {lappend ys [expr {$my + $d}]}
-    }
-    return $ys
 }

@@ -141,9 +141,9 @@ The table gives every row at every corner from the run of `.ci/run` on a clean c
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 8 | 6.34 | 5.81 | 6.01 | 6.67 | 7.75 |
-| offset_spread (mV) | within -24 and 24 | -18.6 to 19.5 | -17.8 to 17.1 | -18.0 to 18.0 | -19.1 to 20.9 | -21.6 to 24.9 |
-| delay (ps) | at most 400 | 248.9 | 632.3 | 452.6 | 157.0 | 165.4 |
+| offset_sigma (mV) | at most 8 | 6.34 | 5.81 | 6.01 | 6.66 | 7.74 |
+| offset_spread (mV) | within -24 and 24 | -18.6 to 19.4 | -17.8 to 17.1 | -18.0 to 18.0 | -19.1 to 20.9 | -21.6 to 24.8 |
+| delay (ps) | at most 400 | 248.9 | 632.5 | 452.7 | 157.0 | 165.4 |
 | energy (fJ) | at most 60 | 86.9 | | | | |
 | standby at 27 C (nA) | at most 10 | 0.131 | 0.0092 | 0.0092 | 1.17 | 1.17 |
 | kickback (mV) | at most 20 | 13.6 | 12.7 | 12.9 | 14.1 | 15.0 |
@@ -155,12 +155,12 @@ Four rows are unmet, and each stands on the pending list with its figure.
 
 | row | worst | gap |
 | --- | --- | --- |
-| delay | 632.3 ps at ss_cold | 232 ps, 58% over the limit, and 53 ps over at ss_hot |
+| delay | 632.5 ps at ss_cold | 233 ps, 58% over the limit, and 53 ps over at ss_hot |
 | energy | 86.9 fJ at tt | 26.9 fJ, 45% over |
 | area | 135.36 um2 | 55.4 um2, 69% over |
-| offset_spread | 24.87 mV at ff_hot | 0.87 mV over |
+| offset_spread | 24.85 mV at ff_hot | 0.85 mV over |
 
-Extraction moved the rows a long way from the schematic figures of commit 225797e. Delay at ss_cold rose from 369 ps to 632 ps, energy from 56.9 fJ to 86.9 fJ and kickback at tt from 6.8 mV to 13.6 mV, while offset sigma at ff_hot fell from 12.2 mV to 7.75 mV. Summing the capacitors of the extracted netlist by net gives 8.9 fF of wiring on each of X and Y, the largest share of it coupling to the input gates inside the folded input pair. A larger C_X lengthens the integration phase, t_int = 2 C_X V_TN / I_T, which delays the decision. The same longer integration gives the input pair more gain before the latch turns on, which lowers the latch's share of the offset. Both X and Y swing the full supply in every decision, so their 17.9 fF cost about 17.9 fF times (1.2 V)^2, or 26 fJ, of the 30 fJ rise in energy.
+Extraction moved the rows a long way from the schematic figures of commit 225797e. Delay at ss_cold rose from 369 ps to 633 ps, energy from 56.9 fJ to 86.9 fJ and kickback at tt from 6.8 mV to 13.6 mV, while offset sigma at ff_hot fell from 12.2 mV to 7.74 mV. Summing the capacitors of the extracted netlist by net gives 8.9 fF of wiring on each of X and Y, the largest share of it coupling to the input gates inside the folded input pair. A larger C_X lengthens the integration phase, t_int = 2 C_X V_TN / I_T, which delays the decision. The same longer integration gives the input pair more gain before the latch turns on, which lowers the latch's share of the offset. Both X and Y swing the full supply in every decision, so their 17.9 fF cost about 17.9 fF times (1.2 V)^2, or 26 fJ, of the 30 fJ rise in energy.
 
 Kickback, which the issue named as a row at risk, holds with 5 mV of margin at ff_hot. Delay at ss_cold, the other, is the largest miss. Closing it means less wiring on X and Y and a flatter floorplan, which the sizing loop on extracted netlists has to weigh against the offset rows.
 
