@@ -137,7 +137,7 @@ Three choices in the latch region are not what the row picture suggests.
 
 ## Results
 
-The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit e3d23d2, pinned to cores 0 and 1. Every figure is from the netlist that `signoff` extracts from the layout, with 44.5 fF of wiring capacitance and no wire resistance. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples. The delay, energy and kickback entries are the worse of the two input senses. The energy row is specified at tt only, and the standby rows are at 27 C and at 85 C at each process corner.
+The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit 59ba82a, pinned to cores 0 and 1. Every figure is from the netlist that `signoff` extracts from the layout, with 44.5 fF of wiring capacitance and no wire resistance. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples. The delay, energy and kickback entries are the worse of the two input senses. The energy row is specified at tt only, and the standby rows are at 27 C and at 85 C at each process corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -166,12 +166,12 @@ Kickback, which the issue named as a row at risk, holds with 5 mV of margin at f
 
 ## CI time
 
-We ran `.ci/run` on a clean clone of commit e3d23d2 with CI=true and an empty HOME folder, pinned with `taskset -c 0,1`. It took 15 minutes 22 seconds of wall time, about 31 core-minutes.
+We ran `.ci/run` on a clean clone of commit 59ba82a with CI=true and an empty HOME folder, pinned with `taskset -c 0,1`. It took 14 minutes 57 seconds of wall time, about 30 core-minutes.
 
 | part | measured | budget |
 | --- | --- | --- |
-| builds and the project's own tests | under 1 minute of wall time, pytest 38 s | 20 core-minutes |
-| senseamp sign-off run, no faults yet | DRC, LVS and extraction 23 s, the spec check 859 s on 2 cores, about 29 core-minutes | 40 core-minutes |
-| CI whole | 15 minutes 22 seconds on 2 cores, about 31 core-minutes | 120 core-minutes |
+| builds and the project's own tests | under 1 minute of wall time, pytest 30 s | 20 core-minutes |
+| senseamp sign-off run, no faults yet | DRC, LVS and extraction 23 s, the spec check 843 s on 2 cores, about 29 core-minutes | 40 core-minutes |
+| CI whole | 14 minutes 57 seconds on 2 cores, about 30 core-minutes | 120 core-minutes |
 
-The extracted netlist made the spec check about four times slower than the schematic netlist did, 859 s against 208 s in the CI run of commit 225797e. The planted faults are not in these figures yet, and each fault that `signoff` re-runs adds a share of the spec check. The offset search costs about 11 transients a sample.
+The extracted netlist made the spec check about four times slower than the schematic netlist did, 843 s against 208 s in the CI run of commit 225797e. The planted faults are not in these figures yet, and each fault that `signoff` re-runs adds a share of the spec check. The offset search costs about 11 transients a sample.
