@@ -22,7 +22,7 @@ XSCHEM := xschem -r -q -x -s --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON := build/venv/bin/python
 
-.PHONY: views netlist schematic layout placement test size lock signoff
+.PHONY: views netlist schematic layout placement test test-step size lock signoff
 
 views: netlist layout
 
@@ -75,6 +75,11 @@ placement:
 test: views
 	@test -x $(PYTHON) || { echo "make: no $(PYTHON), run .ci/run or make the venv with requirements.txt"; exit 1; }
 	$(PYTHON) -m pytest -ra tests
+
+# The step routine's acceptance on known quadratics, also run by a planted fault
+test-step:
+	@status=0; for case in isotropic anisotropic bound; do \
+		tclsh tests/cases/step/$$case.tcl || status=1; done; exit $$status
 
 # FIGURES
 # signoff extracts the layout and simulates the extracted netlist
