@@ -1,0 +1,177 @@
+namespace eval taysize {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# An error that the command line prints as it is, without a stack
+proc taysize::fail {message} {
+    return -code error -errorcode {TAYSIZE} $message
+}
+
+proc taysize::path {relative} {
+    variable root
+    return [file join $root $relative]
+}
+
+proc taysize::read_text {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path is not a readable file"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# Writes beside the target and renames, so that a failed run leaves no partial file
+proc taysize::write_atomic {path text} {
+    if {[file isdirectory $path]} {
+        fail "$path is a folder"
+    }
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    try {
+        set channel [open $partial w]
+        try {
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+        file rename -force $partial $path
+    } on error {message options} {
+        file delete -force $partial
+        return -options $options $message
+    }
+}
+
+# Cores to use: JOBS where set, else what this process may run on
+proc taysize::jobs {} {
+    if {[info exists ::env(JOBS)] && $::env(JOBS) ne ""} {
+        set jobs $::env(JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            fail "JOBS='$jobs' is not a positive whole number"
+        }
+        return $jobs
+    }
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        return 1
+    }
+    return $cores
+}
+
+# LIMITS FILE
+# The locked limits files use a small part of TOML: comments, key = value with
+# strings, numbers, booleans, arrays and inline tables, and [[table]] arrays.
+# Anything else is an error, so that a row is never silently lost.
+
+proc taysize::read_limits {path} {
+    set limits [dict create]
+    set table {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> name]} {
+            dict lappend limits $name [dict create]
+            set table $name
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key text]} {
+            fail "$path:$number: cannot read '$line'"
+        }
+        set rest [string trim $text]
+        if {[catch {toml_value rest} value] || ![regexp {^\s*(#.*)?$} $rest]} {
+            fail "$path:$number: cannot read the value of $key in '$line'"
+        }
+        if {$table eq ""} {
+            if {[dict exists $limits $key]} {
+                fail "$path:$number: $key given twice"
+            }
+            dict set limits $key $value
+        } else {
+            set entries [dict get $limits $table]
+            set entry [lindex $entries end]
+            if {[dict exists $entry $key]} {
+                fail "$path:$number: $key given twice in one \[\[$table\]\]"
+            }
+            dict set entry $key $value
+            lset entries end $entry
+            dict set limits $table $entries
+        }
+    }
+    return $limits
+}
+
+# Reads one value from the front of the named variable and leaves the rest
+proc taysize::toml_value {textName} {
+    upvar 1 $textName text
+    set text [string trimleft $text]
+    if {[regexp {^"([^"\\]*)"(.*)$} $text -> value text]} {
+        return $value
+    }
+    if {[regexp {^(true|false)(.*)$} $text -> value text]} {
+        return [expr {$value eq "true"}]
+    }
+    if {[regexp {^([-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)(.*)$} $text -> value text]} {
+        return $value
+    }
+    if {[string index $text 0] eq "\["} {
+        set text [string range $text 1 end]
+        set values {}
+        while 1 {
+            set text [string trimleft $text]
+            if {[string index $text 0] eq "\]"} break
+            lappend values [toml_value text]
+            set text [string trimleft $text]
+            if {[string index $text 0] eq ","} {
+                set text [string range $text 1 end]
+            } elseif {[string index $text 0] ne "\]"} {
+                error "expected , or \]"
+            }
+        }
+        set text [string range $text 1 end]
+        return $values
+    }
+    if {[string index $text 0] eq "\{"} {
+        set text [string range $text 1 end]
+        set values [dict create]
+        while 1 {
+            set text [string trimleft $text]
+            if {[string index $text 0] eq "\}"} break
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $text -> key text]} {
+                error "expected a key"
+            }
+            dict set values $key [toml_value text]
+            set text [string trimleft $text]
+            if {[string index $text 0] eq ","} {
+                set text [string range $text 1 end]
+            } elseif {[string index $text 0] ne "\}"} {
+                error "expected , or \}"
+            }
+        }
+        set text [string range $text 1 end]
+        return $values
+    }
+    error "no value"
+}
+
+# The row of the given name, or an error
+proc taysize::limit_row {limits name} {
+    foreach row [dict get $limits spec] {
+        if {[dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    fail "the limits file has no row $name"
+}
+
+proc taysize::corner {limits name} {
+    foreach corner [dict get $limits corner] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    fail "the limits file has no corner $name"
+}

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[spec]
+name = "delay"
+max = 400

@@ -1,0 +1,6 @@
+kind = "analog"
+
+[[spec]]
+name = "delay"
+max = 400
+max = 300
