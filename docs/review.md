@@ -7,11 +7,11 @@ This table follows each finding of the design review of the plan, DR1 to DR8, an
 | finding | handled in | covered by |
 | --- | --- | --- |
 | DR1, offset search cannot reach the double-width fault | benches/senseamp/offset.sp brackets from 20 mV, doubling to 300 mV, then bisects to 0.1 mV; its measures are in the bench's may_fail | tests/test_offset.py: planted 120 mV and 280 mV are printed, one input device at double width prints beyond 24 mV, a planted 320 mV prints nothing and fails. The planted [[fault]] entry is not built yet (sizing loop issue) |
-| DR2, plain ngspice draws a new sample at every reset | benches set no seed, and every sign-off figure comes from `signoff`, which keeps the sample across reset | the 40-sample offset rows of `signoff run`. taysize's own Monte Carlo and the loop's use of `signoff sim` are not built yet (sizing tool issue) |
-| DR3, Monte Carlo inside every sizing evaluation | not built yet | sizing loop issue |
+| DR2, plain ngspice draws a new sample at every reset | benches set no seed, and every sign-off figure comes from `signoff`, which keeps the sample across reset. taysize's own Monte Carlo, the mismatch constant, runs one sample per ngspice process with a seed from a fixed list | the 40-sample offset rows of `signoff run`, and tests/test_mismatch.py (a short run repeats exactly, two seeds differ). The loop's use of `signoff sim` is not built yet (sizing loop issue) |
+| DR3, Monte Carlo inside every sizing evaluation | the measured mismatch constant that the loop's Pelgrom estimate will use (sizing/mismatch.txt, from `bin/taysize mismatch`) | tests/test_mismatch.py compares it with the kit's parameter. The estimate inside the loop and the confirmation runs are not built yet (sizing loop issue) |
 | DR4, CI cannot end within 60 minutes on two cores | budgets in core-minutes, CI timed under `taskset -c 0,1` | the CI time section of the sense amplifier note |
-| DR5, step routine's test answer and conditioning | not built yet | sizing tool issue |
-| DR6, the stop rule F = 0 is never met | not built yet | sizing tool issue |
+| DR5, step routine's test answer and conditioning | lib/taysize/step.tcl: log-width variables, components at active bounds zeroed, the best point kept, c halved when F rises, stalled reported apart from converged | tests/test_step.py: the exact factor (1 - c/2) on an isotropic quadratic, F of the kept point falling on anisotropic quadratics of curvature ratio 4 and 100, a stop at an active bound reported as stalled, and the flipped-gradient patch, which fails them on a copy. The same patch is a planted fault of signoff/senseamp.toml |
+| DR6, the stop rule F = 0 is never met | the step routine stops as converged when every row holds with half the target margin | tests/test_step.py: a margin of exactly half the target converges and one just under it does not |
 | DR7, tail behind two inverters misses 400 ps at ss_cold | direct drive from SAE, chosen by the enable-path sweep | studies/enable_path/ and the enable path section of the sense amplifier note |
 | DR8, sizes faults do not reach the built views | the sizes file holds finger width on the 10 nm grid and finger count, and `make views` builds the netlist and the layout from it with relative paths | tests/test_build.py (grid, built netlist equals committed, bad sizes files fail). The sizes faults with their build command are not built yet (sizing loop issue) |
 
