@@ -6,6 +6,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "lib/taysize"
+TAYSIZE = ROOT / "bin/taysize"
 
 
 def require_tool(name):
@@ -69,3 +71,24 @@ def size_schematic(root, pdk_root, xschem, tool_env):
         )
 
     return run
+
+
+@pytest.fixture(scope="session")
+def tclsh():
+    return require_tool("tclsh")
+
+
+def run_tcl(tclsh, parts, body, env=None, timeout=300):
+    """Runs body after sourcing the named parts of lib/taysize; an error prints 'error: ...' and exits 1."""
+    script = "".join(f"source {LIBRARY / part}.tcl\n" for part in parts)
+    script += "if {[catch {\n" + body + "\n} message]} {puts \"error: $message\"; exit 1}\n"
+    return subprocess.run(
+        [tclsh], input=script, capture_output=True, text=True, timeout=timeout, env=env, cwd=ROOT
+    )
+
+
+def run_taysize(*arguments, env=None, timeout=300):
+    return subprocess.run(
+        [str(TAYSIZE), *arguments], capture_output=True, text=True, timeout=timeout,
+        stdin=subprocess.DEVNULL, cwd=ROOT, env=env,
+    )

@@ -1,15 +1,11 @@
 import math
 import os
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_taysize, run_tcl
 
-TAYSIZE = ROOT / "bin/taysize"
-LIBRARY = ROOT / "lib/taysize"
 CASES = ROOT / "tests/cases/firstcut"
 LIMITS = ROOT / "signoff/senseamp.limits.toml"
 COMMITTED = ROOT / "cells/senseamp/senseamp.sizes"
@@ -22,33 +18,17 @@ MINIMUM_LENGTH = 0.13
 
 
 @pytest.fixture(scope="session")
-def tclsh():
-    path = shutil.which("tclsh")
-    if path is None:
-        pytest.fail("tclsh is not on PATH")
-    return path
-
-
-@pytest.fixture(scope="session")
 def env(pdk_root, ngspice):
     return dict(os.environ, PDK_ROOT=str(pdk_root), PDK="ihp-sg13g2", JOBS="2")
 
 
 def firstcut(env, *arguments):
-    return subprocess.run(
-        [str(TAYSIZE), "firstcut", *arguments], capture_output=True, text=True, timeout=120,
-        stdin=subprocess.DEVNULL, cwd=ROOT, env=env,
-    )
+    return run_taysize("firstcut", *arguments, env=env, timeout=120)
 
 
 def tcl(tclsh, body):
     """Runs body with the first cut's package sourced."""
-    parts = ["common", "ngspice", "mismatch", "firstcut", "layout/sizes"]
-    script = "".join(f"source {LIBRARY / part}.tcl\n" for part in parts)
-    script += "if {[catch {\n" + body + "\n} message]} {puts \"error: $message\"; exit 1}\n"
-    result = subprocess.run(
-        [tclsh], input=script, capture_output=True, text=True, timeout=60, cwd=ROOT
-    )
+    result = run_tcl(tclsh, ["common", "ngspice", "mismatch", "firstcut", "layout/sizes"], body, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 

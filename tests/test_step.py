@@ -3,9 +3,8 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import LIBRARY, ROOT
 
-LIBRARY = ROOT / "lib/taysize"
 SCRIPTS = ROOT / "tests/cases/step"
 FLIPPED = ROOT / "tests/faults/flipped_gradient.patch"
 
@@ -46,14 +45,6 @@ DESCENT = [
     ("anisotropic", "ratio4"), ("anisotropic", "ratio100"),
     ("bound", "lower"), ("bound", "upper"),
 ]
-
-
-@pytest.fixture(scope="session")
-def tclsh():
-    path = shutil.which("tclsh")
-    if path is None:
-        pytest.fail("tclsh is not on PATH")
-    return path
 
 
 def run(tclsh, script, library=LIBRARY, *cases):

@@ -1,41 +1,18 @@
 import os
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_taysize, run_tcl
 
-TAYSIZE = ROOT / "bin/taysize"
-LIBRARY = ROOT / "lib/taysize"
 CASES = ROOT / "tests/cases/limits"
 
 
-@pytest.fixture(scope="session")
-def tclsh():
-    path = shutil.which("tclsh")
-    if path is None:
-        pytest.fail("tclsh is not on PATH")
-    return path
-
-
 def tcl(tclsh, body, env=None):
-    """Runs body after sourcing the common parts of the package."""
-    script = (
-        f"source {LIBRARY / 'common.tcl'}\n"
-        f"source {LIBRARY / 'ngspice.tcl'}\n"
-        "if {[catch {\n" + body + "\n} message]} {puts \"error: $message\"; exit 1}\n"
-    )
-    return subprocess.run(
-        [tclsh], input=script, capture_output=True, text=True, timeout=120, env=env, cwd=ROOT
-    )
+    return run_tcl(tclsh, ["common", "ngspice"], body, env=env, timeout=120)
 
 
 def taysize(*arguments):
-    return subprocess.run(
-        [str(TAYSIZE), *arguments], capture_output=True, text=True, timeout=120,
-        stdin=subprocess.DEVNULL, cwd=ROOT,
-    )
+    return run_taysize(*arguments, timeout=120)
 
 
 # COMMAND LINE
