@@ -170,6 +170,26 @@ The table is from `bin/taysize firstcut senseamp`, which also prints every devic
 
 The first cut lands close to the signed-off cell's sizes for the tail, the latch nmos, the reset devices and the output inverters. It takes a smaller input pair, because the measured constant and the 60% share ask for less area than the committed 1.04 um2. It takes a latch nmos of 0.74 um2 where the committed one has 0.52 um2, a latch pmos twice as wide, and an isolation device 2.6 times as wide.
 
+### First cut at schematic level
+
+We ran the first-cut sizes and the committed sizes through the sense amplifier's benches at schematic level with `bash studies/firstcut/run.sh`. It builds each netlist in a copy of the project and runs `signoff sim` with the decide, offset and standby benches at every corner, 40 mismatch samples for the offset. The worst figures below are from that run, whose full table is studies/firstcut/results.md.
+
+| row | limit | committed sizes | first-cut sizes |
+| --- | --- | --- | --- |
+| offset_sigma, worst at ff_hot (mV) | at most 8 | 12.24 | 12.03 |
+| delay, worst at ss_cold (ps) | at most 400 | 369.0 | 369.4 |
+| energy at tt (fJ) | at most 60 | 56.9 | 65.8 |
+| kickback, worst at ff_cold (mV) | at most 20 | 8.65 | 21.48 |
+| standby at 27 C, worst at ff_cold (nA) | at most 10 | 1.19 | 1.21 |
+
+The first cut meets the delay and standby rows and misses three. Two of the misses measure the equations themselves.
+
+- The offset estimate of 7.2 mV is 1.23 times too low at tt (8.87 mV) and 1.67 times too low at ff_hot (12.03 mV). The committed sizes, with a larger input pair, give nearly the same figures, so the latch and the model's mobility mismatch weigh more at the fast corners than the shares of the offset budget study, taken at tt, allow for. The sizing loop is to scale the estimate at each corner by measured over estimated sigma after a Monte Carlo confirmation.
+- The kickback equation gives 17.6 mV for the 0.39 um isolation device at ff_hot, and the bench gives 20.55 mV there, 1.17 times as much, and 21.48 mV at ff_cold. The charge that the tail draws through the isolation devices before they close is not in the equation.
+- Energy is 65.8 fJ, because no equation sees it and the wider isolation, latch and latch pmos devices all add switched capacitance.
+
+The first cut is the loop's starting point. The committed sizes of the cell stay as they are until the sizing loop's issue.
+
 ### Limits of the method
 
 - The equations do not see energy. A wider isolation device, latch pmos and latch nmos all add capacitance that switches in every decision, and the energy row is left to the sizing loop.
