@@ -127,6 +127,18 @@ def test_jobs_from_environment(tclsh, jobs, code):
         assert result.stdout.strip() == jobs
 
 
+# KIT
+def test_models_under_pdk_root(tclsh, pdk_root):
+    result = tcl(tclsh, "puts [taysize::models]", env=dict(os.environ, PDK_ROOT=str(pdk_root)))
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.strip() == str(pdk_root / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
+
+
+def test_missing_kit_fails(tclsh, tmp_path):
+    result = tcl(tclsh, "taysize::models", env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")))
+    assert result.returncode == 1 and "model library" in result.stdout and "is missing" in result.stdout
+
+
 # NGSPICE RUNS
 @pytest.mark.parametrize(
     "log, message",

@@ -60,6 +60,23 @@ proc taysize::jobs {} {
     return $cores
 }
 
+# KIT
+proc taysize::pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        set ::env(PDK_ROOT) /opt/pdk
+    }
+    return $::env(PDK_ROOT)
+}
+
+# The kit's corner library of the low-voltage devices
+proc taysize::models {} {
+    set path [file join [pdk_root] ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib]
+    if {![file isfile $path]} {
+        fail "the kit's model library $path is missing"
+    }
+    return $path
+}
+
 # LIMITS FILE
 # The locked limits files use a small part of TOML: comments, key = value with
 # strings, numbers, booleans, arrays and inline tables, and [[table]] arrays.

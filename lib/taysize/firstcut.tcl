@@ -5,7 +5,6 @@ namespace eval taysize::firstcut {
     variable grid_nm 10
     variable minimum_width 0.15
     variable minimum_length 0.13
-    variable library ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
 
     # Unit devices of the figure runs, two fingers of 1 um
     variable unit_width 2.0
@@ -314,9 +313,6 @@ proc taysize::firstcut::spice_number {text} {
 
 proc taysize::firstcut::committed_sizes {cell} {
     set path [taysize::path cells/$cell/$cell.sizes]
-    if {[namespace which ::taysize::layout::read_sizes] eq ""} {
-        source [taysize::path lib/taysize/layout/sizes.tcl]
-    }
     if {[catch {taysize::layout::read_sizes $path} sizes]} {
         taysize::fail $sizes
     }
@@ -335,16 +331,11 @@ proc taysize::firstcut::device {name kind drain gate source bulk {length ""}} {
 }
 
 proc taysize::firstcut::deck {corner} {
-    variable library
     variable unit_width
     variable minimum_length
     variable latch_lengths
     variable sweep_points
-    set root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set kit [file join $root $library]
-    if {![file isfile $kit]} {
-        taysize::fail "the kit's model library $kit is missing"
-    }
+    set kit [taysize::models]
     foreach key {name process vdd temp} {
         if {![dict exists $corner $key]} {
             taysize::fail "a corner of the limits file has no $key"

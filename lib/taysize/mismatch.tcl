@@ -1,5 +1,4 @@
 namespace eval taysize::mismatch {
-    variable library ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
     variable section mos_tt_mismatch
     variable temperature 27
     variable supply 1.2
@@ -84,18 +83,13 @@ proc taysize::mismatch::parse {arguments} {
 # One sample is one ngspice process, which draws every device of the deck
 # once. ngspice draws again at every reset, so a sample never reruns.
 proc taysize::mismatch::deck {sample seed} {
-    variable library
     variable section
     variable temperature
     variable supply
     variable models
     variable shapes
     variable densities
-    set root [expr {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne "" ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set kit [file join $root $library]
-    if {![file isfile $kit]} {
-        taysize::fail "the kit's model library $kit is missing"
-    }
+    set kit [taysize::models]
     # The seed must come before the library, and only .option seed repeats
     set lines [list \
         "* taysize mismatch sample $sample, seed $seed" \

@@ -15,9 +15,7 @@ proc taysize::ngspice::run_all {runs {jobs 0}} {
     if {[auto_execok ngspice] eq ""} {
         taysize::fail "ngspice is not on PATH"
     }
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        set ::env(PDK_ROOT) /opt/pdk
-    }
+    taysize::pdk_root
     # the machine's PDK names another kit
     set ::env(PDK) ihp-sg13g2
     set init [taysize::path .spiceinit]

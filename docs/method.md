@@ -55,9 +55,9 @@ The equations need a handful of device figures, and none is a number typed into 
 | gm/ID against current per um | input device with the drain at V_DD/2, gate swept from V_DD/4 to V_DD | gm / ids |
 | R_rst, R_out in Ohm um | pmos with its gate at 0 charging its drain from 0 to 0.9 V_DD and to V_DD/2 | the integral of dV / I from a DC sweep |
 
-The latch nmos figures come at four lengths, 0.13, 0.26, 0.52 and 1.04 um, and the equations interpolate between them. The kit's nmos has a strong reverse short-channel effect, so at half the supply a device of 0.26 um conducts far more than one of 0.13 um. At ss_cold the threshold falls from 0.577 V at 0.13 um to 0.498 V at 0.26 um, and gm per um rises from 37 to 115 uS.
+The latch nmos figures come at four lengths, 0.13, 0.26, 0.52 and 1.04 um, and the equations interpolate between them. The kit's nmos has a strong reverse short-channel effect, so at half the supply a device of 0.26 um conducts far more than one of 0.13 um. In the run of `bin/taysize firstcut senseamp` the ss_cold threshold falls from 0.577 V at 0.13 um to 0.498 V at 0.26 um, and gm per um rises from 37 to 115 uS.
 
-The isolation device's intrinsic gate capacitance at 0.13 um is about 4.5 fF per um2 of drawn area, about a third of a long device's, so we take C_ox from the device at its own length and not from the oxide thickness.
+The isolation device's intrinsic gate capacitance at 0.13 um is about 4.5 fF per um2 of drawn area in the same run, far below the 17.5 fF/um2 that the kit's 1.97 nm pmos oxide gives (the sense amplifier note, Hand sizing). So we take C_ox from the device at its own length and not from the oxide thickness.
 
 Two figures pick the corners. The delay corner is the corner of the delay row where the unit latch time constant, (C_g + C_d) / gm of an nmos and a pmos of equal width at the minimum length, is longest. The kickback corner is the corner of the kickback row where one um of isolation width gives the largest bitline step. The run of `bin/taysize firstcut senseamp` gives these figures.
 
@@ -73,7 +73,7 @@ So ss_cold sets the delay equations and ff_hot the kickback equation. The two fa
 
 ### Wiring
 
-The first routed layout had about 9 fF of wiring on each of X and Y, most of it side coupling between neighbouring Metal4 trunks. The compact floorplan of the plan routes X, Y, LN and RN locally on Metal1 to Metal3 and keeps Metal4 for the ports and SAE. We assume 2 fF on each of X, Y, LN, RN, INP and INN, which is a local route of about 10 um at about 0.2 fF/um. The extraction of the first compact layout should replace this figure.
+The first routed layout had about 9 fF of wiring on each of X and Y in the CI run of commit 59ba82a (the sense amplifier note, Results), most of it side coupling between neighbouring Metal4 trunks. The compact floorplan of the plan routes X, Y, LN and RN locally on Metal1 to Metal3 and keeps Metal4 for the ports and SAE. We assume 2 fF on each of X, Y, LN, RN, INP and INN, which is a local route of about 10 um at about 0.2 fF/um. The extraction of the first compact layout should replace this figure.
 
 ### Equations
 
@@ -210,8 +210,8 @@ The sizing loop steps the widths by the damped safety-distance gradient of the r
 
 On the isotropic F = a |x - t|^2 each step shrinks the error by exactly (1 - c/2), because b g = (c/2)(x - t). With c below 1 a locally linear F only halves at each step and never reaches zero, so the routine stops as converged when every row holds with half the target margin, 5% inside its limit. It stops as stalled when the step moves no width by a whole grid step, when the gradient is zero once the bound components are zeroed, or when the step count is reached, and its result says which.
 
-Each step prints one line with the step number, F, the worst row and its margin, and the evaluations used so far.
+Each step prints one line with the step number, F, the worst row and its margin, and the evaluations used so far, in this form.
 
-    step 3  F 0.2134  worst delay margin -0.1200  evaluations 12
+    step STEP  F VALUE  worst ROW margin VALUE  evaluations COUNT
 
 The routine's acceptance is in tests/test_step.py and `make test-step`: the exact factor on an isotropic quadratic, F of the kept point falling at every step on anisotropic quadratics of curvature ratio 4 and 100, and a stop at an active bound reported as stalled. A patch in tests/faults/ that flips the gradient's sign makes all of them fail, in the test suite and as a planted fault of the sense amplifier's sign-off configuration.
