@@ -13,7 +13,7 @@ endif
 
 CELL := senseamp
 CONFIG := signoff/senseamp.toml
-BENCHES := offset decide standby
+BENCHES := offset decide standby develop input
 JOBS ?= 2
 SIM_FLAGS ?=
 

@@ -1,4 +1,4 @@
-* senseamp standby bench: supply current with enable low and bitlines at vdd
+* senseamp standby bench: current from the supply and both bitlines, all at vdd, with enable low
 .param vdd=1.2
 
 * SUPPLY
@@ -18,7 +18,9 @@ Cqb qb 0 5f
 .control
 set num_threads=1
 op
-let current_na = -1e9*i(VDD)
+* Every source held at vdd counts, since the hold capacitors leak from the
+* bitlines to VSS. Current that passes from one of them to another cancels.
+let current_na = -1e9*(i(VDD) + i(Vbl) + i(Vblb))
 echo "current_na = $&current_na"
 .endc
 .end

@@ -1,0 +1,344 @@
+namespace eval taysize::wiring {
+    variable usage "usage: taysize wiring NETLIST \[--out FILE\]
+       taysize wiring NETLIST --scale NET,NET=FACTOR --out FILE"
+
+    # The scale suffixes that a capacitance may carry. SPICE reads M as milli
+    # and F as femto, and ignores letters after the suffix, so 1.2fF is 1.2f.
+    variable suffixes {meg 1e6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+proc taysize::wiring::main {arguments} {
+    set options [parse $arguments]
+    set path [dict get $options netlist]
+    set netlist [read_netlist $path]
+    if {[dict exists $options nets]} {
+        set nets [dict get $options nets]
+        set factor [dict get $options factor]
+        set out [dict get $options out]
+        lassign [scaled $netlist $nets $factor] text count
+        taysize::write_atomic $out $text
+        set action [expr {$factor == 0 ? "removed" : "scaled by [format %g $factor]"}]
+        puts "wrote $out with $count capacitors on [join $nets {, }] $action"
+        return
+    }
+    set text [report $netlist $path]
+    if {[dict exists $options out]} {
+        taysize::write_atomic [dict get $options out] $text
+        puts "wrote [dict get $options out]"
+    } else {
+        puts -nonewline $text
+    }
+}
+
+# ARGUMENTS
+proc taysize::wiring::parse {arguments} {
+    variable usage
+    variable number
+    set arguments [lassign $arguments netlist]
+    if {$netlist eq "" || [string match -* $netlist]} {
+        taysize::fail "give the netlist first\n$usage"
+    }
+    set options [dict create netlist $netlist]
+    set given {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {$option ni {--out --scale}} {
+            taysize::fail "unknown argument '$option'\n$usage"
+        }
+        if {[llength $arguments] == 0} {
+            taysize::fail "$option needs a value\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        if {$option in $given} {
+            taysize::fail "$option given twice\n$usage"
+        }
+        lappend given $option
+        switch -- $option {
+            --out {
+                if {$value eq "" || [string match -* $value]} {
+                    taysize::fail "--out '$value' is not a file name"
+                }
+                dict set options out $value
+            }
+            --scale {
+                if {![regexp {^([^=]+)=([^=]*)$} $value -> names factor]
+                    || ![regexp "^$number\$" $factor]} {
+                    taysize::fail "--scale '$value' is not NET,NET=FACTOR"
+                }
+                set factor [scan $factor %g]
+                if {$factor < 0 || $factor > 1e300} {
+                    taysize::fail "--scale '$value' needs a factor of 0 or more"
+                }
+                set nets {}
+                foreach name [split $names ,] {
+                    if {![regexp {^[^\s,]+$} $name]} {
+                        taysize::fail "--scale '$value' has an empty or spaced net name"
+                    }
+                    if {[string tolower $name] ni [lmap net $nets {string tolower $net}]} {
+                        lappend nets $name
+                    }
+                }
+                dict set options nets $nets
+                dict set options factor $factor
+            }
+        }
+    }
+    if {[dict exists $options nets]} {
+        if {![dict exists $options out]} {
+            taysize::fail "--scale needs --out, the copy to write\n$usage"
+        }
+        if {[file normalize [dict get $options out]] eq [file normalize $netlist]} {
+            taysize::fail "--out would replace the netlist itself"
+        }
+    }
+    return $options
+}
+
+# NETLIST
+# Returns the netlist's physical lines, its subcircuit's name and its
+# capacitors, each with its name, two nodes, farads and the lines it spans
+proc taysize::wiring::read_netlist {path} {
+    set lines [split [taysize::read_text $path] \n]
+    set logical {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "*"} continue
+        if {[string index $text 0] eq "+"} {
+            if {[llength $logical] == 0} {
+                taysize::fail "$path:$number: a continuation line with no line before it"
+            }
+            lassign [lindex $logical end] first last joined
+            lset logical end [list $first $number "$joined [string range $text 1 end]"]
+            continue
+        }
+        lappend logical [list $number $number $text]
+    }
+
+    set subcircuit ""
+    set open 0
+    set capacitors {}
+    foreach entry $logical {
+        lassign $entry first last text
+        set fields [regexp -all -inline {\S+} $text]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt"} {
+            if {$subcircuit ne ""} {
+                taysize::fail "$path:$first: a second .subckt, and only one flat subcircuit can be read"
+            }
+            if {[llength $fields] < 2} {
+                taysize::fail "$path:$first: a .subckt with no name"
+            }
+            set subcircuit [lindex $fields 1]
+            set open 1
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            if {!$open} {
+                taysize::fail "$path:$first: .ends with no .subckt open"
+            }
+            set open 0
+            continue
+        }
+        if {[string index $keyword 0] ne "c"} continue
+        if {$subcircuit eq ""} {
+            taysize::fail "$path:$first: capacitor [lindex $fields 0] comes before any .subckt"
+        }
+        if {!$open} {
+            taysize::fail "$path:$first: capacitor [lindex $fields 0] lies after .ends"
+        }
+        if {[llength $fields] != 4} {
+            taysize::fail "$path:$first: capacitor [lindex $fields 0] has [llength $fields] fields,\
+                expected a name, two nodes and a value"
+        }
+        lassign $fields name a b value
+        if {[catch {farads $value} farads]} {
+            taysize::fail "$path:$first: cannot read the value '$value' of capacitor $name"
+        }
+        lappend capacitors [dict create name $name nodes [list $a $b] farads $farads first $first last $last]
+    }
+    if {$subcircuit eq ""} {
+        taysize::fail "$path: no .subckt"
+    }
+    if {$open} {
+        taysize::fail "$path: .subckt $subcircuit has no .ends"
+    }
+    if {[llength $capacitors] == 0} {
+        taysize::fail "$path: no capacitor in .subckt $subcircuit"
+    }
+    return [dict create lines $lines subcircuit $subcircuit capacitors $capacitors]
+}
+
+# A capacitance in SPICE notation, in farads
+proc taysize::wiring::farads {text} {
+    variable suffixes
+    variable number
+    if {![regexp -nocase "^($number)(?:(meg|\[munpfa\])(\[a-z\]*))?\$" $text -> mantissa suffix unit]} {
+        error "not a number"
+    }
+    # SPICE reads 1mil as 25.4 um, not 1 milli
+    if {[string equal -nocase $suffix m] && [string match -nocase il* $unit]} {
+        error "mil is no capacitance"
+    }
+    set value [scan $mantissa %g]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
+    }
+    if {$value < 0 || $value > 1e300} {
+        error "not a capacitance"
+    }
+    return $value
+}
+
+# TABLES
+proc taysize::wiring::femto {farads} {
+    return [format %.3f [expr {$farads * 1e15}]]
+}
+
+# Sorts rows of the form {farads label ...} largest first, equal ones by label
+proc taysize::wiring::ranked {rows} {
+    return [lsort -real -decreasing -index 0 [lsort -dictionary -index 1 $rows]]
+}
+
+proc taysize::wiring::report {netlist path} {
+    set spelling [dict create]
+    set pairs [dict create]
+    set counts [dict create]
+    set nets [dict create]
+    set same {}
+    set total 0.0
+    set count 0
+    foreach capacitor [dict get $netlist capacitors] {
+        set keys {}
+        foreach node [dict get $capacitor nodes] {
+            set key [string tolower $node]
+            if {![dict exists $spelling $key]} {
+                dict set spelling $key $node
+            }
+            lappend keys $key
+        }
+        set farads [dict get $capacitor farads]
+        lassign $keys a b
+        if {$a eq $b} {
+            lappend same [list $farads [dict get $capacitor name] $a]
+            continue
+        }
+        set pair [lsort $keys]
+        if {![dict exists $pairs $pair]} {
+            dict set pairs $pair 0.0
+            dict set counts $pair 0
+        }
+        dict set pairs $pair [expr {[dict get $pairs $pair] + $farads}]
+        dict incr counts $pair
+        foreach key $keys {
+            if {![dict exists $nets $key]} {
+                dict set nets $key [list 0.0 0]
+            }
+            lassign [dict get $nets $key] sum number
+            dict set nets $key [list [expr {$sum + $farads}] [incr number]]
+        }
+        set total [expr {$total + $farads}]
+        incr count
+    }
+
+    set lines [list "# Wiring of $path, generated by bin/taysize wiring" ""]
+    set noun [expr {$count == 1 ? "capacitor" : "capacitors"}]
+    lappend lines "Subcircuit [dict get $netlist subcircuit] holds $count $noun on [dict size $nets] nets." \
+        "" "The total wiring is [femto $total] fF." ""
+
+    lappend lines "## By net pair" "" \
+        "| net | net | capacitors | capacitance (fF) |" "| --- | --- | --- | --- |"
+    set rows {}
+    dict for {pair farads} $pairs {
+        set label [join [lmap key $pair {dict get $spelling $key}] " | "]
+        lappend rows [list $farads $label [dict get $counts $pair]]
+    }
+    foreach row [ranked $rows] {
+        lassign $row farads label number
+        lappend lines "| $label | $number | [femto $farads] |"
+    }
+
+    lappend lines "" "## By net" "" \
+        "Each capacitor counts on both of its nets, so this column adds up to twice the total." "" \
+        "| net | capacitors | capacitance (fF) |" "| --- | --- | --- |"
+    set rows {}
+    dict for {key entry} $nets {
+        lassign $entry farads number
+        lappend rows [list $farads [dict get $spelling $key] $number]
+    }
+    foreach row [ranked $rows] {
+        lassign $row farads label number
+        lappend lines "| $label | $number | [femto $farads] |"
+    }
+
+    lappend lines "" "## Both ends on one net" ""
+    if {[llength $same] == 0} {
+        lappend lines "No capacitor has both ends on one net."
+    } else {
+        lappend lines "These capacitors hold no charge and are left out of the tables above." "" \
+            "| capacitor | net | capacitance (fF) |" "| --- | --- | --- |"
+        foreach row [ranked $same] {
+            lassign $row farads name key
+            lappend lines "| $name | [dict get $spelling $key] | [femto $farads] |"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# SCALED COPY
+# Returns the netlist's text with every capacitor on one of the nets scaled,
+# and the number of such capacitors. A scaled capacitor is written on one
+# line, in place of all the lines it spanned.
+proc taysize::wiring::scaled {netlist nets factor} {
+    set wanted [lmap net $nets {string tolower $net}]
+    set found [dict create]
+    set changed [dict create]
+    foreach capacitor [dict get $netlist capacitors] {
+        set touched 0
+        foreach node [dict get $capacitor nodes] {
+            set key [string tolower $node]
+            if {$key in $wanted} {
+                dict set found $key 1
+                set touched 1
+            }
+        }
+        if {$touched} {
+            dict set changed [dict get $capacitor first] $capacitor
+        }
+    }
+    set missing [lmap net $nets {
+        if {[dict exists $found [string tolower $net]]} continue
+        set net
+    }]
+    if {[llength $missing] > 0} {
+        taysize::fail "no capacitor on [join $missing {, }]"
+    }
+    set lines [dict get $netlist lines]
+    set text {}
+    set skip 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$number <= $skip} {
+            # a comment among a scaled capacitor's lines stays
+            if {[regexp {^\s*(\*.*)?\r?$} $line]} {
+                lappend text $line
+            }
+            continue
+        }
+        if {![dict exists $changed $number]} {
+            lappend text $line
+            continue
+        }
+        set capacitor [dict get $changed $number]
+        set skip [dict get $capacitor last]
+        if {$factor == 0} continue
+        set value [format %.6g [expr {[dict get $capacitor farads] * $factor}]]
+        set ending [expr {[string index [lindex $lines [dict get $capacitor last]-1] end] eq "\r" ? "\r" : ""}]
+        lappend text "[dict get $capacitor name] [join [dict get $capacitor nodes]] $value$ending"
+    }
+    return [list [join $text \n] [dict size $changed]]
+}

@@ -1,0 +1,9 @@
+* stand-in: 100 kOhm across the supply, whose energy measures the length of the cycle
+.subckt senseamp bl blb sae q qb vdd vss
+Rload vdd vss 100k
+* the outputs follow SAE 401 ps late through an unloaded line
+T1 sae vss late vss z0=1e9 td=401p
+Rlate late vss 1e9
+Eq q vss late vss 1
+Eqb qb vss late vss 1
+.ends

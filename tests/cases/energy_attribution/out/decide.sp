@@ -1,0 +1,2 @@
+* decide bench of the case
+.end

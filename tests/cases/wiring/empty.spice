@@ -1,0 +1,1 @@
+* a netlist with nothing in it

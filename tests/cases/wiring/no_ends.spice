@@ -1,0 +1,3 @@
+* a subcircuit that is never closed
+.subckt open a b
+C1 a b 1f
