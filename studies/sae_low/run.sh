@@ -9,6 +9,11 @@ times=${TIMES:-0.4n,0.6n,0.8n,1n,1.1n,1.2n,1.3n,1.4n,1.5n,1.7n,2n,2.5n}
 rm -rf $out
 mkdir -p $out
 
+# SOURCE
+# The commit is taken as the runs start, since later edits do not reach them
+commit=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- . || commit="$commit with changes"
+
 # The layout is the one that `make layout` last built, and no run here rebuilds it,
 # so that other studies may run beside this one
 test -s build/gds/senseamp.gds || { echo "no build/gds/senseamp.gds, run make layout first" >&2; exit 1; }
@@ -22,7 +27,5 @@ for corner in tt ss_cold ff_hot; do
 done
 
 # TABLE
-commit=$(git rev-parse --short HEAD)
-git diff --quiet HEAD -- . || commit="$commit with changes"
 python3 studies/sae_low/table.py $out "$commit" > studies/sae_low/results.md
 cat studies/sae_low/results.md

@@ -5,9 +5,14 @@ set -euo pipefail
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
 jobs=${JOBS:-2}
 out=build/studies/sae_transition
-edges=${EDGES:-50p,75p,100p,125p,150p}
+edges=${EDGES:-50p,75p,100p,125p,150p,200p,250p,300p}
 rm -rf $out
 mkdir -p $out
+
+# SOURCE
+# The commit is taken as the runs start, since later edits do not reach them
+commit=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- . || commit="$commit with changes"
 
 # The layout is the one that `make layout` last built, and no run here rebuilds it,
 # so that other studies may run beside this one
@@ -19,7 +24,5 @@ signoff sim -j $jobs --out $out/runs signoff/senseamp.toml decide \
   --corner ff_cold,ff_hot --at tedge=$edges > $out/sim.txt 2>&1 || true
 
 # TABLE
-commit=$(git rev-parse --short HEAD)
-git diff --quiet HEAD -- . || commit="$commit with changes"
 python3 studies/sae_transition/table.py $out/runs "$commit" > studies/sae_transition/results.md
 cat studies/sae_transition/results.md
