@@ -274,6 +274,7 @@ def test_missing_result_fails(tclsh, tmp_path):
         (["--sample", "6"], "unknown argument '--sample'"),
         (["six"], "unknown argument 'six'"),
         (["--out"], "--out needs a value"),
+        (["--samples", "4", "--samples", "6"], "--samples given twice"),
     ],
 )
 def test_bad_arguments_fail_without_output(tmp_path, environment, arguments, message):

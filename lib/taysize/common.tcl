@@ -45,6 +45,26 @@ proc taysize::write_atomic {path text} {
     }
 }
 
+# Option and value pairs in the order given, each option once
+proc taysize::options {arguments names usage} {
+    set pairs {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {$option ni $names} {
+            fail "unknown argument '$option'\n$usage"
+        }
+        if {[llength $arguments] == 0} {
+            fail "$option needs a value\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        if {[dict exists $pairs $option]} {
+            fail "$option given twice\n$usage"
+        }
+        dict set pairs $option $value
+    }
+    return $pairs
+}
+
 # Cores to use: JOBS where set, else what this process may run on
 proc taysize::jobs {} {
     if {[info exists ::env(JOBS)] && $::env(JOBS) ne ""} {

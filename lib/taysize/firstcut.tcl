@@ -100,15 +100,7 @@ proc taysize::firstcut::parse {arguments} {
         limits [taysize::path signoff/$cell.limits.toml] \
         constants [taysize::path sizing/mismatch.txt] \
         command "bin/taysize firstcut $cell"]
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {$option ni {--out --limits --constants}} {
-            taysize::fail "unknown argument '$option'\n$usage"
-        }
-        if {[llength $arguments] == 0} {
-            taysize::fail "$option needs a value\n$usage"
-        }
-        set arguments [lassign $arguments value]
+    dict for {option value} [taysize::options $arguments {--out --limits --constants} $usage] {
         if {$value eq "" || [string match -* $value]} {
             taysize::fail "$option '$value' is not a file name"
         }

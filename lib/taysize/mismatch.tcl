@@ -52,15 +52,7 @@ proc taysize::mismatch::parse {arguments} {
     variable default_samples
     set options [dict create samples $default_samples out [taysize::path sizing/mismatch.txt]]
     set usage "usage: taysize mismatch \[--samples N\] \[--out FILE\]"
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {$option ni {--samples --out}} {
-            taysize::fail "unknown argument '$option'\n$usage"
-        }
-        if {[llength $arguments] == 0} {
-            taysize::fail "$option needs a value\n$usage"
-        }
-        set arguments [lassign $arguments value]
+    dict for {option value} [taysize::options $arguments {--samples --out} $usage] {
         switch -- $option {
             --samples {
                 if {![regexp {^[0-9]{1,7}$} $value] || [scan $value %d] < 2} {

@@ -41,20 +41,7 @@ proc taysize::wiring::parse {arguments} {
         taysize::fail "give the netlist first\n$usage"
     }
     set options [dict create netlist $netlist]
-    set given {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments option]
-        if {$option ni {--out --scale}} {
-            taysize::fail "unknown argument '$option'\n$usage"
-        }
-        if {[llength $arguments] == 0} {
-            taysize::fail "$option needs a value\n$usage"
-        }
-        set arguments [lassign $arguments value]
-        if {$option in $given} {
-            taysize::fail "$option given twice\n$usage"
-        }
-        lappend given $option
+    dict for {option value} [taysize::options $arguments {--out --scale} $usage] {
         switch -- $option {
             --out {
                 if {$value eq "" || [string match -* $value]} {

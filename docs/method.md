@@ -172,7 +172,7 @@ The first cut lands close to the signed-off cell's sizes for the tail, the latch
 
 ### First cut at schematic level
 
-We ran the first-cut sizes and the committed sizes through the sense amplifier's benches at schematic level with `bash studies/firstcut/run.sh`. It builds each netlist in a copy of the project and runs `signoff sim` with the decide, offset and standby benches at every corner, 40 mismatch samples for the offset. The worst figures below are from that run, whose full table is studies/firstcut/results.md.
+We ran the first-cut sizes and the committed sizes through the sense amplifier's benches at schematic level with `bash studies/firstcut/run.sh`. It builds each netlist in a copy of the project and runs `signoff sim` with the decide, offset and standby benches at every corner, 40 mismatch samples for the offset. The worst figures below are from that run, whose full table is studies/firstcut/results.md. It used the benches as they stood before commit 145c891, when the decide bench took one decision from the DC point and the standby bench counted the current from VDD alone. The study has not been run again with the new benches.
 
 | row | limit | committed sizes | first-cut sizes |
 | --- | --- | --- | --- |

@@ -28,7 +28,7 @@ While SAE is low the isolation devices MPISO_L and MPISO_R connect the bitlines 
 
 The sizes live in cells/senseamp/senseamp.sizes, one line per instance. The schematic, the netlist and the layout are all built from that file.
 
-The isolated input gates float once SAE rises. When the tail node falls from about VDD minus a threshold to ground, the gate-source capacitance of the input pair drags the floating gates down with it, and the input pair loses most of its overdrive. In our first schematic runs the input gates fell from 1.1 V to 0.5 V at ss_cold and the decision took over a nanosecond. The hold capacitors MNCAP_L and MNCAP_R, nmos gates tied to VSS, divide that coupling. They also load the bitline while SAE is low, by about 7 fF on each side, which the array's timing must allow for.
+The isolated input gates float once SAE rises. When the tail node falls from about VDD minus a threshold to ground, the gate-source capacitance of the input pair drags the floating gates down with it, and the input pair loses most of its overdrive. In our first schematic runs the input gates fell from 1.1 V to 0.5 V at ss_cold and the decision took over a nanosecond. The hold capacitors MNCAP_L and MNCAP_R, nmos gates tied to VSS, divide that coupling. They also load the bitline while SAE is low, and with the input pair's overlaps and the wiring each bitline sees 22.0 fF through the amplifier after extraction at tt (see the datasheet below), which the array's timing must allow for.
 
 ## Enable path
 
@@ -85,17 +85,25 @@ The figures of these sizes are in the results below. Offset sigma comes out at 9
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/senseamp/ that instantiates the cell by name and is fed from {vdd}. The bitlines are 20 fF capacitors precharged by a bench switch and released 100 ps before enable, one at VDD and the other split below it. Each output carries 5 fF, and the enable source has 50 ps edges.
+Each bench is a plain ngspice deck in benches/senseamp/ that instantiates the cell by name and is fed from {vdd}. The bitlines are 20 fF capacitors precharged by a bench switch. Each output carries 5 fF, and the enable source has 50 ps edges.
 
 | bench | figures | definition |
 | --- | --- | --- |
 | offset | offset_mv | split at which the decision changes sign, by a bracket from 20 mV doubling up to 300 mV and bisection to 0.1 mV, printed signed |
-| decide | delay_ps, energy_fj, kickback_mv | for each input sense, with a 50 mV split: SAE at vdd/2 to the resolving output at vdd/2, supply energy over the whole cycle plus vdd times the charge that SAE delivers on its rising edge, and the largest excursion of either bitline from its value just before SAE moves until SAE falls |
-| standby | current_na | supply current with SAE low and the bitlines at VDD, from an operating point |
+| decide | delay_ps, energy_fj, kickback_mv | two decisions of opposite data with a 50 mV split, for each sense of the second. Delay is SAE at vdd/2 to the resolving output at vdd/2, and kickback the largest excursion of either bitline from its value just before SAE moves until SAE falls, both printed for each decision. Energy is vdd times the charge from VDD over the second decision's whole cycle, from just before its enable edge to where the next would start, plus vdd times the charge that SAE delivers on its rising edge |
+| develop | delay_ps, input_split_mv, bitline_split_mv, current_ua | two reads of opposite data in which a constant current discharges one bitline from 300 ps before the enable edge until SAE falls. The current is set so that the bitline split is 50 mV at the second read's enable edge. Delay and the split at the input gates INP and INN at the enable edge are printed for each read, signed towards its data |
+| input | cin_ff, tau_ps | with SAE low, the capacitance that each bitline sees through the amplifier at 1 MHz, and the time from a 20 mV step on the bitline to 63.2% of the change at its input gate |
+| standby | current_na | current drawn from VDD and from both bitline sources, all held at vdd, with SAE low, from an operating point |
+
+In the decide and develop benches the first decision starts from the DC operating point, as a read after a long idle does. The SAE-low time between the two decisions is the datasheet's minimum after a read, 1.1 ns. The precharge switch opens 100 ps before each enable edge in the decide bench, and when the cell current starts in the develop bench, and it closes again once SAE is low. TAIL has no reset device, so a read train leaves it lower than its DC value, which makes the second decision faster at the slow corners. The rows judge every printed value, so the first decision, the slower of the two, sets the delay row.
+
+The standby figure counts the bitline sources, because the hold capacitors' gate leakage flows from BL and BLB to VSS while SAE is low, and the array's precharge supplies it. Current that passes from one held source to another cancels in the sum.
 
 The offset search runs inside one ngspice run with `alterparam` and `reset`, which keep one mismatch sample under `signoff`. Each decision is a 1.6 ns transient from the start, and the decision is the sign of Q minus QB near its end. A search that cannot bracket by 300 mV prints no value, and the run fails. Its measures are listed in the bench's may_fail.
 
 The energy of the enable drive is counted on the rising edge only. An ideal source takes back on the falling edge the charge it delivered, so the integral over the whole cycle would cancel the drive that a real driver draws from its supply.
+
+The develop and input benches feed stretch rows of signoff/senseamp.toml, which print at every corner and gate nothing. The develop delay row has the delay row's limit. The input split, the input capacitance and the input time constant have no limit of their own, because they are figures that the array budgets.
 
 ## Layout
 
@@ -137,41 +145,78 @@ Three choices in the latch region are not what the row picture suggests.
 
 ## Results
 
-The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit 59ba82a, pinned to cores 0 and 1. Every figure is from the netlist that `signoff` extracts from the layout, with 44.5 fF of wiring capacitance and no wire resistance. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples. The delay, energy and kickback entries are the worse of the two input senses. The energy row is specified at tt only, and the standby rows are at 27 C and at 85 C at each process corner.
+The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit 145c891, pinned to cores 4 and 5. Every figure is from the netlist that `signoff` extracts from the layout, with 44.5 fF of wiring capacitance and no wire resistance. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples. The delay and kickback entries are the worse of the two input senses, given for the first decision, from the DC point, and for the second, in a read train. The energy row is specified at tt only and is the worse sense of the second decision's cycle. The standby rows are at 27 C and at 85 C at each process corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
 | offset_sigma (mV) | at most 8 | 6.34 | 5.81 | 6.01 | 6.66 | 7.74 |
 | offset_spread (mV) | within -24 and 24 | -18.6 to 19.4 | -17.8 to 17.1 | -18.0 to 18.0 | -19.1 to 20.9 | -21.6 to 24.8 |
-| delay (ps) | at most 400 | 248.9 | 632.5 | 452.7 | 157.0 | 165.4 |
-| energy (fJ) | at most 60 | 86.9 | | | | |
-| standby at 27 C (nA) | at most 10 | 0.131 | 0.0092 | 0.0092 | 1.17 | 1.17 |
-| kickback (mV) | at most 20 | 13.6 | 12.7 | 12.9 | 14.1 | 15.0 |
-| standby at 85 C (nA), stretch | at most 10 | 1.43 | 0.129 | 0.129 | 9.40 | 9.40 |
+| delay, first decision (ps) | at most 400 | 248.9 | 632.5 | 452.7 | 157.0 | 165.4 |
+| delay, second decision (ps) | at most 400 | 233.3 | 456.0 | 397.0 | 150.5 | 162.4 |
+| energy (fJ) | at most 60 | 88.6 | | | | |
+| standby at 27 C (nA) | at most 10 | 0.706 | 0.088 | 0.088 | 4.82 | 4.82 |
+| kickback, first decision (mV) | at most 20 | 13.6 | 12.7 | 12.9 | 14.1 | 15.0 |
+| kickback, second decision (mV) | at most 20 | 12.5 | 11.3 | 11.4 | 13.1 | 14.2 |
+| standby at 85 C (nA), stretch | at most 10 | 2.27 | 0.243 | 0.243 | 14.8 | 14.8 |
 | area (um2) | at most 80 | 135.36 | | | | |
 | offset after ageing (mV), stretch | at most 8 | not measured, no aged bench | | | | |
+| develop delay, first read (ps), stretch | at most 400 | 277.6 | 741.4 | 537.7 | 167.9 | 178.0 |
+| develop delay, second read (ps), stretch | at most 400 | 264.2 | 540.2 | 481.6 | 162.0 | 175.4 |
+| develop input split, least (mV), stretch | none | 25.6 | 22.8 | 19.8 | 31.6 | 28.1 |
+| input capacitance (fF), stretch | none | 22.0 | 21.8 | 21.6 | 22.5 | 22.0 |
+| input time constant (ps), stretch | none | 151 | 179 | 236 | 98 | 132 |
 
-Four rows are unmet, and each stands on the pending list with its figure.
+Four binding rows are unmet, and each stands on the pending list with its figure.
 
 | row | worst | gap |
 | --- | --- | --- |
-| delay | 632.5 ps at ss_cold | 233 ps, 58% over the limit, and 53 ps over at ss_hot |
-| energy | 86.9 fJ at tt | 26.9 fJ, 45% over |
+| delay | 632.5 ps at ss_cold, first decision | 233 ps, 58% over the limit. The second decision takes 456.0 ps there, and ss_hot's first 452.7 ps |
+| energy | 88.6 fJ at tt | 28.6 fJ, 48% over |
 | area | 135.36 um2 | 55.4 um2, 69% over |
 | offset_spread | 24.85 mV at ff_hot | 0.85 mV over |
 
-Extraction moved the rows a long way from the schematic figures of commit 225797e. Delay at ss_cold rose from 369 ps to 633 ps, energy from 56.9 fJ to 86.9 fJ and kickback at tt from 6.8 mV to 13.6 mV, while offset sigma at ff_hot fell from 12.2 mV to 7.74 mV. Summing the capacitors of the extracted netlist by net gives 8.9 fF of wiring on each of X and Y, the largest share of it coupling to the input gates inside the folded input pair. A larger C_X lengthens the integration phase, t_int = 2 C_X V_TN / I_T, which delays the decision. The same longer integration gives the input pair more gain before the latch turns on, which lowers the latch's share of the offset. Both X and Y swing the full supply in every decision, so their 17.9 fF cost about 17.9 fF times (1.2 V)^2, or 26 fJ, of the 30 fJ rise in energy.
+Two stretch rows miss as well. Standby at 85 C draws 14.8 nA at the fast corners. Of that, 9.4 nA flows from VDD, the subthreshold leakage of the devices that the old bench saw, and 5.4 nA through the bitlines, mostly the hold capacitors' gate leakage, against 1.2 nA and 3.6 nA at 27 C. The develop delay reaches 741 ps at ss_cold, because the input gates see only about half of the bitline split at the enable edge. `signoff run` prints both as missed, and neither gates the verdict. The locked pending list has no key for a stretch row, so they are not on signoff/pending.
 
-Kickback, which the issue named as a row at risk, holds with 5 mV of margin at ff_hot. Delay at ss_cold, the other, is the largest miss. Closing it means less wiring on X and Y and a flatter floorplan, which the sizing loop on extracted netlists has to weigh against the offset rows.
+Against the run of commit 59ba82a, the offset rows, the area and the first decision's delay and kickback are unchanged, because the offset bench, the layout and the DC start are. The second decision is faster at the slow corners, 456 ps against 633 ps at ss_cold, because TAIL has no reset and a read train leaves it at a lower voltage, so the input pair starts with less charge to remove. The energy of a cycle in a read train is 88.6 fJ against the single decision's 86.9 fJ. The standby figure at 27 C rose from 1.17 nA to 4.82 nA at the fast corners, because it now counts the bitline sources, and it stays inside the row.
+
+Extraction moved the rows a long way from the schematic figures of commit 225797e. Delay at ss_cold rose from 369 ps to 633 ps, and kickback at tt from 6.8 mV to 13.6 mV, while offset sigma at ff_hot fell from 12.2 mV to 7.74 mV. Summing the capacitors of the extracted netlist by net with `bin/taysize wiring` gives 17.7 fF on X and Y together, the largest share of it coupling to the input gates inside the folded input pair. A larger C_X lengthens the integration phase, t_int = 2 C_X V_TN / I_T, which delays the decision. The same longer integration gives the input pair more gain before the latch turns on, which lowers the latch's share of the offset.
+
+The energy attribution study (studies/energy_attribution/, run on commit 145c891) removes each group's wiring from the extracted netlist in turn and runs the decide bench at tt. The savings are 13.4 fJ for LN and RN, 10.7 fJ for SAE, 9.4 fJ for Q and QB, 8.5 fJ for INP and INN and 8.3 fJ for X and Y. Scaling the X and Y wiring by 0, 0.5, 1 and 2 gives 80.3, 84.4, 88.6 and 96.9 fJ, linear within 1.1%. So the 17.7 fF on X and Y cost 8.3 fJ, not the 25.5 fJ that C times the supply squared gives, because most of it couples to nodes that move with them, and an earlier version of this note overstated it threefold. Energy is set by the device capacitance and the wiring of LN, RN, SAE and Q as much as by X and Y. A capacitor between two groups goes with either group, so the savings do not add up to the whole.
+
+Kickback holds with 5 mV of margin at ff_hot. Delay at ss_cold is the largest miss. Closing it means less wiring on X and Y and a flatter floorplan, which the sizing loop on extracted netlists has to weigh against the offset rows.
+
+## Datasheet
+
+These are the figures that the array needs from the amplifier. Each names the run that made it, on the extracted netlist.
+
+| figure | value | run |
+| --- | --- | --- |
+| input capacitance per bitline, SAE low | 21.6 fF at ss_hot to 22.5 fF at ff_cold, 22.0 fF at tt | `.ci/run` of commit 145c891, input bench |
+| input time constant, SAE low | 151 ps at tt, 179 ps at ss_cold, 236 ps at ss_hot | `.ci/run` of commit 145c891, input bench |
+| minimum SAE-low time after a read | 1.1 ns, set at ss_cold | `bash studies/sae_low/run.sh` on commit f6fd748 |
+| minimum SAE-low time after a write, from the end of the write | 1.7 ns, set at ss_cold | `bash studies/sae_low/run.sh` on commit f6fd748 |
+| largest SAE transition, 0 to vdd | 200 ps | `bash studies/sae_transition/run.sh` on commit f6fd748 |
+| develop delay, 50 mV developed over 300 ps | 741 ps at ss_cold after a long idle, 540 ps in a read train | `.ci/run` of commit 145c891, develop bench |
+| input split at the enable edge, 50 mV on the bitlines | 19.8 mV at ss_hot to 33.6 mV at ff_cold | `.ci/run` of commit 145c891, develop bench |
+
+**Input capacitance.** With SAE low each bitline drives its input node through the isolation device. At schematic level the bitline sees 13.4 fF at tt. A calculation from the kit's oxide thickness and the device areas gives 13.5 fF, of which 7.7 fF is the hold capacitor, whose gate sits at vdd over an inverted channel, 5.4 fF the overlaps of the input pair, whose channel is below threshold, and 0.3 fF the isolation device. A test compares the two. Extraction adds 8.7 fF, most of it wiring from the input node to X, VSS and Q. A cell must deliver the charge of 42 fF per bitline, the 20 fF of the bench's bitline and the amplifier's 22 fF, for a given split, so the array budgets its read current against the sum.
+
+**Minimum SAE-low time.** SAE-low time runs from SAE falling through vdd/2, or from the end of a write, to the next SAE edge at vdd/2. The recovery study measures the offset of the next decision, resolved to 0.02 mV, after a read of either data and after a write that holds one bitline at 0 for 1 ns, with the precharge switch closing once SAE is low. The shift that follows the data is half the difference between the two data. After a read it comes from the charge that the previous decision left on the input nodes and X and Y, and after a write from the input node that the isolation device must recharge from 0 V. The figure is the shortest swept time from which the shift stays below 1 mV at tt, ss_cold and ff_hot. After a read it is 1.0 ns at tt, 1.1 ns at ss_cold and 0.8 ns at ff_hot, and after a write 1.4, 1.7 and 1.3 ns, on a sweep of 0.1 ns steps from 1.0 to 1.5 ns. At ss_cold the read shift is 1.45 mV at 1.0 ns and 0.88 mV at 1.1 ns, and the write shift 1.06 mV at 1.5 ns and 0.46 mV at 1.7 ns, the next point swept. A write costs more because the input node must come back from 0 V through the isolation device, and 1.7 ns is about nine and a half of its time constants at ss_cold. The full table is studies/sae_low/results.md. The decide and develop benches use the time after a read, 1.1 ns.
+
+A read train also moves the offset by 0.2 to 0.3 mV whatever the data, because it leaves TAIL lower than the DC point. That part is the same for both data, and the offset rows, which start from the DC point, do not include it.
+
+**SAE transition.** The transition study runs the decide bench at ff_cold and ff_hot with SAE edges of 50 to 300 ps, the same edge on both transitions. The tail starts to conduct before the isolation devices have turned off, and a slower edge lengthens that overlap. Kickback at ff_hot rises from 15.0 mV at 50 ps to 17.1 mV at 150 ps, 19.3 mV at 200 ps and 21.9 mV at 250 ps, so the row holds up to a 200 ps transition. The array's SAE driver must meet it at the fast corners. Delay at ff_hot grows by 4 to 5 ps for each 25 ps of edge.
+
+**Developing read.** The develop bench sets its constant current so that the bitline split is 50 mV at the second read's enable edge, 300 ps after the current starts. That takes 5.5 uA at tt and 5.2 uA at ss_cold, for 20 fF of bitline and the amplifier's 22 fF. The input gates lag the bitline through the isolation time constant, so they see 20 to 34 mV of the 50 mV at the enable edge. At ss_cold the first read takes 741 ps and the read in a train 540 ps, against 633 ps and 456 ps for the same split held steady in the decide bench. The array's rule counts a read as an error when the split at the input gates is below 50 mV, so with these sizes the array has to develop 1.5 to 2.5 times that on its bitlines by the enable edge. Widening the isolation device shortens the time constant and raises kickback, and a smaller input node raises offset, so the isolation width, the hold capacitor and the input area are one trade for the sizing loop.
 
 ## CI time
 
-We ran `.ci/run` on a clean clone of commit 59ba82a with CI=true and an empty HOME folder, pinned with `taskset -c 0,1`. It took 14 minutes 57 seconds of wall time, about 30 core-minutes.
+We ran `.ci/run` on a clean clone of commit 145c891 with CI=true and an empty HOME folder, pinned with `taskset -c 4,5`, while studies ran on the other cores. It took 18 minutes 14 seconds of wall time, about 36 core-minutes.
 
 | part | measured | budget |
 | --- | --- | --- |
-| builds and the project's own tests | under 1 minute of wall time, pytest 30 s | 20 core-minutes |
-| senseamp sign-off run, no faults yet | DRC, LVS and extraction 23 s, the spec check 843 s on 2 cores, about 29 core-minutes | 40 core-minutes |
-| CI whole | 14 minutes 57 seconds on 2 cores, about 30 core-minutes | 120 core-minutes |
+| builds and the project's own tests | under 2 minutes of wall time, pytest 91 s | 20 core-minutes |
+| senseamp sign-off run, one fault so far | DRC, LVS and extraction 20 s, the spec check 975 s on 2 cores, about 33 core-minutes | 40 core-minutes |
+| CI whole | 18 minutes 14 seconds on 2 cores, about 36 core-minutes | 120 core-minutes |
 
-The extracted netlist made the spec check about four times slower than the schematic netlist did, 843 s against 208 s in the CI run of commit 225797e. The planted faults are not in these figures yet, and each fault that `signoff` re-runs adds a share of the spec check. The offset search costs about 11 transients a sample.
+The spec check took 975 s against 843 s in the run of commit 59ba82a. The decide bench now runs two decisions and the develop bench three transients of two reads for each sense, and the input bench adds an AC and a transient run for each side. The offset search still takes most of it, about 11 transients for each of 200 samples. The sizes faults of the sizing loop issue will add a share of the spec check each, and the senseamp run has about 7 core-minutes left for them.

@@ -1,6 +1,6 @@
 # Energy attribution study
 
-This study splits the sense amplifier's energy per decision at tt among the wiring of its nets (design review finding R7). The design note attributes about 26 fJ to the 17.9 fF of wiring on X and Y, from C times the supply squared. The study measures the share instead, on the netlist that `signoff` extracts from the layout, by removing each group's wiring in turn and by scaling the wiring of X and Y. It runs outside CI.
+This study splits the sense amplifier's energy per decision at tt among the wiring of its nets (design review finding R7). An earlier version of the design note attributed about 26 fJ to the wiring on X and Y, from C times the supply squared. The study measures the share instead, on the netlist that `signoff` extracts from the layout, by removing each group's wiring in turn and by scaling the wiring of X and Y. It runs outside CI.
 
 | run | netlist |
 | --- | --- |
@@ -14,7 +14,7 @@ From the project's root:
 
     bash studies/energy_attribution/run.sh
 
-It runs nine decide runs, two side by side unless JOBS says otherwise, and each signoff process on one core. The first run took 47 s of wall time, pinned to two cores. It needs `signoff`, ngspice and the layout build/gds/senseamp.gds, which `make layout` writes.
+It runs nine decide runs, two side by side unless JOBS says otherwise, and each signoff process on one core. The table gives the run time of the run that made it. It needs `signoff`, ngspice and the layout build/gds/senseamp.gds, which `make layout` writes.
 
 The runner writes two generated files in this folder. wiring.md is the wiring table of the extracted netlist from `bin/taysize wiring`, by net pair and by net. results.md is the study's table from table.py. The copies of the netlist, their wiring tables and each signoff run go under build/studies/energy_attribution/.
 
