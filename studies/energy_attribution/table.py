@@ -1,4 +1,3 @@
-"""Writes studies/energy_attribution/results.md from the runs of run.sh, and fails when a check does not hold."""
 import csv
 import math
 import os

@@ -34,7 +34,7 @@ Case 2 holds for the plan's definition, because an ideal source integrated over 
 | R1, the standby bench misses the current drawn through the bitlines | benches/senseamp/standby.sp counts the current of VDD and of both bitline sources, all held at vdd | tests/test_standby.py: stand-in cells with 1.2 GOhm from VDD, from BL and from BLB to VSS print 1.0 nA each, three leaks print their sum, current that passes between the sources prints 0, 118 MOhm prints 10.17 nA, just past the row, and cells with no operating point fail. The figures at every corner are in the results of the sense amplifier note |
 | R2, the isolated input lags a developing bitline | benches/senseamp/develop.sp with the stretch rows develop_delay and develop_split of signoff/senseamp.toml, printed at every corner | tests/test_benches.py: the split on the bitlines reaches 50 mV, the printed splits and delays match the waveforms, an RC stand-in gives the current and the lag known from its parts, a stand-in 401 ps late prints past the row, and a cell without input nodes fails. Sizing isolation, hold capacitor and input area together is not built yet (sizing loop issue). The array's reading at the input gates is not built yet (array) |
 | R3, each bitline carries 22 fF through the amplifier | benches/senseamp/input.sp with the stretch rows input_capacitance and input_time_constant, and the datasheet section of the sense amplifier note | tests/test_input.py: the schematic figure at tt against a calculation from the kit's oxide thickness and the device areas, within 25%, and stand-ins with known capacitance and time constant in both orders. The array's budget for it is not built yet (array) |
-| R4, every bench starts from a DC operating point | the decide bench takes two decisions of opposite data, separated by the minimum SAE-low time after a read, and prints delay and kickback of both and the energy of the second cycle. studies/sae_low/ measures the minimum SAE-low time after a read and after a write | tests/test_benches.py: energy, delay and kickback recomputed from the waveforms, stand-ins just past the delay, energy and kickback rows, the larger bitline kick taken in both orders, a cell that never resolves fails. tests/test_studies.py tests the study's table. The array's back-to-back reads and read after a write are not built yet (array) |
+| R4, every bench starts from a DC operating point | the decide bench takes two decisions of opposite data, separated by the minimum SAE-low time after a read, and prints delay and kickback of both and the energy of the second cycle. studies/sae_low/ measures the minimum SAE-low time after a read and after a write | tests/test_benches.py: energy, delay and kickback recomputed from the waveforms, stand-ins just past the delay, energy and kickback rows, the larger bitline kick taken in both orders, a cell that never resolves fails. tests/test_studies.py tests the study's table, and tests/test_recovery.py compares the shift after a write with the split still left at the input gates in a plain transient. The array's back-to-back reads and read after a write are not built yet (array) |
 | R5, kickback holds only with the bench's 50 ps enable edge | studies/sae_transition/ sweeps the decide bench's SAE transition at the fast corners, and the datasheet states the largest transition at which the kickback row holds | tests/test_studies.py tests the study's table. The array's SAE driver is not built yet (array) |
 | R6, one Metal4 trunk per net is the main source of wiring | not built yet (layout issue) | |
 | R7, the energy attribution in the note is three times too high | `bin/taysize wiring` sums the extracted capacitance by net pair and by net, and studies/energy_attribution/ removes each group's wiring in turn and scales that of X and Y. The note and the energy row's pending reason follow its table | tests/test_wiring.py: sums, both orders of a pair, ranking in both orders, every value suffix, garbled and missing inputs, and one net's total against an ngspice AC run of the capacitors alone. tests/test_energy_attribution.py tests the study's table, and the study itself checks that the energy moves linearly with the X and Y wiring |
