@@ -201,7 +201,7 @@ These are the figures that the array needs from the amplifier. Each names the ru
 
 **Input capacitance.** With SAE low each bitline drives its input node through the isolation device. At schematic level the bitline sees 13.4 fF at tt. A calculation from the kit's oxide thickness and the device areas gives 13.5 fF, of which 7.7 fF is the hold capacitor, whose gate sits at vdd over an inverted channel, 5.4 fF the overlaps of the input pair, whose channel is below threshold, and 0.3 fF the isolation device. A test compares the two. Extraction adds 8.7 fF, most of it wiring from the input node to X, VSS and Q. A cell must deliver the charge of 42 fF per bitline, the 20 fF of the bench's bitline and the amplifier's 22 fF, for a given split, so the array budgets its read current against the sum.
 
-**Minimum SAE-low time.** SAE-low time runs from SAE falling through vdd/2, or from the end of a write, to the next SAE edge at vdd/2. The recovery study measures the offset of the next decision, resolved to 0.02 mV, after a read of either data and after a write that holds one bitline at 0 for 1 ns, with the precharge switch closing once SAE is low. The shift that follows the data is half the difference between the two data. After a read it comes from the charge that the previous decision left on the input nodes and X and Y, and after a write from the input node that the isolation device must recharge from 0 V. The figure is the shortest swept time from which the shift stays below 1 mV at tt, ss_cold and ff_hot. After a read it is 1.0 ns at tt, 1.1 ns at ss_cold and 0.8 ns at ff_hot, and after a write 1.4, 1.7 and 1.3 ns, on a sweep of 0.1 ns steps from 1.0 to 1.5 ns. At ss_cold the read shift is 1.45 mV at 1.0 ns and 0.88 mV at 1.1 ns, and the write shift 1.06 mV at 1.5 ns and 0.46 mV at 1.7 ns, the next point swept. A write costs more because the input node must come back from 0 V through the isolation device, and 1.7 ns is about nine and a half of its time constants at ss_cold. The full table is studies/sae_low/results.md. A test checks the search against a second route at schematic level, tt and 0.6 ns: the shift after a write, 11.0 mV, is within 15% of the split that a plain transient still finds at the input gates at the enable edge, 10.2 mV the other way. The decide and develop benches use the time after a read, 1.1 ns.
+**Minimum SAE-low time.** SAE-low time runs from SAE falling through vdd/2, or from the end of a write, to the next SAE edge at vdd/2. The recovery study measures the offset of the next decision, resolved to 0.02 mV, after a read of either data and after a write that holds one bitline at 0 for 1 ns, with the precharge switch closing once SAE is low. The shift that follows the data is half the difference between the two data. After a read it comes from the charge that the previous decision left on the input nodes and X and Y, and after a write from the input node that the isolation device must recharge from 0 V. The figure is the shortest swept time from which the shift stays below 1 mV at tt, ss_cold and ff_hot. After a read it is 1.0 ns at tt, 1.1 ns at ss_cold and 0.8 ns at ff_hot, and after a write 1.4, 1.7 and 1.3 ns, on a sweep of 0.1 ns steps from 1.0 to 1.5 ns. At ss_cold the read shift is 1.45 mV at 1.0 ns and 0.88 mV at 1.1 ns, and the write shift 1.06 mV at 1.5 ns and 0.46 mV at 1.7 ns, the next point swept. A write costs more because the input node must come back from 0 V through the isolation device, and 1.7 ns is about nine and a half of its time constants at ss_cold. The full table is studies/sae_low/results.md. tests/test_recovery.py checks the search against a second route at schematic level, tt and 0.6 ns, to within 15%. In a run of its two decks with the recovery deck of commit f6fd748, the shift after a write was 11.0 mV and the split still left at the input gates at the enable edge 10.2 mV the other way. The decide and develop benches use the time after a read, 1.1 ns.
 
 A read train also moves the offset by 0.2 to 0.3 mV whatever the data, because it leaves TAIL lower than the DC point. That part is the same for both data, and the offset rows, which start from the DC point, do not include it.
 
