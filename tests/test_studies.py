@@ -73,10 +73,17 @@ LOW_ROWS = [
 LOW_TIMES = ("0.4", "0.8", "1.2", "1.6", "2")
 
 
+def laid_out(case, folder):
+    """A copy of a case tree with each figures.txt under the name run.log, as signoff writes it."""
+    shutil.copytree(case, folder)
+    for figures in folder.glob("**/figures.txt"):
+        figures.rename(figures.with_name("run.log"))
+    return folder
+
+
 @pytest.fixture
 def low(tmp_path):
-    shutil.copytree(CASES / "sae_low/out", tmp_path / "out")
-    return tmp_path / "out"
+    return laid_out(CASES / "sae_low/out", tmp_path / "out")
 
 
 def recovery(out, corner, time):
@@ -94,14 +101,14 @@ def figure(log, name):
 
 
 # SAE-LOW TABLE
-def test_low_table_rows_and_source():
-    stdout = table(LOW, CASES / "sae_low/out")
+def test_low_table_rows_and_source(low):
+    stdout = table(LOW, low)
     assert data_rows(stdout) == LOW_ROWS
     assert f"on commit {COMMIT}," in stdout
 
 
-def test_low_case_holds_both_data_orders():
-    logs = list((CASES / "sae_low/out").glob("*/spec/recovery/*/run.log"))
+def test_low_case_holds_both_data_orders(low):
+    logs = list(low.glob("*/spec/recovery/*/run.log"))
     assert len(logs) == 15
     for prior in ("read", "write"):
         above = [figure(log, f"{prior}_bl") > figure(log, f"{prior}_blb") for log in logs]
@@ -118,9 +125,9 @@ def test_low_swapped_data_give_the_same_table(low):
     assert table(LOW, low) == before
 
 
-def test_low_shortest_time_after_the_crossing():
+def test_low_shortest_time_after_the_crossing(low):
     # tt after a read is 1.01 mV at 1.2 ns and 0.99 mV at 1.6 ns
-    assert shortest(table(LOW, CASES / "sae_low/out"))["tt"][0] == "1.6"
+    assert shortest(table(LOW, low))["tt"][0] == "1.6"
 
 
 @pytest.mark.parametrize("blb, expected", [("1.25", "1.2"), ("1.23", "0.8")])
@@ -132,14 +139,14 @@ def test_low_shift_of_exactly_the_limit_is_not_below(low, blb, expected):
     assert shortest(table(LOW, low))["ss_cold"][0] == expected
 
 
-def test_low_shift_that_rises_again_counts_from_after_the_last_rise():
+def test_low_shift_that_rises_again_counts_from_after_the_last_rise(low):
     # ff_hot after a read is 0.50 mV at 0.4 ns and 1.50 mV at 0.8 ns
-    assert shortest(table(LOW, CASES / "sae_low/out"))["ff_hot"][0] == "1.2"
+    assert shortest(table(LOW, low))["ff_hot"][0] == "1.2"
 
 
-def test_low_worst_is_the_longest_over_the_corners():
+def test_low_worst_is_the_longest_over_the_corners(low):
     # The longest after a read is tt's, the first corner, and after a write ff_hot's, the last
-    stdout = table(LOW, CASES / "sae_low/out")
+    stdout = table(LOW, low)
     assert shortest(stdout) == {"tt": ("1.6", "0.8"), "ss_cold": ("1.2", "0.8"), "ff_hot": ("1.2", "2")}
     assert last_line(stdout) == "Shift below 1 mV at all three corners from 1.6 ns after a read and 2 ns after a write."
 
@@ -223,8 +230,7 @@ HOLDS = "The kickback row (20 mV) holds at both fast corners up to a {} ps trans
 
 @pytest.fixture
 def transition(tmp_path):
-    shutil.copytree(CASES / "sae_transition/runs", tmp_path / "runs")
-    return tmp_path / "runs"
+    return laid_out(CASES / "sae_transition/runs", tmp_path / "runs")
 
 
 def decide(runs, corner, edge):
@@ -232,8 +238,8 @@ def decide(runs, corner, edge):
 
 
 # TRANSITION TABLE
-def test_transition_table_rows_and_source():
-    stdout = table(TRANSITION, CASES / "sae_transition/runs")
+def test_transition_table_rows_and_source(transition):
+    stdout = table(TRANSITION, transition)
     assert data_rows(stdout) == TRANSITION_ROWS
     assert f"on commit {COMMIT}," in stdout
 
@@ -246,9 +252,9 @@ def test_transition_worst_of_four_in_any_position(transition, position):
     assert data_rows(table(TRANSITION, transition))[0] == "| 50 | 30.00 | 90.0 | 11.00 | 36.8 |"
 
 
-def test_transition_corner_failing_first_decides():
+def test_transition_corner_failing_first_decides(transition):
     # 20.00 mV at ff_cold 75 ps holds, ff_cold fails at 100 ps before ff_hot at 125 ps
-    assert last_line(table(TRANSITION, CASES / "sae_transition/runs")) == HOLDS.format(75)
+    assert last_line(table(TRANSITION, transition)) == HOLDS.format(75)
 
 
 def test_transition_corner_failing_first_decides_in_either_order(transition):

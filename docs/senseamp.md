@@ -175,7 +175,7 @@ Four binding rows are unmet, and each stands on the pending list with its figure
 | area | 135.36 um2 | 55.4 um2, 69% over |
 | offset_spread | 24.85 mV at ff_hot | 0.85 mV over |
 
-Two stretch rows miss as well. Standby at 85 C draws 14.8 nA at the fast corners. Of that, 9.4 nA flows from VDD, the subthreshold leakage of the devices that the old bench saw, and 5.4 nA through the bitlines, mostly the hold capacitors' gate leakage, against 1.2 nA and 3.6 nA at 27 C. The develop delay reaches 741 ps at ss_cold, because the input gates see only about half of the bitline split at the enable edge. `signoff run` prints both as missed, and neither gates the verdict. The locked pending list has no key for a stretch row, so they are not on signoff/pending.
+Two stretch rows miss as well. Standby at 85 C draws 14.8 nA at the fast corners. The old bench, which counted VDD alone, gave 9.4 nA there in the run of commit 59ba82a, the subthreshold leakage of the devices on VDD. The other 5.4 nA flows through the bitlines, mostly the hold capacitors' gate leakage. At 27 C the two parts are 1.2 nA and 3.6 nA. The develop delay reaches 741 ps at ss_cold, because the input gates see only about half of the bitline split at the enable edge. `signoff run` prints both as missed, and neither gates the verdict. The locked pending list has no key for a stretch row, so they are not on signoff/pending.
 
 Against the run of commit 59ba82a, the offset rows, the area and the first decision's delay and kickback are unchanged, because the offset bench, the layout and the DC start are. The second decision is faster at the slow corners, 456 ps against 633 ps at ss_cold, because TAIL has no reset and a read train leaves it at a lower voltage, so the input pair starts with less charge to remove. The energy of a cycle in a read train is 88.6 fJ against the single decision's 86.9 fJ. The standby figure at 27 C rose from 1.17 nA to 4.82 nA at the fast corners, because it now counts the bitline sources, and it stays inside the row.
 
@@ -199,15 +199,15 @@ These are the figures that the array needs from the amplifier. Each names the ru
 | develop delay, 50 mV developed over 300 ps | 741 ps at ss_cold after a long idle, 540 ps in a read train | `.ci/run` of commit 145c891, develop bench |
 | input split at the enable edge, 50 mV on the bitlines | 19.8 mV at ss_hot to 33.6 mV at ff_cold | `.ci/run` of commit 145c891, develop bench |
 
-**Input capacitance.** With SAE low each bitline drives its input node through the isolation device. At schematic level the bitline sees 13.4 fF at tt. A calculation from the kit's oxide thickness and the device areas gives 13.5 fF, of which 7.7 fF is the hold capacitor, whose gate sits at vdd over an inverted channel, 5.4 fF the overlaps of the input pair, whose channel is below threshold, and 0.3 fF the isolation device. A test compares the two. Extraction adds 8.7 fF, most of it wiring from the input node to X, VSS and Q. A cell must deliver the charge of 42 fF per bitline, the 20 fF of the bench's bitline and the amplifier's 22 fF, for a given split, so the array budgets its read current against the sum.
+**Input capacitance.** With SAE low each bitline drives its input node through the isolation device. At schematic level the bitline sees 13.4 fF at tt, from `signoff sim signoff/senseamp.toml input --corner tt --schematic` on commit a8ab590. A calculation from the kit's oxide thickness and the device areas, written out in tests/test_input.py, gives 13.5 fF, of which 7.7 fF is the hold capacitor, whose gate sits at vdd over an inverted channel, 5.4 fF the overlaps of the input pair, whose channel is below threshold, and 0.3 fF the isolation device. A test compares the two. The CI run of commit 145c891 gives 22.0 fF on the extracted netlist, so extraction adds 8.7 fF, most of it wiring from the input node to X, VSS and Q. A cell must deliver the charge of 42 fF per bitline, the 20 fF of the bench's bitline and the amplifier's 22 fF, for a given split, so the array budgets its read current against the sum.
 
-**Minimum SAE-low time.** SAE-low time runs from SAE falling through vdd/2, or from the end of a write, to the next SAE edge at vdd/2. The recovery study measures the offset of the next decision, resolved to 0.02 mV, after a read of either data and after a write that holds one bitline at 0 for 1 ns, with the precharge switch closing once SAE is low. The shift that follows the data is half the difference between the two data. After a read it comes from the charge that the previous decision left on the input nodes and X and Y, and after a write from the input node that the isolation device must recharge from 0 V. The figure is the shortest swept time from which the shift stays below 1 mV at tt, ss_cold and ff_hot. After a read it is 1.0 ns at tt, 1.1 ns at ss_cold and 0.8 ns at ff_hot, and after a write 1.4, 1.7 and 1.3 ns, on a sweep of 0.1 ns steps from 1.0 to 1.5 ns. At ss_cold the read shift is 1.45 mV at 1.0 ns and 0.88 mV at 1.1 ns, and the write shift 1.06 mV at 1.5 ns and 0.46 mV at 1.7 ns, the next point swept. A write costs more because the input node must come back from 0 V through the isolation device, and 1.7 ns is about nine and a half of its time constants at ss_cold. The full table is studies/sae_low/results.md. tests/test_recovery.py checks the search against a second route at schematic level, tt and 0.6 ns, to within 15%. In a run of its two decks with the recovery deck of commit f6fd748, the shift after a write was 11.0 mV and the split still left at the input gates at the enable edge 10.2 mV the other way. The decide and develop benches use the time after a read, 1.1 ns.
+**Minimum SAE-low time.** SAE-low time runs from SAE falling through vdd/2, or from the end of a write, to the next SAE edge at vdd/2. The recovery study (`bash studies/sae_low/run.sh` on commit f6fd748) measures the offset of the next decision, resolved to 0.02 mV, after a read of either data and after a write that holds one bitline at 0 for 1 ns, with the precharge switch closing once SAE is low. The shift that follows the data is half the difference between the two data. After a read it comes from the charge that the previous decision left on the input nodes and X and Y, and after a write from the input node that the isolation device must recharge from 0 V. The figure is the shortest swept time from which the shift stays below 1 mV at tt, ss_cold and ff_hot. After a read it is 1.0 ns at tt, 1.1 ns at ss_cold and 0.8 ns at ff_hot, and after a write 1.4, 1.7 and 1.3 ns, on a sweep of 0.1 ns steps from 1.0 to 1.5 ns. At ss_cold the read shift is 1.45 mV at 1.0 ns and 0.88 mV at 1.1 ns, and the write shift 1.06 mV at 1.5 ns and 0.46 mV at 1.7 ns, the next point swept. A write costs more because the input node must come back from 0 V through the isolation device, and 1.7 ns is about nine and a half of its time constants at ss_cold. The full table is studies/sae_low/results.md. tests/test_recovery.py checks the search against a second route at schematic level, tt and 0.6 ns, to within 15%. In a run of its two decks with the recovery deck of commit f6fd748, the shift after a write was 11.0 mV and the split still left at the input gates at the enable edge 10.2 mV the other way. The decide and develop benches use the time after a read, 1.1 ns.
 
 A read train also moves the offset by 0.2 to 0.3 mV whatever the data, because it leaves TAIL lower than the DC point. That part is the same for both data, and the offset rows, which start from the DC point, do not include it.
 
-**SAE transition.** The transition study runs the decide bench at ff_cold and ff_hot with SAE edges of 50 to 300 ps, the same edge on both transitions. The tail starts to conduct before the isolation devices have turned off, and a slower edge lengthens that overlap. Kickback at ff_hot rises from 15.0 mV at 50 ps to 17.1 mV at 150 ps, 19.3 mV at 200 ps and 21.9 mV at 250 ps, so the row holds up to a 200 ps transition. The array's SAE driver must meet it at the fast corners. Delay at ff_hot grows by 4 to 5 ps for each 25 ps of edge.
+**SAE transition.** The transition study (`bash studies/sae_transition/run.sh` on commit f6fd748, studies/sae_transition/results.md) runs the decide bench at ff_cold and ff_hot with SAE edges of 50 to 300 ps, the same edge on both transitions. The tail starts to conduct before the isolation devices have turned off, and a slower edge lengthens that overlap. Kickback at ff_hot rises from 15.0 mV at 50 ps to 17.1 mV at 150 ps, 19.3 mV at 200 ps and 21.9 mV at 250 ps, so the row holds up to a 200 ps transition. The array's SAE driver must meet it at the fast corners. Delay at ff_hot grows by 4 to 5 ps for each 25 ps of edge.
 
-**Developing read.** The develop bench sets its constant current so that the bitline split is 50 mV at the second read's enable edge, 300 ps after the current starts. That takes 5.5 uA at tt and 5.2 uA at ss_cold, for 20 fF of bitline and the amplifier's 22 fF. The input gates lag the bitline through the isolation time constant, so they see 20 to 34 mV of the 50 mV at the enable edge. At ss_cold the first read takes 741 ps and the read in a train 540 ps, against 633 ps and 456 ps for the same split held steady in the decide bench. The array's rule counts a read as an error when the split at the input gates is below 50 mV, so with these sizes the array has to develop 1.5 to 2.5 times that on its bitlines by the enable edge. Widening the isolation device shortens the time constant and raises kickback, and a smaller input node raises offset, so the isolation width, the hold capacitor and the input area are one trade for the sizing loop.
+**Developing read.** The figures of this paragraph are from the CI run of commit 145c891. The develop bench sets its constant current so that the bitline split is 50 mV at the second read's enable edge, 300 ps after the current starts. That takes 5.5 uA at tt and 5.2 uA at ss_cold, for 20 fF of bitline and the amplifier's 22 fF. The input gates lag the bitline through the isolation time constant, so they see 20 to 34 mV of the 50 mV at the enable edge. At ss_cold the first read takes 741 ps and the read in a train 540 ps, against 633 ps and 456 ps for the same split held steady in the decide bench. The array's rule counts a read as an error when the split at the input gates is below 50 mV, so with these sizes the array has to develop 1.5 to 2.5 times that on its bitlines by the enable edge. Widening the isolation device shortens the time constant and raises kickback, and a smaller input node raises offset, so the isolation width, the hold capacitor and the input area are one trade for the sizing loop.
 
 ## CI time
 
