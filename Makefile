@@ -11,7 +11,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-CELL := senseamp
+CELLS := senseamp
 CONFIG := signoff/senseamp.toml
 BENCHES := offset decide standby develop input
 JOBS ?= 2
@@ -22,59 +22,103 @@ XSCHEM := xschem -r -q -x -s --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xs
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON := build/venv/bin/python
 
-.PHONY: views netlist schematic layout placement test test-step size lock signoff
+# SIZES
+# VARIANT=NAME builds cells/CELL/variants/NAME.sizes of each cell that has it
+# into build/variants/NAME, and signoff judges those views with -D variant
+VARIANT ?=
+ifeq ($(VARIANT),)
+VIEWS ?= build
+BUILT := $(CELLS)
+sizes = cells/$(1)/$(1).sizes
+RUN_VARIANT :=
+SIM_VARIANT :=
+else
+VIEWS ?= build/variants/$(VARIANT)
+BUILT := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/variants/$(VARIANT).sizes),$(cell)))
+sizes = cells/$(1)/variants/$(VARIANT).sizes
+RUN_VARIANT := -D variant=variants/$(VARIANT) --out $(VIEWS)/signoff
+SIM_VARIANT := -D variant=variants/$(VARIANT) --out $(VIEWS)/sim
+ifeq ($(BUILT),)
+$(error no cell of CELLS has a variant $(VARIANT))
+endif
+endif
+
+NETLISTS := $(BUILT:%=$(VIEWS)/netlist/%.spice)
+LAYOUTS := $(BUILT:%=$(VIEWS)/gds/%.gds)
+PLACEMENTS := $(BUILT:%=$(VIEWS)/placement/%.gds)
+
+# save also writes the sized schematic back to cells/CELL/CELL.sch
+SCHEMATIC_MODE ?= netlist
+
+.PHONY: views netlist schematic layout placement test test-step size lock signoff FORCE
+.DELETE_ON_ERROR:
 
 views: netlist layout
+
+netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# Placement only, signal nets unrouted, for looking at
+placement: $(PLACEMENTS)
+
+schematic:
+	$(if $(VARIANT),$(error make schematic writes the committed views, so it takes no VARIANT))
+	$(MAKE) netlist SCHEMATIC_MODE=save
+	for cell in $(BUILT); do \
+		cp $(VIEWS)/netlist/$$cell.spice cells/$$cell/$$cell.spice || exit 1; done
 
 # VIEWS
 # Views are always rebuilt: a copy of the project may not keep file times.
 
-# $(call sized_netlist,MODE) applies the sizes file and writes the netlist.
-# A Tcl error in an xschem script still exits 0, hence the checks after it.
-define sized_netlist
-	@mkdir -p build/netlist "$$HOME/.xschem"
-	@rm -f build/netlist/$(CELL).spice
-	$(XSCHEM) --tcl 'set undo_type memory; array set taysize {mode $(1) schematic cells/$(CELL)/$(CELL).sch sizes cells/$(CELL)/$(CELL).sizes netlist build/netlist/$(CELL).spice}' \
-		--script lib/taysize/schematic.tcl < /dev/null > build/netlist/$(CELL).log 2>&1 \
-		|| { cat build/netlist/$(CELL).log; echo "make: xschem failed on $(CELL)"; exit 1; }
-	@test -s build/netlist/$(CELL).spice \
-		|| { cat build/netlist/$(CELL).log; echo "make: xschem wrote no netlist for $(CELL)"; exit 1; }
-	@if grep -n 'IS MISSING' build/netlist/$(CELL).spice; then \
-		echo "make: symbols are missing in build/netlist/$(CELL).spice"; exit 1; fi
+# A Tcl error in an xschem script still exits 0, hence the checks after it
+$(VIEWS)/netlist/%.spice: FORCE
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	@rm -f $@
+	$(XSCHEM) --tcl 'set undo_type memory; array set taysize {mode $(SCHEMATIC_MODE) schematic cells/$*/$*.sch sizes $(call sizes,$*) netlist $@}' \
+		--script lib/taysize/schematic.tcl < /dev/null > $(@:.spice=.log) 2>&1 \
+		|| { cat $(@:.spice=.log); echo "make: xschem failed on $*"; exit 1; }
+	@test -s $@ \
+		|| { cat $(@:.spice=.log); echo "make: xschem wrote no $@"; exit 1; }
+	@if grep -n 'IS MISSING' $@; then \
+		echo "make: symbols are missing in $@"; exit 1; fi
+
+# $(call draw,ROUTE) runs the layout script of cell $* on its netlist $<.
+# The script fails on a Magic DRC error. Magic exits 0 after some script
+# errors too, hence the checks after it.
+define draw
+	@mkdir -p $(@D)
+	@rm -f $@
+	TAYSIZE_SIZES=$(call sizes,$*) TAYSIZE_NETLIST=$< TAYSIZE_GDS=$@ TAYSIZE_ROUTE=$(1) \
+		$(MAGIC) cells/$*/$*_layout.tcl < /dev/null > $(@:.gds=.log) 2>&1 \
+		|| { cat $(@:.gds=.log); echo "make: magic failed on $*"; exit 1; }
+	@if grep -n 'Error parsing' $(@:.gds=.log); then \
+		echo "make: the layout script of $* stopped on an error"; exit 1; fi
+	@test -s $@ \
+		|| { cat $(@:.gds=.log); echo "make: magic wrote no $@"; exit 1; }
 endef
 
-netlist:
-	$(call sized_netlist,netlist)
+$(VIEWS)/gds/%.gds: $(VIEWS)/netlist/%.spice FORCE
+	$(call draw,1)
 
-schematic:
-	$(call sized_netlist,save)
-	cp build/netlist/$(CELL).spice cells/$(CELL)/$(CELL).spice
+$(VIEWS)/placement/%.gds: $(VIEWS)/netlist/%.spice FORCE
+	$(call draw,0)
 
-# Magic exits 0 after a script error too
-layout:
-	@mkdir -p build/gds
-	@rm -f build/gds/$(CELL).gds
-	$(MAGIC) cells/$(CELL)/$(CELL)_layout.tcl < /dev/null > build/gds/$(CELL).log 2>&1 \
-		|| { cat build/gds/$(CELL).log; echo "make: magic failed on $(CELL)"; exit 1; }
-	@if grep -n 'Error parsing' build/gds/$(CELL).log; then \
-		echo "make: the layout script of $(CELL) stopped on an error"; exit 1; fi
-	@test -s build/gds/$(CELL).gds \
-		|| { cat build/gds/$(CELL).log; echo "make: magic wrote no build/gds/$(CELL).gds"; exit 1; }
-
-# Placement only, signal nets unrouted, written to build/layout/placed.gds
-placement:
-	@mkdir -p build/layout
-	@rm -f build/layout/placed.gds
-	TAYSIZE_ROUTE=0 $(MAGIC) cells/$(CELL)/$(CELL)_layout.tcl < /dev/null > build/layout/placement.log 2>&1 \
-		|| { cat build/layout/placement.log; echo "make: magic failed on the placement of $(CELL)"; exit 1; }
-	@test -s build/layout/placed.gds \
-		|| { cat build/layout/placement.log; echo "make: magic wrote no build/layout/placed.gds"; exit 1; }
+FORCE:
 
 # TESTS
 # pytest exits 5 when it collected no test, and make fails on that too
-test: views
-	@test -x $(PYTHON) || { echo "make: no $(PYTHON), run .ci/run or make the venv with requirements.txt"; exit 1; }
+test: $(PYTHON) views
 	$(PYTHON) -m pytest -ra tests
+
+# The venv's python is a link, and make reads the time of the file that it
+# names, so the copy of the installed requirements stands for the venv
+$(PYTHON): build/venv/requirements.txt
+
+build/venv/requirements.txt: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r requirements.txt
+	cp requirements.txt $@
 
 # The step routine's acceptance on known quadratics, also run by a planted fault
 test-step:
@@ -84,11 +128,11 @@ test-step:
 # FIGURES
 # signoff extracts the layout and simulates the extracted netlist
 size: views
-	signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt $(SIM_FLAGS)
+	signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt $(SIM_VARIANT) $(SIM_FLAGS)
 
 # SIGN-OFF
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 signoff:
-	signoff run -j $(JOBS) $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG) $(RUN_VARIANT)

@@ -1,61 +1,9 @@
 import subprocess
-from decimal import Decimal, InvalidOperation
 
 import pytest
 
-CELL = "senseamp"
-SIZES = f"cells/{CELL}/{CELL}.sizes"
-SCHEMATIC = f"cells/{CELL}/{CELL}.sch"
-COMMITTED = f"cells/{CELL}/{CELL}.spice"
-GRID = Decimal("0.01")
-
-
-def read_sizes(path):
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split("#", 1)[0].split()
-        if not fields:
-            continue
-        assert len(fields) == 5, f"{path.name}:{number}: expected 5 fields, got {line!r}"
-        instance, kind, finger_width, fingers, length = fields
-        try:
-            row = (instance, kind, Decimal(finger_width), int(fingers), Decimal(length))
-        except (InvalidOperation, ValueError):
-            pytest.fail(f"{path.name}:{number}: not numbers in {line!r}")
-        rows.append((number,) + row)
-    assert rows, f"{path} holds no sizes"
-    return rows
-
-
-# SIZES FILE
-def test_sizes_file_parses(root):
-    rows = read_sizes(root / SIZES)
-    names = [row[1].upper() for row in rows]
-    assert len(names) == len(set(names)), "an instance is sized twice"
-    for number, instance, kind, finger_width, fingers, length in rows:
-        assert kind in ("nmos", "pmos"), f"line {number}: kind {kind}"
-        assert fingers >= 1, f"line {number}: {fingers} fingers"
-        assert length >= Decimal("0.13"), f"line {number}: length {length} um"
-
-
-def test_widths_on_grid(root):
-    for number, instance, kind, finger_width, fingers, length in read_sizes(root / SIZES):
-        assert finger_width % GRID == 0, f"{instance}: finger width {finger_width} um is off the 10 nm grid"
-        assert finger_width >= Decimal("0.15"), f"{instance}: finger width {finger_width} um is under 0.15 um"
-
 
 # NETLIST
-def test_built_netlist_equals_committed(root, size_schematic, tmp_path):
-    built = tmp_path / f"{CELL}.spice"
-    result = size_schematic(SCHEMATIC, SIZES, built)
-    assert result.returncode == 0, result.stdout + result.stderr
-    committed = root / COMMITTED
-    assert committed.is_file(), f"{COMMITTED} is not committed (make schematic writes it)"
-    assert built.read_text() == committed.read_text(), (
-        f"{COMMITTED} differs from the netlist built from {SCHEMATIC} and {SIZES}: run make schematic"
-    )
-
-
 def test_sized_pair_netlists(size_schematic, tmp_path):
     built = tmp_path / "pair.spice"
     result = size_schematic("tests/cases/pair.sch", "tests/cases/pair.sizes", built)
@@ -69,10 +17,13 @@ def test_sized_pair_netlists(size_schematic, tmp_path):
 @pytest.mark.parametrize(
     "schematic, sizes, says",
     [
-        ("pair.sch", "pair_garbled.sizes", "expected 'instance kind finger_width_um fingers length_um'"),
-        ("pair.sch", "pair_unknown.sizes", "instance MNGHOST is missing in the schematic"),
-        ("pair.sch", "pair_unsized.sizes", "device MNIN_R of the schematic has no sizes line"),
-        ("pair.sch", "pair_off_grid.sizes", "finger width '1.005' is not a multiple of 0.01 um"),
+        ("pair.sch", "pair_garbled.sizes",
+         "pair_garbled.sizes:3: expected 'instance kind finger_width_um fingers length_um'"),
+        ("pair.sch", "pair_unknown.sizes", "pair_unknown.sizes:4: instance MNGHOST is missing in the schematic"),
+        ("pair.sch", "pair_unsized.sizes", "pair_unsized.sizes: device MNIN_R of the schematic has no sizes line"),
+        ("pair.sch", "pair_off_grid.sizes", "pair_off_grid.sizes:2: finger width 1.005 um is off the 10 nm grid"),
+        ("pair.sch", "pair_kind.sizes",
+         "pair_kind.sizes:3: MNIN_R is sg13g2_pr/sg13_lv_nmos.sym in the schematic, not pmos"),
         ("pair_missing_symbol.sch", "pair.sizes", "sg13_lv_nmos_nokit.sym of MNIN_R is missing"),
     ],
 )

@@ -1,11 +1,12 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT, run_taysize
+from conftest import ROOT, require_tool, run_taysize
 
 CASES = ROOT / "tests/cases/wiring"
 
@@ -253,3 +254,135 @@ def test_net_total_matches_ngspice(tmp_path, ngspice):
     parsed = float(dict((row[0], row[2]) for row in sections["By net"])["n1"])
     assert parsed == 32.823
     assert math.isclose(simulated, parsed, rel_tol=0.01), (simulated, parsed)
+
+
+# ONE WIRE AGAINST THE KIT'S COEFFICIENTS
+KIT_EXTRACTION = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+WIDTH_UM = 0.2
+LENGTHS_UM = {"wire20": 20.0, "wire40": 40.0}
+# Magic's layer, and the types and plane that its capacitance lines name
+LAYERS = {"metal2": ("allm2", "metal2"), "metal4": ("allm4", "metal4")}
+
+
+class MissingCoefficient(Exception):
+    pass
+
+
+def coefficients(text, types, plane, variant="()"):
+    """The area (aF/um^2) and perimeter (aF/um) capacitance to substrate of one layer, in one variant of Magic's extraction."""
+    if not re.search(r"^\s*units\s+microns\s*$", text, re.M):
+        raise MissingCoefficient("the extraction section has no 'units microns', so its values are not per um")
+    chosen, found = None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        if words[:1] == ["variants"]:
+            chosen = "".join(words[1:]).split(",")
+        elif len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter") and words[1:3] == [types, plane]:
+            if chosen is not None and variant not in chosen and "*" not in chosen:
+                continue
+            if words[0] in found:
+                raise MissingCoefficient(f"{words[0]} {types} {plane} is given twice for variant {variant}")
+            found[words[0]] = (float(words[3]), number)
+    for keyword in ("defaultareacap", "defaultperimeter"):
+        if keyword not in found:
+            raise MissingCoefficient(f"no {keyword} {types} {plane} for variant {variant}")
+    return found["defaultareacap"], found["defaultperimeter"]
+
+
+@pytest.fixture(scope="module")
+def kit_extraction(pdk_root):
+    path = pdk_root / KIT_EXTRACTION
+    if not path.is_file():
+        pytest.fail(f"the kit's extraction rules {path} are missing")
+    return path.read_text()
+
+
+@pytest.fixture(scope="module", params=sorted(LAYERS))
+def wires(request, tmp_path_factory, pdk_root, tclsh):
+    """Both wires of one layer, drawn in Magic, extracted by signoff and summed by bin/taysize wiring."""
+    magic, signoff = require_tool("magic"), require_tool("signoff")
+    layer = request.param
+    folder = tmp_path_factory.mktemp(layer)
+    for name in ("wire.toml", "wire.spice"):
+        shutil.copy(CASES / name, folder / name)
+    sums = {}
+    for cell, length in LENGTHS_UM.items():
+        env = dict(os.environ, PDK_ROOT=str(pdk_root), WIRE_CELL=cell, WIRE_LAYER=layer,
+                   WIRE_WIDTH_UM=f"{WIDTH_UM:g}", WIRE_LENGTH_UM=f"{length:g}")
+        drawn = subprocess.run(
+            [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
+             str(CASES / "wire.tcl")],
+            cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60,
+        )
+        assert drawn.returncode == 0 and (folder / f"{cell}.gds").is_file(), drawn.stdout + drawn.stderr
+    extracted = subprocess.run(
+        [signoff, "extract", "wire.toml", "-j", "1", "--to", "extracted"],
+        cwd=folder, env=dict(os.environ, PDK_ROOT=str(pdk_root)), stdin=subprocess.DEVNULL,
+        capture_output=True, text=True, timeout=120,
+    )
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    for cell in LENGTHS_UM:
+        result = wiring(str(folder / "extracted" / f"{cell}.spice"))
+        assert result.returncode == 0, result.stderr
+        sections, total = tables(result.stdout)
+        # a lone wire couples to the substrate alone
+        pairs = sections["By net pair"]
+        assert len(pairs) == 1 and "A" in pairs[0][:2], result.stdout
+        sums[cell] = total
+    return layer, sums
+
+
+def hand_calculation(kit_extraction, layer, length_um):
+    """C = area x area coefficient + perimeter x perimeter coefficient, in fF."""
+    (area_coefficient, _), (perimeter_coefficient, _) = coefficients(kit_extraction, *LAYERS[layer])
+    area_um2 = WIDTH_UM * length_um
+    perimeter_um = 2 * (WIDTH_UM + length_um)
+    return (area_um2 * area_coefficient + perimeter_um * perimeter_coefficient) / 1000
+
+
+def test_wire_matches_the_hand_calculation(wires, kit_extraction):
+    # 15% holds where Magic's fringe model shields or halves the wire's two
+    # 0.2 um ends (1% of the perimeter), and fails on a factor of 2
+    layer, sums = wires
+    for cell, length in LENGTHS_UM.items():
+        expected = hand_calculation(kit_extraction, layer, length)
+        assert math.isclose(sums[cell], expected, rel_tol=0.15), (layer, cell, sums[cell], expected)
+
+
+def test_twice_the_length_nearly_doubles(wires, kit_extraction):
+    layer, sums = wires
+    ratio = sums["wire40"] / sums["wire20"]
+    expected = hand_calculation(kit_extraction, layer, 40.0) / hand_calculation(kit_extraction, layer, 20.0)
+    assert 1.9 < expected < 2.0
+    assert math.isclose(ratio, expected, rel_tol=0.02), (layer, ratio, expected)
+
+
+def test_coefficients_come_from_the_nominal_variant(kit_extraction):
+    (area, area_line), (perimeter, perimeter_line) = coefficients(kit_extraction, "allm2", "metal2")
+    lines = kit_extraction.splitlines()
+    assert lines[area_line - 1].split() == ["defaultareacap", "allm2", "metal2", f"{area:.3f}"]
+    assert lines[perimeter_line - 1].split() == ["defaultperimeter", "allm2", "metal2", f"{perimeter:.3f}"]
+    for line in (area_line, perimeter_line):
+        last = [text for text in lines[:line] if text.startswith("variants")][-1]
+        assert last.split() == ["variants", "()"]
+    # the corner variants give other values for the same lines
+    (corner_area, _), (corner_perimeter, _) = coefficients(kit_extraction, "allm2", "metal2", "(hrhc)")
+    assert (corner_area, corner_perimeter) != (area, perimeter)
+
+
+@pytest.mark.parametrize(
+    "pattern, message",
+    [
+        (r"^\s*defaultareacap\s+allm2\s+metal2\s.*\n", "no defaultareacap allm2 metal2 for variant ()"),
+        (r"^\s*defaultperimeter\s+allm2\s+metal2\s.*\n", "no defaultperimeter allm2 metal2 for variant ()"),
+        (r"^\s*units\s+microns\s*\n", "no 'units microns'"),
+    ],
+    ids=["area", "perimeter", "units"],
+)
+def test_coefficient_reader_fails_on_a_missing_line(kit_extraction, pattern, message):
+    # the first match lies in the nominal variant; the corner variants keep theirs
+    copy, count = re.subn(pattern, "", kit_extraction, count=1, flags=re.M)
+    assert count == 1
+    with pytest.raises(MissingCoefficient) as raised:
+        coefficients(copy, "allm2", "metal2")
+    assert message in str(raised.value)

@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 0 2 0 {name=p4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNCAP_L
 l=0.50u
 w=1.00u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 120 2 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNIN_L
 l=0.13u
 w=8.00u
-ng=8
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -139,7 +139,7 @@ C {lab_pin.sym} 620 0 2 0 {name=p44 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MNCAP_R
 l=0.50u
 w=1.00u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -151,7 +151,7 @@ C {lab_pin.sym} 620 120 2 0 {name=p48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MNIN_R
 l=0.13u
 w=8.00u
-ng=8
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] sizes.tcl]
+
 namespace eval taysize::firstcut {
     variable cells {senseamp}
 
@@ -305,7 +307,7 @@ proc taysize::firstcut::spice_number {text} {
 
 proc taysize::firstcut::committed_sizes {cell} {
     set path [taysize::path cells/$cell/$cell.sizes]
-    if {[catch {taysize::layout::read_sizes $path} sizes]} {
+    if {[catch {taysize::sizes::read $path} sizes]} {
         taysize::fail $sizes
     }
     return $sizes
@@ -604,14 +606,32 @@ proc taysize::firstcut::grid_down {width} {
 
 # Finger width and count for a total width: fingers of at most the stated
 # width, an even count where asked, the finger width rounded up to the grid
-proc taysize::firstcut::fingers {width {even 0}} {
+# or down where asked. The sizes file's bounds come last, so that past its
+# most fingers the fingers widen and past its widest finger the total falls
+# short of the width asked.
+proc taysize::firstcut::fingers {width {even 0} {round up}} {
     variable minimum_width
+    set most_fingers [lindex $::taysize::sizes::fingers 1]
+    set widest [expr {[lindex $::taysize::sizes::finger_width_nm 1] / 1000.0}]
     set most [choice finger_width]
     set count [expr {max(1, int(ceil($width / $most - 1e-9)))}]
     if {$even && $count % 2} {
         incr count
     }
-    return [list [expr {max($minimum_width, [grid_up [expr {$width / $count}]])}] $count]
+    set count [expr {min($count, $most_fingers)}]
+    set finger [grid_$round [expr {$width / $count}]]
+    return [list [expr {min($widest, max($minimum_width, $finger))}] $count]
+}
+
+# Kind, fingers, length and reason of one device as drawn, the reason saying
+# so when the sizes file's widest finger cuts the width short
+proc taysize::firstcut::drawn {kind width even length reason {round up}} {
+    lassign [fingers $width $even $round] finger count
+    set widest [expr {[lindex $::taysize::sizes::finger_width_nm 1] / 1000.0}]
+    if {$width / $count > $widest + 1e-9} {
+        append reason [format ", cut to %d fingers of %.2f um from %.2f um" $count $finger $width]
+    }
+    return [list $kind [list $finger $count] $length $reason]
 }
 
 # EQUATIONS
@@ -768,21 +788,22 @@ proc taysize::firstcut::senseamp {options} {
 
     # SIZES
     set sized [dict create \
-        isolation [list pmos [list $width_iso 1] $length \
-            [expr {$iso_clamped ? "kickback budget, held at the minimum width" : "kickback budget"}]] \
-        hold [list nmos [fingers $width_hold] [choice hold_length] "kept overdrive"] \
-        input [list nmos [fingers $width_input 1] $length "offset, input share"] \
-        tail [list nmos [fingers $width_tail] $length "integration time"] \
-        latch_nmos [list nmos [fingers $width_latch_n] $length_latch_n \
+        isolation [drawn pmos $width_iso 0 $length \
+            [expr {$iso_clamped ? "kickback budget, held at the minimum width" : "kickback budget"}] down] \
+        hold [drawn nmos $width_hold 0 [choice hold_length] "kept overdrive"] \
+        input [drawn nmos $width_input 1 $length "offset, input share"] \
+        tail [drawn nmos $width_tail 0 $length "integration time"] \
+        latch_nmos [drawn nmos $width_latch_n 0 $length_latch_n \
             [expr {$latch_binding eq "tau" ? "regeneration time constant" : "offset, latch share, fastest length"}]] \
-        latch_pmos [list pmos [fingers $width_latch_p] $length "offset, latch pmos share"] \
-        reset_ln [list pmos [fingers $width_reset_ln] $length "reset time of LN"] \
-        reset_x [list pmos [fingers $width_reset_x] $length "reset time of X"] \
-        output_pmos [list pmos [fingers $width_out_p] $length "output stage delay"] \
-        output_nmos [list nmos [fingers $width_out_n] $length "half the output pmos"]]
+        latch_pmos [drawn pmos $width_latch_p 0 $length "offset, latch pmos share"] \
+        reset_ln [drawn pmos $width_reset_ln 0 $length "reset time of LN"] \
+        reset_x [drawn pmos $width_reset_x 0 $length "reset time of X"] \
+        output_pmos [drawn pmos $width_out_p 0 $length "output stage delay"] \
+        output_nmos [drawn nmos $width_out_n 0 $length "half the output pmos"]]
     set instances {}
     dict for {instance sizes} $committed {
         lassign [dict get $sized [dict get $senseamp_roles $instance]] kind fingers size equation
+        set instance [dict get $sizes name]
         if {$kind ne [dict get $sizes kind]} {
             taysize::fail "$instance is [dict get $sizes kind] in the cell's sizes and $kind in the first cut"
         }

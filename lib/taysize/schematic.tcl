@@ -2,6 +2,8 @@
 # taysize(mode) netlist or save, taysize(schematic), taysize(sizes) and
 # taysize(netlist) set by --tcl. Paths are relative to the project's root.
 
+source [file join [file dirname [info script]] sizes.tcl]
+
 namespace eval taysize {
     variable symbols {nmos sg13_lv_nmos.sym pmos sg13_lv_pmos.sym}
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
@@ -15,74 +17,7 @@ proc taysize::instance_key {name} {
     return [string toupper $name]
 }
 
-# Decimal microns to integer nanometres, or "" when off the 1 nm grid
-proc taysize::nanometres {text} {
-    if {![regexp {^([0-9]+)(?:\.([0-9]{1,3}))?$} $text -> whole fraction]} {
-        return ""
-    }
-    set fraction [string range "${fraction}000" 0 2]
-    return [expr {[scan $whole %d] * 1000 + [scan $fraction %d]}]
-}
-
-proc taysize::microns {nanometres} {
-    set text [format %.3f [expr {$nanometres / 1000.0}]]
-    regsub {0$} $text {} text
-    return ${text}u
-}
-
-proc taysize::read_sizes {path} {
-    if {![file isfile $path]} {
-        error "sizes file $path not found"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set sizes [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        regsub {#.*$} $line {} line
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        set where "$path:$number"
-        if {[llength $fields] != 5} {
-            error "$where: expected 'instance kind finger_width_um fingers length_um', got '[string trim $line]'"
-        }
-        lassign $fields instance kind finger_width fingers length
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $instance]} {
-            error "$where: bad instance name '$instance'"
-        }
-        if {$kind ni {nmos pmos}} {
-            error "$where: kind '$kind' is neither nmos nor pmos"
-        }
-        set finger_nm [nanometres $finger_width]
-        if {$finger_nm eq "" || $finger_nm % 10 != 0 || $finger_nm < 150} {
-            error "$where: finger width '$finger_width' is not a multiple of 0.01 um of at least 0.15 um"
-        }
-        if {![regexp {^[1-9][0-9]*$} $fingers]} {
-            error "$where: finger count '$fingers' is not a positive integer"
-        }
-        set length_nm [nanometres $length]
-        if {$length_nm eq "" || $length_nm % 5 != 0 || $length_nm < 130} {
-            error "$where: length '$length' is not a multiple of 0.005 um of at least 0.13 um"
-        }
-        set key [instance_key $instance]
-        if {[dict exists $sizes $key]} {
-            error "$where: instance $instance is sized twice"
-        }
-        dict set sizes $key [dict create name $instance kind $kind line $where \
-            w [microns [expr {$finger_nm * $fingers}]] \
-            l [microns $length_nm] ng $fingers]
-    }
-    if {[dict size $sizes] == 0} {
-        error "$path holds no sizes"
-    }
-    return $sizes
-}
-
-proc taysize::apply_sizes {sizes} {
+proc taysize::apply_sizes {sizes path} {
     variable symbols
     variable models
     variable wiring_types
@@ -111,27 +46,31 @@ proc taysize::apply_sizes {sizes} {
             continue
         }
         if {![dict exists $sizes $key]} {
-            lappend problems "device $name of the schematic has no sizes line"
+            lappend problems "$path: device $name of the schematic has no sizes line"
             continue
         }
         set size [dict get $sizes $key]
         set kind [dict get $size kind]
+        set where [dict get $size line]
         if {[file tail $symbol] ne [dict get $symbols $kind]} {
-            lappend problems "[dict get $size line]: $name is $symbol in the schematic, not $kind"
+            lappend problems "$where: $name is $symbol in the schematic, not $kind"
             continue
         }
         set model [xschem getprop instance $name model]
         if {$model ne [dict get $models $kind]} {
-            lappend problems "$name has model '$model', not [dict get $models $kind]"
+            lappend problems "$where: $name has model '$model' in the schematic, not [dict get $models $kind]"
             continue
         }
         set multiplier [xschem getprop instance $name m]
         if {$multiplier ni {"" 1}} {
-            lappend problems "$name has m=$multiplier, which the sizes file cannot express"
+            lappend problems "$where: $name has m=$multiplier in the schematic, which the sizes file cannot express"
             continue
         }
-        foreach property {w l ng} {
-            xschem setprop instance $name $property [dict get $size $property] fast
+        set nf [dict get $size nf]
+        set values [list w [taysize::sizes::microns [expr {[dict get $size fw_nm] * $nf}]] \
+            l [taysize::sizes::microns [dict get $size l_nm]] ng $nf]
+        foreach {property value} $values {
+            xschem setprop instance $name $property $value fast
         }
         incr sized
     }
@@ -186,12 +125,12 @@ proc taysize::main {} {
     if {![file isfile $taysize(schematic)]} {
         error "schematic $taysize(schematic) not found"
     }
-    set sizes [read_sizes $taysize(sizes)]
+    set sizes [taysize::sizes::read $taysize(sizes)]
     xschem load [file normalize $taysize(schematic)]
     if {[xschem get schname] ne [file normalize $taysize(schematic)]} {
         error "xschem did not load $taysize(schematic)"
     }
-    set count [apply_sizes $sizes]
+    set count [apply_sizes $sizes $taysize(sizes)]
     set top_is_subckt 1
     write_netlist $taysize(schematic) $taysize(sizes) $taysize(netlist)
     if {$taysize(mode) eq "save"} {

@@ -34,7 +34,7 @@ simulate() {
   if [ $1 = signoff ]; then
     signoff sim -j 1 signoff/senseamp.toml decide --corner tt --out $out/runs/$1
   else
-    signoff sim -j 1 $study/senseamp.toml decide --corner tt -D variant=$1 --out $out/runs/$1
+    signoff sim -j 1 $study/senseamp.toml decide --corner tt -D wiring=$1 --out $out/runs/$1
   fi > $out/runs/$1.txt 2>&1 || true
 }
 start=$SECONDS

@@ -1,17 +1,42 @@
 namespace eval taysize::layout {
-    namespace export shape shapes_reset spots spot_xs clear_raw route_tracks
-    # drawn metal and vias with their nets: {layer x0 y0 x1 y1 net}
+    namespace export shape shapes_reset spots spot_xs clear_raw route_grid
+    # drawn Metal1 and other shapes with their nets: {layer x0 y0 x1 y1 net}
     variable shapes {}
-    # the same shapes by layer, for the clearance checks
     variable bylayer [dict create]
-    # routed shapes, drawn once every net has its way
-    variable routes {}
     variable spacing [dict create m1 180 m2 210 m3 210 m4 210 via1 220 via2 220 via3 220]
-    # Metal4 trunk of every routed net: {x y0 y1}
-    variable trunks [dict create]
-    # how far a pin's Metal1 may be lengthened to reach a free track
-    variable stub_reach 1500
     variable verbose 0
+    # grid: columns (x of Metal3 and Metal4) and tracks (y of Metal2)
+    variable columns {}
+    variable tracks {}
+    # occupancy of each track and column: "m2,ROW" or "m3,COLUMN" -> {{lo hi net} ...}
+    variable used [dict create]
+    # nodes that the net being routed is drawn to: the mirror image of its pair
+    variable guide [dict create]
+    # the columns that the search may use
+    variable region {0 1000}
+    # the cell's width and height
+    variable bounds {0 0}
+    # nets that are their own mirror image
+    variable symmetric {}
+    # nets whose Metal4 stays on the centre column
+    variable trunks {}
+    # pairs that cross between two rows: NET -> {ylo yhi}, the channel's Metal1
+    variable crossings [dict create]
+    # crossings drawn last: NET -> {image trees singles}
+    variable pending [dict create]
+    # pieces of tracks and columns that only a pair may use, for its
+    # crossing or always: {key lo hi nets ?always?}
+    variable keepouts {}
+    variable crossing_now 0
+    # pairs of nets whose routes mirror about the centre: NET -> IMAGE
+    variable mirrors [dict create]
+    # the way onto the grid given to each pin: "NET,INDEX" -> way
+    variable assigned [dict create]
+    variable elements [dict create]
+    # how far a pin's Metal1 may be lengthened to reach a track
+    variable stub_reach 700
+    # coupling weights of nets that must not run side by side: "NET,OTHER" -> cost
+    variable enemies [dict create]
 }
 
 # SHAPES
@@ -34,29 +59,18 @@ proc taysize::layout::shapes_reset {} {
     set bylayer [dict create]
 }
 
-proc taysize::layout::index_shapes {} {
-    variable shapes
-    variable bylayer
-    set bylayer [dict create]
-    foreach s $shapes {dict lappend bylayer [lindex $s 0] $s}
-}
-
 # records a shape that the router must keep clear of, and paints it as it
 # is (raw), grown to the minimum area (grow) or not at all (none)
 proc taysize::layout::shape {layer x0 y0 x1 y1 net {mode grow}} {
     variable shapes
+    variable bylayer
     lassign [list [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] \
         [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]] x0 y0 x1 y1
-    variable bylayer
     dict lappend bylayer $layer [list $layer $x0 $y0 $x1 $y1 $net]
     if {$mode eq "raw"} {
         rect $layer $x0 $y0 $x1 $y1
     } elseif {$mode eq "grow"} {
-        if {$layer in {m1 m2 m3}} {
-            metal $layer $x0 $y0 $x1 $y1
-        } else {
-            rect $layer $x0 $y0 $x1 $y1
-        }
+        metal $layer $x0 $y0 $x1 $y1
     }
     lappend shapes [list $layer $x0 $y0 $x1 $y1 $net]
 }
@@ -69,59 +83,22 @@ proc taysize::layout::too_close {a b space} {
     return [expr {$dx * $dx + $dy * $dy < $space * $space}]
 }
 
-# the rectangles that a via of level 1, 2 or 3 at x y draws: lower metal,
-# cut, upper metal; dir h or v gives the endcap direction of each metal
-proc taysize::layout::via_rects {level x y lowerdir upperdir} {
-    set lower m$level
-    set upper m[expr {$level + 1}]
-    set cut via$level
-    set rects {}
-    foreach {layer dir side} [list $lower $lowerdir [expr {$level == 1 ? 105 : 100}] $upper $upperdir 100] {
-        if {$dir eq "v"} {
-            lappend rects [list $layer [expr {$x - $side}] [expr {$y - 145}] [expr {$x + $side}] [expr {$y + 145}]]
-        } else {
-            lappend rects [list $layer [expr {$x - 145}] [expr {$y - $side}] [expr {$x + 145}] [expr {$y + $side}]]
-        }
-    }
-    lappend rects [list $cut [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]]
-    return $rects
-}
-
-# grows a metal rectangle to the minimum area the way metal does
-proc taysize::layout::grown {layer x0 y0 x1 y1} {
-    variable rule
-    if {![dict exists $rule ${layer}_area]} {return [list $x0 $y0 $x1 $y1]}
-    set area [dict get $rule ${layer}_area]
-    set w [expr {$x1 - $x0}]
-    set h [expr {$y1 - $y0}]
-    if {$w * $h < $area} {
-        if {$w >= $h} {
-            set grow [snap [expr {($area / double($h) - $w) / 2.0 + 5}]]
-            return [list [expr {$x0 - $grow}] $y0 [expr {$x1 + $grow}] $y1]
-        }
-        set grow [snap [expr {($area / double($w) - $h) / 2.0 + 5}]]
-        return [list $x0 [expr {$y0 - $grow}] $x1 [expr {$y1 + $grow}]]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
-# a trunk named NET+ belongs to NET
 proc taysize::layout::same_net {a b} {
-    return [expr {[string trimright $a +] eq [string trimright $b +]}]
+    return [expr {$a eq $b}]
 }
 
+# candidates keep the spacing from every shape of another net
 proc taysize::layout::clear_raw {candidates net} {
     variable bylayer
     variable spacing
-    variable blocker
     foreach c $candidates {
         lassign $c layer x0 y0 x1 y1
-        set space [dict get $spacing $layer]
         if {![dict exists $bylayer $layer]} continue
+        set space [dict get $spacing $layer]
         foreach s [dict get $bylayer $layer] {
-            if {[same_net [lindex $s 5] $net]} continue
+            if {[lindex $s 5] eq $net} continue
             if {[too_close [list $x0 $y0 $x1 $y1] [lrange $s 1 4] $space]} {
-                set blocker [list $c $s]
+                variable blocker [list $c $s]
                 return 0
             }
         }
@@ -129,239 +106,1579 @@ proc taysize::layout::clear_raw {candidates net} {
     return 1
 }
 
-# TRACK ROUTER
+# GRID ROUTER
 #
-# Every net has one vertical Metal4 trunk on a column of its own; two nets
-# may share a column only where their trunks do not overlap.  Each pin
-# reaches its trunk by a Via1 on its own Metal1, lengthened away from the
-# diffusion where needed, and a horizontal Metal2 or Metal3 wire at a
-# height that is free between the pin and the trunk.  A port is its trunk
-# run to the cell's edge.  Every shape keeps the spacing above from the
-# other nets' shapes drawn so far, and from its own net's unless joined.
-# A net named with a trailing + is a second trunk of the net without it.
+# Metal2 runs along tracks (horizontal), Metal3 and Metal4 along columns
+# (vertical); Via2 and Via3 sit where a track meets a column.  A pin is
+# reached by a Via1 on its own Metal1 where a track crosses it, or on a
+# stub of Metal1 lengthened to the track, and a Metal2 piece along the
+# track to a column.  Every piece keeps the spacing from other nets along
+# its track or column; neighbouring tracks and columns are one pitch
+# apart, which keeps the spacing by construction.  Nets are routed one at
+# a time by a cheapest-path search from the net's tree to its next pin, and
+# when a net finds no way it moves to the front and all start again.
 
-# rectangles of a pin's connection at x y to a trunk at tx, with the
-# horizontal wire on layer (m2 or m3)
-proc taysize::layout::link_rects {x y tx stub layer} {
-    set rects {}
-    if {$stub ne ""} {lappend rects $stub}
-    if {$x eq ""} {
-        # a rail under the trunk: a stack straight onto it
-        lappend rects {*}[via_rects 1 $tx $y h h] {*}[via_rects 2 $tx $y h h] {*}[via_rects 3 $tx $y h v]
-        lappend rects [landing m2 $tx $y] [landing m3 $tx $y]
-        return $rects
+proc taysize::layout::node {layer c r} {return "$layer,$c,$r"}
+
+proc taysize::layout::free {key lo hi net} {
+    variable used
+    variable keepouts
+    variable crossing_now
+    foreach keepout $keepouts {
+        lassign $keepout kkey klo khi nets always
+        if {$kkey eq $key && !(($crossing_now || $always eq "always") && $net in $nets) && $lo < $khi + 210 && $klo < $hi + 210} {return 0}
     }
-    lappend rects {*}[via_rects 1 $x $y v h]
-    set x0 [expr {min($x, $tx) - 145}]
-    set x1 [expr {max($x, $tx) + 145}]
-    if {$layer eq "m2"} {
-        lappend rects [list m2 {*}[grown m2 $x0 [expr {$y - 100}] $x1 [expr {$y + 100}]]]
-        lappend rects {*}[via_rects 2 $tx $y h h] [landing m3 $tx $y]
-    } else {
-        lappend rects {*}[via_rects 2 $x $y h h] [landing m2 $x $y]
-        lappend rects [list m3 {*}[grown m3 $x0 [expr {$y - 100}] $x1 [expr {$y + 100}]]]
+    if {![dict exists $used $key]} {return 1}
+    foreach piece [dict get $used $key] {
+        lassign $piece a b owner
+        if {$owner eq $net} continue
+        if {$lo < $b + 210 && $a < $hi + 210} {return 0}
     }
-    lappend rects {*}[via_rects 3 $tx $y h v]
-    return $rects
+    return 1
 }
 
-# the metal between two stacked vias alone: a square of the minimum area
-proc taysize::layout::landing {layer x y} {
-    return [list $layer [expr {$x - 190}] [expr {$y - 190}] [expr {$x + 190}] [expr {$y + 190}]]
+proc taysize::layout::occupy {key lo hi net} {
+    variable used
+    dict lappend used $key [list $lo $hi $net]
 }
 
-# places where a pin can take its Via1: {cost x y stub layer}, cheapest first
-proc taysize::layout::pin_options {pin tx} {
+# nets on the tracks or columns beside a piece, for the coupling cost
+proc taysize::layout::neighbours {layer index lo hi} {
+    variable used
+    set found {}
+    foreach {d weight} {-1 1 1 1 -2 2 2 2} {
+        set key $layer,[expr {$index + $d}]
+        if {![dict exists $used $key]} continue
+        foreach piece [dict get $used $key] {
+            lassign $piece a b owner
+            if {$lo < $b && $a < $hi} {lappend found [list $owner $weight]}
+        }
+    }
+    return $found
+}
+
+proc taysize::layout::coupling_cost {net layer index lo hi} {
+    variable enemies
+    set cost 0
+    foreach item [neighbours $layer $index $lo $hi] {
+        lassign $item owner distance
+        if {$owner eq $net} continue
+        if {[dict exists $enemies "$net,$owner"]} {
+            set weight [dict get $enemies "$net,$owner"]
+            set cost [expr {$cost + ($distance == 1 ? $weight : $weight / 4)}]
+        } elseif {$distance == 1} {
+            incr cost 1
+        }
+    }
+    return $cost
+}
+
+# ways from a pin onto the grid: {cost row x stubs column kind}, with the
+# Metal1 that the Via1 needs beyond the pin's own (stubs, and fills of
+# notches against the net's own shapes)
+proc taysize::layout::pin_access {pin net} {
+    variable tracks
+    variable columns
     variable stub_reach
-    set options {}
-    if {[dict get $pin x] eq ""} {
-        foreach y [dict get $pin ys] {lappend options [list 0 "" $y "" m2]}
-        return $options
+    if {[dict get $pin kind] eq "edge"} {
+        return [edge_ways $pin]
     }
     set out [expr {[dict exists $pin out] ? [dict get $pin out] : 0}]
+    set ways {}
     foreach spot [spots $pin] {
         lassign $spot x ys
-        set run [expr {abs($x - $tx)}]
-        set places {}
-        foreach y $ys {lappend places [list $run $y ""]}
-        if {$out != 0 && ![dict exists $pin spots]} {
-            set edge [expr {$out > 0 ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
-            for {set d 50} {$d <= $stub_reach} {incr d 25} {
-                set y [expr {$edge + $out * $d}]
-                set stub [list m1 [expr {$x - 105}] [expr {min($edge, $y) - 145}] \
-                    [expr {$x + 105}] [expr {max($edge, $y) + 145}]]
-                lappend places [list [expr {$run + 3 * $d}] $y $stub]
+        set lo [tcl::mathfunc::min {*}$ys]
+        set hi [tcl::mathfunc::max {*}$ys]
+        set r 0
+        foreach y $tracks {
+            set stub ""
+            set extra 0
+            if {$y >= $lo && $y <= $hi} {
+            } elseif {$y > $hi && $y - $hi <= $stub_reach && $out >= 0} {
+                set stub [list m1 [expr {$x - 105}] [expr {$hi - 145}] [expr {$x + 105}] [expr {$y + 145}]]
+                set extra [expr {($y - $hi) / 41}]
+            } elseif {$y < $lo && $lo - $y <= $stub_reach && $out <= 0} {
+                set stub [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$lo + 145}]]
+                set extra [expr {($lo - $y) / 41}]
+            } else {
+                incr r
+                continue
             }
-        }
-        foreach place $places {
-            lassign $place cost y stub
-            lappend options [list $cost $x $y $stub m2] [list [expr {$cost + 200}] $x $y $stub m3]
+            set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
+            set m1 [expr {$stub eq "" ? [list $pad] : [list $stub $pad]}]
+            set fills [notch_fills $m1 $net]
+            set stubs [expr {$stub eq "" ? {} : [list $stub]}]
+            if {$fills eq ""} {
+                variable verbose
+                if {$verbose} {puts "router: $net at $x $y leaves a notch that no fill closes"}
+            } elseif {![clear_raw $m1 $net]} {
+                variable verbose
+                variable blocker
+                if {$verbose} {puts "router: $net at $x $y blocked: $blocker"}
+            } else {
+                set c 0
+                foreach cx $columns {
+                    set run [expr {abs($cx - $x)}]
+                    if {$run <= 900} {
+                        lappend ways [list [expr {20 + $extra + $run / 41}] $r $x [concat $stubs [lindex $fills 0]] $c pin]
+                    }
+                    incr c
+                }
+            }
+            incr r
         }
     }
-    return [lsort -integer -index 0 $options]
+    return $ways
 }
 
-# shapes of one net must touch or keep the spacing
-proc taysize::layout::clear_own {rects net} {
-    variable bylayer
-    variable spacing
-    foreach c $rects {
-        lassign $c layer x0 y0 x1 y1
-        if {![dict exists $bylayer $layer]} continue
-        set space [dict get $spacing $layer]
-        if {[covered $c $net]} continue
-        foreach s [dict get $bylayer $layer] {
-            if {![same_net [lindex $s 5] $net]} continue
-            lassign $s l u0 v0 u1 v1
-            set dx [expr {max($x0,$u0) - min($x1,$u1)}]
-            set dy [expr {max($y0,$v0) - min($y1,$v1)}]
-            if {$dx <= 0 && $dy <= 0} continue
-            if {max(0,$dx) ** 2 + max(0,$dy) ** 2 < $space ** 2 && ![bridged $rects $c $s] && ![bridged_drawn $c $s $net]} {
-                variable blocker
-                set blocker [list $c $s]
-                return 0
+# a way is usable when its Metal2, or its Metal3 landing and Metal4, are free
+proc taysize::layout::way_free {way net} {
+    variable columns
+    variable tracks
+    lassign $way cost r x stub c kind
+    set cx [lindex $columns $c]
+    if {$kind eq "edge"} {
+        set y [lindex $tracks $r]
+        lassign $stub lo hi
+        return [expr {[free m3,$c [expr {$y - 145}] [expr {$y + 145}] $net] && [free m4,$c $lo $hi $net]}]
+    }
+    return [free m2,$r [expr {min($x, $cx) - 145}] [expr {max($x, $cx) + 145}] $net]
+}
+
+proc taysize::layout::way_node {way} {
+    lassign $way cost r x stub c kind
+    return [node [expr {$kind eq "edge" ? "m3" : "m2"}] $c $r]
+}
+
+# A pin that only one track crosses keeps its via pad there for its
+# own net, so that a net routed before it does not take it.
+proc taysize::layout::reserve {pins} {
+    variable tracks
+    dict for {net list} $pins {
+        foreach pin $list {
+            if {[dict get $pin kind] eq "edge"} continue
+            set found {}
+            foreach spot [spots $pin] {
+                lassign $spot x ys
+                set lo [tcl::mathfunc::min {*}$ys]
+                set hi [tcl::mathfunc::max {*}$ys]
+                set r 0
+                foreach y $tracks {
+                    if {$y >= $lo && $y <= $hi} {lappend found [list $r $x]}
+                    incr r
+                }
             }
+            if {[llength $found] == 1} {
+                foreach item $found {
+                    lassign $item r x
+                    occupy m2,$r [expr {$x - 145}] [expr {$x + 145}] $net
+                }
+            }
+        }
+    }
+}
+
+# Pins are given their way onto the grid before any net is routed, those
+# with the fewest ways first: the Metal2 piece of a way, lengthened to the
+# minimum area, and its Metal1 must be free.  A pin that finds none is left
+# to the router with all its ways.
+proc taysize::layout::assign_pins {pins {rounds 12}} {
+    variable assigned
+    variable mirrors
+    variable symmetric
+    variable tracks
+    variable columns
+    variable bylayer
+    variable shapes
+    variable used
+    set all {}
+    dict for {net list} $pins {
+        set index 0
+        foreach pin $list {
+            if {[dict get $pin kind] ne "edge"} {
+                set ways [lsort -integer -index 0 [pin_access $pin $net]]
+                lappend all [list [llength $ways] $net $index $ways]
+            }
+            incr index
+        }
+    }
+    # pins left without a way go first in the next round
+    set order [lsort -integer -index 0 $all]
+    set start [list $used $bylayer $shapes]
+    set best ""
+    for {set round 1} {$round <= $rounds} {incr round} {
+        lassign $start used bylayer shapes
+        set given [dict create]
+        set missed {}
+        foreach item $order {
+            lassign $item count net index ways
+            if {[dict exists $given $net,$index]} continue
+            # the pin's mirror image, which takes the mirrored way
+            lassign [image_pin $pins $net $index] image jndex
+            if {$image ne "" && [dict exists $given $image,$jndex]} {set image ""}
+            set found 0
+            foreach way $ways {
+                # a pin of a pair keeps to its own side of the centre
+                set centre [expr {[llength $columns] / 2}]
+                set c [lindex $way 4]
+                set x [lindex $way 2]
+                set xc [lindex $columns $centre]
+                if {[dict exists $mirrors $net]} {
+                    lassign [half_gaps $net] gap_left gap_right
+                    if {$x < $xc && $c > $centre - $gap_left} continue
+                    if {$x > $xc && $c < $centre + $gap_right} continue
+                } elseif {$net in $symmetric} {
+                    # pins reaching the left half are routed there
+                    set least [tcl::mathfunc::min {*}[spot_xs [lindex [dict get $pins $net] $index]]]
+                    if {($least <= $xc && $c > $centre) || ($least > $xc && $c < $centre)} continue
+                }
+                set claims [list [list $net $index $way]]
+                if {$image ne ""} {lappend claims [list $image $jndex [mirror_way $way]]}
+                set pieces {}
+                set ok 1
+                foreach claim $claims {
+                    lassign $claim owner number w
+                    lassign $w cost r x stubs c kind
+                    set cx [lindex $columns $c]
+                    set away [expr {$image eq "" ? "" : ($x < $xc ? "left" : "right")}]
+                    set span [grown_span m2,$r [expr {min($x, $cx) - 145}] [expr {max($x, $cx) + 145}] $owner $away]
+                    set y [lindex $tracks $r]
+                    set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
+                    set m1 [concat $stubs [list $pad]]
+                    if {$span eq "" || ![clear_raw $m1 $owner]} {set ok 0; break}
+                    # the two halves must keep apart from each other too
+                    foreach piece $pieces {
+                        lassign $piece pr pspan powner
+                        if {$pr == $r && $powner ne $owner && [lindex $span 0] < [lindex $pspan 1] + 210 && [lindex $pspan 0] < [lindex $span 1] + 210} {set ok 0}
+                    }
+                    lappend pieces [list $r $span $owner $m1 $number $w]
+                }
+                if {!$ok} continue
+                foreach piece $pieces {
+                    lassign $piece r span owner m1 number w
+                    occupy m2,$r {*}$span $owner
+                    foreach rect $m1 {
+                        dict lappend bylayer m1 [concat $rect [list $owner]]
+                        lappend shapes [concat $rect [list $owner]]
+                    }
+                    dict set given $owner,$number $w
+                }
+                set found 1
+                break
+            }
+            if {!$found} {lappend missed $item; if {$::taysize::layout::verbose} {puts "assign round $round: no way for $net,$index"}}
+        }
+        if {$best eq "" || [llength $missed] < [lindex $best 0]} {
+            set best [list [llength $missed] $given $used $bylayer $shapes]
+        }
+        if {[llength $missed] == 0} break
+        set order [concat $missed [lmap item $order {if {$item in $missed} continue; set item}]]
+    }
+    lassign $best count assigned used bylayer shapes
+}
+
+# A pair that crosses between two rows keeps the two tracks of the channel
+# to itself near the centre, and the tracks beside the channel within a
+# column of the centre.
+proc taysize::layout::set_keepouts {} {
+    variable keepouts
+    variable crossings
+    variable mirrors
+    variable tracks
+    variable columns
+    set keepouts {}
+    set centre [expr {[llength $columns] / 2}]
+    set wide [list [expr {[lindex $columns [expr {$centre - 3}]] - 145}] [expr {[lindex $columns [expr {$centre + 3}]] + 145}]]
+    set near [list [lindex $columns [expr {$centre - 1}]] [lindex $columns [expr {$centre + 1}]]]
+    dict for {net span} $crossings {
+        lassign $span ylo yhi
+        set inside [crossing_tracks $ylo $yhi]
+        if {[llength $inside] != 2} {
+            error "router: the channel where $net crosses holds [llength $inside] free tracks, and the crossing needs two"
+        }
+        set pair [list $net [dict get $mirrors $net]]
+        foreach r $inside {
+            lappend keepouts [list m2,$r {*}$wide $pair]
+        }
+        # the tracks beside the channel stay clear of other nets over the
+        # crossing, so that each crossing has one empty side
+        foreach r [list [expr {[lindex $inside 0] - 1}] [expr {[lindex $inside 1] + 1}]] {
+            if {$r >= 0 && $r < [llength $tracks]} {
+                lappend keepouts [list m2,$r {*}$near $pair always]
+            }
+        }
+
+    }
+}
+
+# The two tracks of a crossing channel stand 500 nm apart about its middle,
+# where room allows, so that the Metal3 of the two crossings on one column
+# keep their spacing.
+proc taysize::layout::spread_channel {ylo yhi {pitch 420}} {
+    variable tracks
+    set inside [crossing_tracks $ylo $yhi]
+    if {[llength $inside] != 2} return
+    lassign $inside r1 r2
+    set below [expr {$r1 > 0 ? [lindex $tracks [expr {$r1 - 1}]] : -1e9}]
+    set above [expr {$r2 < [llength $tracks] - 1 ? [lindex $tracks [expr {$r2 + 1}]] : 1e9}]
+    set middle [expr {([lindex $tracks $r1] + [lindex $tracks $r2]) / 2 / 5 * 5}]
+    set y1 [expr {$middle - 250}]
+    set y2 [expr {$middle + 250}]
+    if {$y1 - $below >= $pitch && $above - $y2 >= $pitch && $y1 - 100 >= $ylo && $y2 + 100 <= $yhi} {
+        lset tracks $r1 $y1
+        lset tracks $r2 $y2
+    }
+}
+
+# the two middle tracks of a channel, or all when it holds fewer
+proc taysize::layout::crossing_tracks {ylo yhi} {
+    set inside [channel_tracks $ylo $yhi]
+    if {[llength $inside] <= 2} {return $inside}
+    set first [expr {([llength $inside] - 2) / 2}]
+    return [lrange $inside $first [expr {$first + 1}]]
+}
+
+# the tracks strictly inside a channel, clear of its Metal1 edges
+proc taysize::layout::channel_tracks {ylo yhi} {
+    variable tracks
+    set inside {}
+    set r 0
+    foreach y $tracks {
+        if {$y - 100 >= $ylo && $y + 100 <= $yhi} {lappend inside $r}
+        incr r
+    }
+    return $inside
+}
+
+# the pin of the mirror net (or of the same net) whose spots mirror those
+# of pin index of net: {net index}, or {"" ""}; a pin that is its own
+# image has none
+proc taysize::layout::image_pin {pins net index} {
+    variable mirrors
+    variable columns
+    set xs2 [expr {[lindex $columns 0] + [lindex $columns end]}]
+    set image [expr {[dict exists $mirrors $net] ? [dict get $mirrors $net] : $net}]
+    if {![dict exists $pins $image]} {return {"" ""}}
+    set pin [lindex [dict get $pins $net] $index]
+    set want [lsort [lmap s [spots $pin] {list [expr {$xs2 - [lindex $s 0]}] [lsort -integer [lindex $s 1]]}]]
+    set jndex 0
+    foreach other [dict get $pins $image] {
+        if {[dict get $other kind] ne "edge"} {
+            set have [lsort [lmap s [spots $other] {list [lindex $s 0] [lsort -integer [lindex $s 1]]}]]
+            if {$have eq $want} {
+                if {$image eq $net && $jndex == $index} {return {"" ""}}
+                return [list $image $jndex]
+            }
+        }
+        incr jndex
+    }
+    return {"" ""}
+}
+
+proc taysize::layout::mirror_way {way} {
+    variable columns
+    set xs2 [expr {[lindex $columns 0] + [lindex $columns end]}]
+    set ncol [llength $columns]
+    lassign $way cost r x stubs c kind
+    set stubs [lmap rect $stubs {
+        lassign $rect layer x0 y0 x1 y1
+        list $layer [expr {$xs2 - $x1}] $y0 [expr {$xs2 - $x0}] $y1
+    }]
+    return [list $cost $r [expr {$xs2 - $x}] $stubs [expr {$ncol - 1 - $c}] $kind]
+}
+
+# a span lengthened to the minimum area where its track is free, or ""
+proc taysize::layout::grown_span {key a b net {away ""}} {
+    set short [expr {720 - ($b - $a)}]
+    if {$short <= 0} {
+        return [expr {[free $key $a $b $net] ? [list $a $b] : ""}]
+    }
+    set half [expr {($short + 9) / 10 * 5}]
+    set centred [list [expr {$a - $half}] [expr {$b + $half}]]
+    set left [list [expr {$a - 2 * $half}] $b]
+    set right [list $a [expr {$b + 2 * $half}]]
+    # a pin of a pair grows away from the centre first, where its image
+    # does not
+    switch $away {
+        left {set tries [list $left $centred $right]}
+        right {set tries [list $right $centred $left]}
+        default {set tries [list $centred $left $right]}
+    }
+    foreach try $tries {
+        if {[inside $key {*}$try] && [free $key {*}$try $net]} {return $try}
+    }
+    return ""
+}
+
+# a piece along a track lies within the cell's width, along a column
+# within its height
+proc taysize::layout::inside {key lo hi} {
+    variable bounds
+    lassign $bounds width height
+    set limit [expr {[string match m2,* $key] ? $width : $height}]
+    return [expr {$lo >= 0 && $hi <= $limit}]
+}
+
+# a port's edge: a Via3 on any column at the outermost track, and Metal4
+# from there to the edge, at least as long as the minimum area asks
+proc taysize::layout::edge_pin {net edge height} {
+    return [dict create net $net kind edge edge $edge height $height]
+}
+
+proc taysize::layout::edge_ways {pin} {
+    variable tracks
+    variable columns
+    set height [dict get $pin height]
+    if {[dict get $pin edge] eq "top"} {
+        set r [expr {[llength $tracks] - 1}]
+        set y [lindex $tracks $r]
+        set span [list [expr {min($y - 145, $height - 720)}] $height]
+    } else {
+        set r 0
+        set y [lindex $tracks $r]
+        set span [list 0 [expr {max($y + 145, 720)}]]
+    }
+    variable trunks
+    set ways {}
+    for {set c 0} {$c < [llength $columns]} {incr c} {
+        if {[dict get $pin net] in $trunks && $c != [llength $columns] / 2} continue
+        lappend ways [list 0 $r [lindex $columns $c] $span $c edge]
+    }
+    return $ways
+}
+
+# cheapest path from the net's tree (or the first pin's ways) to a pin of
+# targets; returns {nodes startway endpin endway}
+proc taysize::layout::search {net tree startways targets layers {goalnodes {}}} {
+    variable guide
+    variable region
+    variable columns
+    variable trunks
+    # a net with a trunk climbs on Metal4 only at the centre column
+    set trunk [expr {$net in $trunks ? [llength $columns] / 2 : ""}]
+    variable tracks
+    variable m4only
+    set ncol [llength $columns]
+    set nrow [llength $tracks]
+    set best [dict create]
+    set from [dict create]
+    set queue [dict create]
+    foreach n $tree {
+        dict set best $n 0
+        dict lappend queue 0 $n
+    }
+    foreach way $startways {
+        set cost [lindex $way 0]
+        set n [way_node $way]
+        if {![dict exists $best $n] || [dict get $best $n] > $cost} {
+            dict set best $n $cost
+            dict set from $n [list start $way]
+            dict lappend queue $cost $n
+        }
+    }
+    # the target ways by node
+    set goal [dict create]
+    foreach {index pin} $targets {
+        foreach way [dict get $pin ways] {
+            set cost [lindex $way 0]
+            set n [way_node $way]
+            if {![dict exists $goal $n] || [lindex [dict get $goal $n] 0] > $cost} {
+                dict set goal $n [list $cost $index $way]
+            }
+        }
+    }
+    foreach n $goalnodes {
+        dict set goal $n [list 0 "" ""]
+    }
+    # the guide's columns and tracks, one more each side
+    set corridor {}
+    if {[dict size $guide] > 0} {
+        set cs {}
+        set rs {}
+        foreach n [dict keys $guide] {
+            lassign [split $n ,] gl gc gr
+            lappend cs $gc
+            lappend rs $gr
+        }
+        set corridor [list [expr {[tcl::mathfunc::min {*}$cs] - 1}] [expr {[tcl::mathfunc::max {*}$cs] + 1}] \
+            [expr {[tcl::mathfunc::min {*}$rs] - 1}] [expr {[tcl::mathfunc::max {*}$rs] + 1}]]
+    }
+    set found ""
+    set bound 1e12
+    set done [dict create]
+    while {[dict size $queue] > 0} {
+        set cost [tcl::mathfunc::min {*}[dict keys $queue]]
+        if {$cost >= $bound} break
+        set list [dict get $queue $cost]
+        set n [lindex $list 0]
+        if {[llength $list] > 1} {
+            dict set queue $cost [lrange $list 1 end]
+        } else {
+            dict unset queue $cost
+        }
+        if {[dict exists $done $n]} continue
+        dict set done $n 1
+        if {[dict exists $goal $n]} {
+            lassign [dict get $goal $n] extra index way
+            if {$cost + $extra < $bound} {
+                set bound [expr {$cost + $extra}]
+                set found [list $n $index $way]
+            }
+        }
+        lassign [split $n ,] layer c r
+        set steps {}
+        switch $layer {
+            m2 {
+                foreach d {-1 1} {
+                    set c2 [expr {$c + $d}]
+                    if {$c2 < 0 || $c2 >= $ncol} continue
+                    set lo [expr {min([lindex $columns $c], [lindex $columns $c2]) - 145}]
+                    set hi [expr {max([lindex $columns $c], [lindex $columns $c2]) + 145}]
+                    if {[free m2,$r $lo $hi $net]} {
+                        lappend steps [list [node m2 $c2 $r] [expr {10 + [coupling_cost $net m2 $r $lo $hi]}]]
+                    }
+                }
+                if {"m3" in $layers} {
+                    set y [lindex $tracks $r]
+                    set x [lindex $columns $c]
+                    if {[free m2,$r [expr {$x - 145}] [expr {$x + 145}] $net] && [free m3,$c [expr {$y - 145}] [expr {$y + 145}] $net]} {
+                        lappend steps [list [node m3 $c $r] 20]
+                    }
+                }
+            }
+            m3 {
+                if {!$m4only} {
+                    foreach d {-1 1} {
+                        set r2 [expr {$r + $d}]
+                        if {$r2 < 0 || $r2 >= $nrow} continue
+                        set lo [expr {min([lindex $tracks $r], [lindex $tracks $r2]) - 145}]
+                        set hi [expr {max([lindex $tracks $r], [lindex $tracks $r2]) + 145}]
+                        if {[free m3,$c $lo $hi $net]} {
+                            # a net with a trunk climbs on Metal3 only for short hops
+                            set climb [expr {$trunk eq "" ? 10 : 40}]
+                            lappend steps [list [node m3 $c $r2] [expr {$climb + [coupling_cost $net m3 $c $lo $hi]}]]
+                        }
+                    }
+                }
+                lappend steps [list [node m2 $c $r] 20]
+                if {"m4" in $layers && ($trunk eq "" || $c == $trunk)} {
+                    set y [lindex $tracks $r]
+                    if {[free m4,$c [expr {$y - 145}] [expr {$y + 145}] $net]} {
+                        lappend steps [list [node m4 $c $r] 20]
+                    }
+                }
+            }
+            m4 {
+                foreach d {-1 1} {
+                    set r2 [expr {$r + $d}]
+                    if {$r2 < 0 || $r2 >= $nrow} continue
+                    set lo [expr {min([lindex $tracks $r], [lindex $tracks $r2]) - 145}]
+                    set hi [expr {max([lindex $tracks $r], [lindex $tracks $r2]) + 145}]
+                    if {[free m4,$c $lo $hi $net]} {
+                        lappend steps [list [node m4 $c $r2] 8]
+                    }
+                }
+                lappend steps [list [node m3 $c $r] 20]
+            }
+        }
+        foreach step $steps {
+            lassign $step next add
+            set column [lindex [split $next ,] 1]
+            if {$column < [lindex $region 0] || $column > [lindex $region 1]} continue
+            if {[dict exists $guide $next]} {
+                set add [expr {$add / 4}]
+            } elseif {[llength $corridor] > 0} {
+                # off the mirror image: dear, and dearer outside its corridor
+                lassign [split $next ,] nl nc nr
+                lassign $corridor c0 c1 r0 r1
+                if {$nc < $c0 || $nc > $c1 || $nr < $r0 || $nr > $r1} {incr add 40}
+            }
+            set total [expr {$cost + $add}]
+            if {[dict exists $done $next]} continue
+            if {![dict exists $best $next] || [dict get $best $next] > $total} {
+                dict set best $next $total
+                dict set from $next [list step $n]
+                dict lappend queue $total $next
+            }
+        }
+    }
+    if {$found eq ""} {return ""}
+    lassign $found n index way
+    set nodes {}
+    set startway ""
+    while {1} {
+        lappend nodes $n
+        if {![dict exists $from $n]} break
+        set link [dict get $from $n]
+        if {[lindex $link 0] eq "start"} {
+            set startway [lindex $link 1]
+            break
+        }
+        set n [lindex $link 1]
+    }
+    return [list [lreverse $nodes] $startway $index $way]
+}
+
+# draws nothing yet: records a way and a path of nodes as the net's
+# elements and marks their tracks and columns used
+proc taysize::layout::commit_way {net way} {
+    variable columns
+    variable tracks
+    variable elements
+    variable bylayer
+    variable shapes
+    lassign $way cost r x stub c kind
+    set y [lindex $tracks $r]
+    set cx [lindex $columns $c]
+    if {$kind eq "edge"} {
+        lassign $stub lo hi
+        occupy m3,$c [expr {$y - 145}] [expr {$y + 145}] $net
+        occupy m4,$c $lo $hi $net
+        dict lappend elements $net [list via3 $cx $y]
+        dict lappend elements $net [list m3 $c [expr {$y - 145}] [expr {$y + 145}]]
+        dict lappend elements $net [list m4 $c $lo $hi]
+        return
+    }
+    set lo [expr {min($x, $cx) - 145}]
+    set hi [expr {max($x, $cx) + 145}]
+    occupy m2,$r $lo $hi $net
+    dict lappend elements $net [list m2 $r $lo $hi]
+    dict lappend elements $net [list via1 $x $y]
+    set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
+    foreach m1 [concat $stub [list $pad]] {
+        dict lappend bylayer m1 [concat $m1 [list $net]]
+        lappend shapes [concat $m1 [list $net]]
+        dict lappend elements $net [list m1 {*}[lrange $m1 1 4]]
+    }
+}
+
+proc taysize::layout::commit_nodes {net nodes} {
+    variable columns
+    variable tracks
+    variable elements
+    set previous ""
+    foreach n $nodes {
+        lassign [split $n ,] layer c r
+        set x [lindex $columns $c]
+        set y [lindex $tracks $r]
+        if {$previous ne ""} {
+            lassign [split $previous ,] pl pc pr
+            if {$pl ne $layer} {
+                set upper [expr {$pl eq "m4" || $layer eq "m4" ? "via3" : "via2"}]
+                dict lappend elements $net [list $upper $x $y]
+                if {$upper eq "via2"} {
+                    occupy m2,$r [expr {$x - 145}] [expr {$x + 145}] $net
+                    occupy m3,$c [expr {$y - 145}] [expr {$y + 145}] $net
+                    dict lappend elements $net [list m2 $r [expr {$x - 145}] [expr {$x + 145}]]
+                    dict lappend elements $net [list m3 $c [expr {$y - 145}] [expr {$y + 145}]]
+                } else {
+                    occupy m3,$c [expr {$y - 145}] [expr {$y + 145}] $net
+                    occupy m4,$c [expr {$y - 145}] [expr {$y + 145}] $net
+                    dict lappend elements $net [list m3 $c [expr {$y - 145}] [expr {$y + 145}]]
+                    dict lappend elements $net [list m4 $c [expr {$y - 145}] [expr {$y + 145}]]
+                }
+            } elseif {$layer eq "m2"} {
+                set lo [expr {min($x, [lindex $columns $pc]) - 145}]
+                set hi [expr {max($x, [lindex $columns $pc]) + 145}]
+                occupy m2,$r $lo $hi $net
+                dict lappend elements $net [list m2 $r $lo $hi]
+            } else {
+                set lo [expr {min($y, [lindex $tracks $pr]) - 145}]
+                set hi [expr {max($y, [lindex $tracks $pr]) + 145}]
+                occupy $layer,$c $lo $hi $net
+                dict lappend elements $net [list $layer $c $lo $hi]
+            }
+        }
+        set previous $n
+    }
+}
+
+# A piece shorter than the minimum area allows is lengthened where its
+# track or column is free, first on both ends, then on one.
+proc taysize::layout::finish_net {net} {
+    variable elements
+    variable used
+    set least 720
+    set merged [dict create]
+    set others {}
+    foreach e [dict get $elements $net] {
+        if {[lindex $e 0] in {m2 m3 m4}} {
+            dict lappend merged [lindex $e 0],[lindex $e 1] [lrange $e 2 3]
+        } else {
+            lappend others $e
+        }
+    }
+    set result $others
+    dict for {key pieces} $merged {
+        lassign [split $key ,] layer index
+        set spans {}
+        foreach piece [lsort -integer -index 0 $pieces] {
+            lassign $piece a b
+            # a gap under the spacing is filled, nothing else can be in it
+            if {[llength $spans] > 0 && $a < [lindex $spans end 1] + 210} {
+                lset spans end 1 [expr {max([lindex $spans end 1], $b)}]
+            } else {
+                lappend spans [list $a $b]
+            }
+        }
+        foreach span $spans {
+            lassign $span a b
+            set short [expr {$least - ($b - $a)}]
+            if {$short > 0} {
+                set half [expr {($short + 9) / 10 * 5}]
+                set grown ""
+                foreach try [list [list [expr {$a - $half}] [expr {$b + $half}]] \
+                        [list [expr {$a - 2 * $half}] $b] [list $a [expr {$b + 2 * $half}]]] {
+                    if {[inside $key {*}$try] && [free $key {*}$try $net]} {
+                        set grown $try
+                        break
+                    }
+                }
+                if {$grown eq ""} {
+                    variable used
+                    error "router: no room for the minimum area of $net on $key at $a $b among [dict get $used $key]"
+                }
+                lassign $grown a b
+                occupy $key $a $b $net
+            }
+            lappend result [list $layer $index $a $b]
+        }
+    }
+    dict set elements $net $result
+}
+
+# the columns that a search may use: {first last}
+proc taysize::layout::in_region {way} {
+    variable region
+    set c [lindex $way 4]
+    return [expr {$c >= [lindex $region 0] && $c <= [lindex $region 1]}]
+}
+
+# joins two trees of one net by the cheapest path; returns its nodes
+proc taysize::layout::route_join {net from to options} {
+    variable m4only
+    set layers [dict get $options layers]
+    set m4only [expr {"m4" in $layers && [dict exists $options m4only] && [dict get $options m4only]}]
+    set result [search $net $from {} {} $layers $to]
+    if {$result eq ""} {
+        error "router: no way to join the two halves of $net"
+    }
+    set nodes [lindex $result 0]
+    commit_nodes $net $nodes
+    if {[set problem [area_problem $net]] ne ""} {
+        error "router: no room for the minimum area of $net on [lindex $problem 0]"
+    }
+    return $nodes
+}
+
+# the first piece of net that cannot be lengthened to the minimum area:
+# {key a b}, or "" when all can
+proc taysize::layout::area_problem {net} {
+    variable elements
+    set merged [dict create]
+    foreach e [dict get $elements $net] {
+        if {[lindex $e 0] in {m2 m3 m4}} {
+            dict lappend merged [lindex $e 0],[lindex $e 1] [lrange $e 2 3]
+        }
+    }
+    dict for {key pieces} $merged {
+        set spans {}
+        foreach piece [lsort -integer -index 0 $pieces] {
+            lassign $piece a b
+            if {[llength $spans] > 0 && $a < [lindex $spans end 1] + 210} {
+                lset spans end 1 [expr {max([lindex $spans end 1], $b)}]
+            } else {
+                lappend spans [list $a $b]
+            }
+        }
+        foreach span $spans {
+            lassign $span a b
+            set short [expr {720 - ($b - $a)}]
+            if {$short <= 0} continue
+            set half [expr {($short + 9) / 10 * 5}]
+            set fits 0
+            foreach try [list [list [expr {$a - $half}] [expr {$b + $half}]] \
+                    [list [expr {$a - 2 * $half}] $b] [list $a [expr {$b + 2 * $half}]]] {
+                if {[inside $key {*}$try] && [free $key {*}$try $net]} {set fits 1; break}
+            }
+            if {!$fits} {return [list $key $a $b]}
+        }
+    }
+    return ""
+}
+
+# The other half of a mirrored pair: every element of net mirrored about
+# the centre column, if all are free.
+proc taysize::layout::mirror_route {net image {list ""}} {
+    variable elements
+    variable columns
+    variable bylayer
+    variable shapes
+    set ncol [llength $columns]
+    set xs2 [expr {[lindex $columns 0] + [lindex $columns end]}]
+    set mirrored {}
+    if {$list eq ""} {set list [dict get $elements $net]}
+    foreach e $list {
+        switch [lindex $e 0] {
+            m2 {
+                lassign $e layer r a b
+                lappend mirrored [list m2 $r [expr {$xs2 - $b}] [expr {$xs2 - $a}]]
+            }
+            m3 - m4 {
+                lassign $e layer c a b
+                lappend mirrored [list $layer [expr {$ncol - 1 - $c}] $a $b]
+            }
+            via1 - via2 - via3 {
+                lassign $e layer x y
+                lappend mirrored [list $layer [expr {$xs2 - $x}] $y]
+            }
+            m1 {
+                lassign $e layer x0 y0 x1 y1
+                lappend mirrored [list m1 [expr {$xs2 - $x1}] $y0 [expr {$xs2 - $x0}] $y1]
+            }
+        }
+    }
+    foreach e $mirrored {
+        switch [lindex $e 0] {
+            m2 {if {![free m2,[lindex $e 1] [lindex $e 2] [lindex $e 3] $image]} {return 0}}
+            m3 - m4 {if {![free [lindex $e 0],[lindex $e 1] [lindex $e 2] [lindex $e 3] $image]} {return 0}}
+            m1 {if {![clear_raw [list $e] $image]} {return 0}}
+        }
+    }
+    foreach e $mirrored {
+        switch [lindex $e 0] {
+            m2 - m3 - m4 {occupy [lindex $e 0],[lindex $e 1] [lindex $e 2] [lindex $e 3] $image}
+            m1 {
+                dict lappend bylayer m1 [concat $e [list $image]]
+                lappend shapes [concat $e [list $image]]
+            }
+        }
+    }
+    dict set elements $image [concat [expr {[dict exists $elements $image] ? [dict get $elements $image] : {}}] $mirrored]
+    return 1
+}
+
+# A mirrored pair.  Each half of the net's pins, left and right of the
+# centre column, is routed on its own side and mirrored for the image; the
+# two halves are then joined across the centre, the image's join drawn to
+# the mirror image of the net's.  Only the joins differ between the two.
+proc taysize::layout::route_pair {net image indexed options} {
+    variable columns
+    variable region
+    variable guide
+    variable elements
+    set ncol [llength $columns]
+    set centre [expr {$ncol / 2}]
+    set xc [lindex $columns $centre]
+    set halves [dict create left {} right {}]
+    foreach {index pin} $indexed {
+        if {[dict get $pin kind] eq "edge"} {
+            set side edge
+        } else {
+            set xs [spot_xs $pin]
+            set side [expr {[tcl::mathfunc::max {*}$xs] < $xc ? "left" : ([tcl::mathfunc::min {*}$xs] > $xc ? "right" : "both")}]
+        }
+        dict lappend halves $side $index $pin
+    }
+    if {[dict exists $halves both]} {
+        error "router: a pin of the pair $net straddles the centre"
+    }
+    if {[dict exists $halves edge]} {
+        set side [expr {[llength [dict get $halves left]] ? "left" : "right"}]
+        dict set halves $side [concat [dict get $halves $side] [dict get $halves edge]]
+    }
+    variable crossings
+    set trees [dict create]
+    set singles [dict create left {} right {}]
+    foreach side {left right} {
+        if {[llength [dict get $halves $side]] == 0} continue
+        # a half of one pin is reached by the crossing itself, at its way
+        # nearest the centre
+        if {[dict exists $crossings $net] && [llength [dict get $halves $side]] == 2} {
+            lassign [dict get $halves $side] index pin
+            variable crossing_now
+            set crossing_now 1
+            dict set singles $side [lmap way [pin_access $pin $net] {
+                if {![way_free $way $net]} continue
+                set way
+            }]
+            set crossing_now 0
+            dict set trees $side {}
+            continue
+        }
+        # A pair that crosses in a channel keeps its left half two columns
+        # off the centre and its right half one: the two crossings then jog
+        # on four different columns.
+        lassign [half_gaps $net] gap_left gap_right
+        set region [expr {$side eq "left" ? [list 0 [expr {$centre - $gap_left}]] : [list [expr {$centre + $gap_right}] [expr {$ncol - 1}]]}]
+        set before [expr {[dict exists $elements $net] ? [llength [dict get $elements $net]] : 0}]
+        dict set trees $side [route_net $net [dict get $halves $side] $options]
+        set added [lrange [dict get $elements $net] $before end]
+        if {![mirror_route $net $image $added]} {
+            error "router: the mirror image of the $side half of $net does not fit for $image"
+        }
+    }
+    set region {0 1000}
+    # A crossing in a channel is drawn after every other net, so that its
+    # tracks can be chosen for equal neighbours among all of them.
+    if {[dict size $trees] == 2 && [dict exists $crossings $net]} {
+        variable pending
+        dict set pending $net [list $image $trees $singles]
+        return
+    }
+    join_pair $net $image $trees $singles $options
+}
+
+# the two halves of a pair joined across the centre, and its pieces finished
+proc taysize::layout::join_pair {net image trees singles options} {
+    variable columns
+    variable guide
+    variable crossings
+    set ncol [llength $columns]
+    if {[dict size $trees] == 2 && [cross_join $net $image [dict get $trees left] [dict get $trees right] \
+            [dict get $singles left] [dict get $singles right]]} {
+    } elseif {[dict size $trees] == 2} {
+        if {[llength [dict get $singles left]] || [llength [dict get $singles right]]} {
+            error "router: $net finds no balanced crossing to its pin of one half"
+        }
+        puts "router: $net and $image cross by a searched join, not a balanced one"
+        set join [route_join $net [dict get $trees left] [dict get $trees right] $options]
+        set guide [dict create]
+        foreach n $join {
+            lassign [split $n ,] layer c r
+            dict set guide [node $layer [expr {$ncol - 1 - $c}] $r] 1
+        }
+        set mirror_nodes {{nodes} {lmap n $nodes {lassign [split $n ,] layer c r; list $layer,[expr {[llength $::taysize::layout::columns] - 1 - $c}],$r}}}
+        set joined [route_join $image [apply $mirror_nodes [dict get $trees right]] [apply $mirror_nodes [dict get $trees left]] $options]
+        set guide [dict create]
+    }
+    # the pair's own pieces may grow where the channel is kept for it
+    variable crossing_now
+    set crossing_now [dict exists $crossings $net]
+    finish_net $net
+    finish_net $image
+    set crossing_now 0
+}
+
+# A net that is its own mirror image: the pins left of the centre, and those
+# that reach across it, are routed on the left side and the centre column,
+# and the route is mirrored onto itself for the pins on the right.
+proc taysize::layout::route_symmetric {net indexed options} {
+    variable columns
+    variable region
+    variable elements
+    set centre [expr {[llength $columns] / 2}]
+    set xc [lindex $columns $centre]
+    set left {}
+    foreach {index pin} $indexed {
+        if {[dict get $pin kind] eq "edge" || [tcl::mathfunc::min {*}[spot_xs $pin]] <= $xc} {
+            lappend left $index $pin
+        }
+    }
+    set region [list 0 $centre]
+    route_net $net $left $options
+    set region {0 1000}
+    if {![mirror_route $net $net [dict get $elements $net]]} {
+        error "router: the mirror image of the route of $net does not fit"
+    }
+    finish_net $net
+}
+
+# The two crossings of a pair whose halves lie on both sides.  The net
+# joins node a of its left tree to node b of its right tree by Metal3 on
+# a's column to track r1, Metal2 along r1 to b's column and Metal3 to b; the
+# image does the same, mirrored, on track r2.  With both tracks between the
+# rows of a and b the two crossings are equally long.  The pair whose
+# neighbours differ least is taken, then the pair nearest in length, then
+# the shortest: a difference of tenths of a femtofarad between the latch
+# nets moves the offset by millivolts.  Returns 0 when no pair is free.
+proc taysize::layout::cross_join {net image left right {leftways {}} {rightways {}}} {
+    variable crossing_now
+    set crossing_now 1
+    set result [cross_join_choose $net $image $left $right $leftways $rightways]
+    set crossing_now 0
+    return $result
+}
+
+proc taysize::layout::cross_join_choose {net image left right leftways rightways} {
+    variable columns
+    variable tracks
+    variable crossings
+    set ncol [llength $columns]
+    set centre [expr {$ncol / 2}]
+    set nrow [llength $tracks]
+    set candidates {}
+    # a crossing in a channel stays within two columns of the centre, where
+    # the channel is kept for it
+    set reach [expr {[dict exists $crossings $net] ? 2 : 4}]
+    # ends: tree nodes, or the ways of a half's one pin
+    set starts [concat [lmap n $left {list $n ""}] [lmap w $leftways {list [way_node $w] $w}]]
+    set ends [concat [lmap n $right {list $n ""}] [lmap w $rightways {list [way_node $w] $w}]]
+    foreach start $starts {
+        lassign $start a waya
+        lassign [split $a ,] la ca ra
+        if {$ca < $centre - $reach} continue
+        if {$waya ne "" && ![way_clear $waya $net $image]} continue
+        foreach end $ends {
+            lassign $end b wayb
+            lassign [split $b ,] lb cb rb
+            if {$cb > $centre + $reach} continue
+            # the image jogs on the mirrored columns, which must not be ours
+            if {$ca == $ncol - 1 - $cb} continue
+            if {$wayb ne "" && ![way_clear $wayb $net $image]} continue
+            set lo [expr {min($ra, $rb)}]
+            set hi [expr {max($ra, $rb)}]
+            set choices {}
+            for {set r [expr {max(0, $lo - 3)}]} {$r <= min($nrow - 1, $hi + 3)} {incr r} {lappend choices $r}
+            if {[dict exists $crossings $net]} {set choices [crossing_tracks {*}[lrange [dict get $crossings $net] 0 1]]}
+            foreach r1 $choices {
+                set path1 [cross_path $a $b $r1]
+                if {![path_free $path1 $net]} continue
+                foreach r2 $choices {
+                    if {$r2 == $r1} continue
+                    set path2 [mirror_nodes [cross_path $a $b $r2]]
+                    if {![path_free $path2 $image $path1 $net]} continue
+                    set length1 [expr {abs($ra - $r1) + abs($r1 - $rb)}]
+                    set length2 [expr {abs($ra - $r2) + abs($r2 - $rb)}]
+                    set around [neighbour_difference $path1 $net $path2 $image]
+                    # equal in neighbours first, then in length, then short
+                    set cost [list $around [expr {abs($length1 - $length2)}] [expr {$length1 + $length2}]]
+                    lappend candidates [list $cost $path1 $path2 $waya $wayb]
+                }
+            }
+        }
+    }
+    # the best that leaves room for the minimum area of every piece
+    variable used
+    variable elements
+    variable shapes
+    variable bylayer
+    set order [lsort -command {apply {{a b} {
+        if {[taysize::layout::cost_less [lindex $a 0] [lindex $b 0]]} {return -1}
+        if {[taysize::layout::cost_less [lindex $b 0] [lindex $a 0]]} {return 1}
+        return 0
+    }}} $candidates]
+    foreach candidate [lrange $order 0 200] {
+        lassign $candidate cost path1 path2 waya wayb
+        set saved [list $used $elements $shapes $bylayer]
+        foreach way [list $waya $wayb] {
+            if {$way eq ""} continue
+            commit_way $net $way
+            commit_way $image [mirror_way $way]
+        }
+        commit_nodes $net $path1
+        commit_nodes $image $path2
+        if {[area_problem $net] eq "" && [area_problem $image] eq ""} {
+            return 1
+        }
+        lassign $saved used elements shapes bylayer
+    }
+    return 0
+}
+
+# How much the neighbours of two crossings differ: for each other net, the
+# length that runs beside the first crossing on the tracks or columns next
+# to it, against the length beside the second for the mirror of that net.
+# Pieces on the other layer that lie over a crossing's track count too.
+proc taysize::layout::neighbour_difference {path1 net path2 image} {
+    variable mirrors
+    set one [beside $path1 $net $image]
+    set two [beside $path2 $image $net]
+    set total 0
+    foreach other [lsort -unique [concat [dict keys $one] [lmap n [dict keys $two] {expr {[dict exists $mirrors $n] ? [dict get $mirrors $n] : $n}}]]] {
+        set a [expr {[dict exists $one $other] ? [dict get $one $other] : 0}]
+        set m [expr {[dict exists $mirrors $other] ? [dict get $mirrors $other] : $other}]
+        set b [expr {[dict exists $two $m] ? [dict get $two $m] : 0}]
+        set total [expr {$total + abs($a - $b)}]
+    }
+    return $total
+}
+
+# other nets beside a path: net -> length, leaving out the pair itself
+proc taysize::layout::beside {nodes net pair} {
+    variable used
+    variable columns
+    variable tracks
+    set found [dict create]
+    foreach piece [path_pieces $nodes] {
+        lassign $piece key lo hi
+        lassign [split $key ,] layer index
+        set near {}
+        foreach d {-1 1} {lappend near $layer,[expr {$index + $d}]}
+        foreach k $near {
+            if {![dict exists $used $k]} continue
+            foreach o [dict get $used $k] {
+                lassign $o a b owner
+                if {$owner in [list $net $pair]} continue
+                set overlap [expr {min($b, $hi) - max($a, $lo)}]
+                if {$overlap > 0} {dict incr found $owner $overlap}
+            }
+        }
+        # the other layer over or under the piece, within a pitch of it
+        set other [expr {$layer eq "m2" ? "m3" : "m2"}]
+        if {$layer eq "m2"} {
+            set y [lindex $tracks $index]
+            set c 0
+            foreach x $columns {
+                if {$x >= $lo && $x <= $hi && [dict exists $used m3,$c]} {
+                    foreach o [dict get $used m3,$c] {
+                        lassign $o a b owner
+                        if {$owner in [list $net $pair]} continue
+                        if {$a < $y + 420 && $b > $y - 420} {dict incr found $owner 200}
+                    }
+                }
+                incr c
+            }
+        }
+    }
+    return $found
+}
+
+# a pin's way and its mirror image are free for the pair, and apart
+proc taysize::layout::way_clear {way net image} {
+    variable tracks
+    set image_way [mirror_way $way]
+    foreach {w owner} [list $way $net $image_way $image] {
+        if {![way_free $w $owner]} {return 0}
+        lassign $w cost r x stubs
+        set y [lindex $tracks $r]
+        set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
+        if {![clear_raw [concat $stubs [list $pad]] $owner]} {return 0}
+    }
+    lassign $way cost r x stubs c
+    lassign $image_way icost ir ix istubs ic
+    set lo [expr {min($x, [lindex $::taysize::layout::columns $c]) - 145}]
+    set hi [expr {max($x, [lindex $::taysize::layout::columns $c]) + 145}]
+    set ilo [expr {min($ix, [lindex $::taysize::layout::columns $ic]) - 145}]
+    set ihi [expr {max($ix, [lindex $::taysize::layout::columns $ic]) + 145}]
+    return [expr {$r != $ir || $lo >= $ihi + 210 || $ilo >= $hi + 210}]
+}
+
+# nodes from a up or down its column to track r, along r and down or up to b
+proc taysize::layout::cross_path {a b r} {
+    lassign [split $a ,] la ca ra
+    lassign [split $b ,] lb cb rb
+    set nodes [list $a]
+    if {$la ne "m3"} {lappend nodes m3,$ca,$ra}
+    set step [expr {$r >= $ra ? 1 : -1}]
+    for {set y $ra} {$y != $r} {} {
+        incr y $step
+        lappend nodes m3,$ca,$y
+    }
+    lappend nodes m2,$ca,$r
+    set step [expr {$cb >= $ca ? 1 : -1}]
+    for {set x $ca} {$x != $cb} {} {
+        incr x $step
+        lappend nodes m2,$x,$r
+    }
+    lappend nodes m3,$cb,$r
+    set step [expr {$rb >= $r ? 1 : -1}]
+    for {set y $r} {$y != $rb} {} {
+        incr y $step
+        lappend nodes m3,$cb,$y
+    }
+    if {$lb ne "m3"} {lappend nodes $b}
+    return $nodes
+}
+
+proc taysize::layout::mirror_nodes {nodes} {
+    variable columns
+    set ncol [llength $columns]
+    return [lmap n $nodes {lassign [split $n ,] l c r; list $l,[expr {$ncol - 1 - $c}],$r}]
+}
+
+# every piece of a path free for net, and apart from another path of
+# another net when given
+proc taysize::layout::path_free {nodes net {other {}} {owner ""}} {
+    variable columns
+    variable tracks
+    set pieces [path_pieces $nodes]
+    set others [expr {$owner eq "" ? {} : [path_pieces $other]}]
+    foreach piece $pieces {
+        lassign $piece key lo hi
+        if {[lindex [split $key ,] 0] eq "m4"} {return 0}
+        if {![free $key $lo $hi $net]} {return 0}
+        foreach o $others {
+            lassign $o okey olo ohi
+            if {$okey eq $key && $lo < $ohi + 210 && $olo < $hi + 210} {return 0}
         }
     }
     return 1
 }
 
-proc taysize::layout::touches {a b} {
-    lassign $a l x0 y0 x1 y1
-    lassign $b l u0 v0 u1 v1
-    return [expr {max($x0,$u0) <= min($x1,$u1) && max($y0,$v0) <= min($y1,$v1)}]
-}
-
-# a gap closed by another rectangle of the same link
-proc taysize::layout::bridged {rects a b} {
-    foreach r $rects {
-        if {[lindex $r 0] eq [lindex $a 0] && [touches $r $a] && [touches $r $b]} {return 1}
-    }
-    return 0
-}
-
-# a rectangle inside a shape of its net already drawn
-proc taysize::layout::covered {c net} {
-    variable bylayer
-    lassign $c layer x0 y0 x1 y1
-    foreach s [dict get $bylayer $layer] {
-        if {![same_net [lindex $s 5] $net]} continue
-        lassign $s l u0 v0 u1 v1
-        if {$u0 <= $x0 && $u1 >= $x1 && $v0 <= $y0 && $v1 >= $y1} {return 1}
-    }
-    return 0
-}
-
-# a gap closed by a shape of the net already drawn, which covers the gap
-# across its whole facing length
-proc taysize::layout::bridged_drawn {a b net} {
-    variable bylayer
-    lassign $a layer x0 y0 x1 y1
-    lassign $b l u0 v0 u1 v1
-    if {max($x0,$u0) > min($x1,$u1)} {
-        # side by side: the gap from x gx0 to gx1 over the common y span
-        set gap [list [expr {min($x1,$u1)}] [expr {max($y0,$v0)}] [expr {max($x0,$u0)}] [expr {min($y1,$v1)}]]
-    } elseif {max($y0,$v0) > min($y1,$v1)} {
-        set gap [list [expr {max($x0,$u0)}] [expr {min($y1,$v1)}] [expr {min($x1,$u1)}] [expr {max($y0,$v0)}]]
-    } else {
-        return 1
-    }
-    lassign $gap g0 h0 g1 h1
-    # corner to corner gaps are left to the spacing check
-    if {$g0 > $g1 || $h0 > $h1} {return 0}
-    foreach s [dict get $bylayer $layer] {
-        if {![same_net [lindex $s 5] $net]} continue
-        lassign $s l s0 t0 s1 t1
-        if {$s0 <= $g0 && $s1 >= $g1 && $t0 <= $h0 && $t1 >= $h1} {return 1}
-    }
-    return 0
-}
-
-proc taysize::layout::record {rects net} {
-    variable shapes
-    variable bylayer
-    variable routes
-    foreach r $rects {
-        set s [concat $r [list $net]]
-        lappend shapes $s
-        lappend routes $s
-        dict lappend bylayer [lindex $r 0] $s
-    }
-}
-
-# joins one pin to the trunk of its net at column tx; returns the wire's y
-proc taysize::layout::link_pin {pin net tx} {
-    variable trunks
-    variable blocker
-    set seen {}
-    foreach option [pin_options $pin $tx] {
-        lassign $option cost x y stub layer
-        set rects [link_rects $x $y $tx $stub $layer]
-        lassign [dict get $trunks $net] t y0 y1
-        set trunk [list m4 [expr {$tx - 100}] [expr {min($y0, $y - 145)}] [expr {$tx + 100}] [expr {max($y1, $y + 145)}]]
-        lappend rects $trunk
-        if {![clear_raw $rects $net]} {
-            lappend seen [list $option $blocker]
-            continue
-        }
-        if {![clear_own [lrange $rects 0 end-1] $net]} {
-            lappend seen [list $option own $blocker]
-            continue
-        }
-        record [lrange $rects 0 end-1] $net
-        dict set trunks $net [list $tx [expr {min($y0, $y - 145)}] [expr {max($y1, $y + 145)}]]
-        return $y
-    }
-    variable verbose
-    if {$verbose} {foreach s [lrange $seen 0 80] {puts "  tried $s"}}
-    error "router: no way from the pin of $net at [dict get $pin x] to its trunk at $tx"
-}
-
-# nets: list of {net column}, in routing order; edges: net -> y of its port.
-# When a net finds no way, it moves to the front and all start again.
-proc taysize::layout::route_tracks {nets bynet edges {tries 20}} {
-    variable trunks
-    variable routes
-    variable shapes
-    set saved $shapes
-    for {set try 1} {$try <= $tries} {incr try} {
-        set shapes $saved
-        index_shapes
-        set routes {}
-        set trunks [dict create]
-        foreach item $nets {
-            lassign $item net tx
-            dict set trunks $net [list $tx 1e12 -1e12]
-            if {[dict exists $edges $net]} {
-                set y [dict get $edges $net]
-                dict set trunks $net [list $tx $y $y]
+# the pieces that commit_nodes would occupy: {key lo hi}
+proc taysize::layout::path_pieces {nodes} {
+    variable columns
+    variable tracks
+    set pieces {}
+    set previous ""
+    foreach n $nodes {
+        lassign [split $n ,] layer c r
+        set x [lindex $columns $c]
+        set y [lindex $tracks $r]
+        if {$previous ne ""} {
+            lassign [split $previous ,] pl pc pr
+            if {$pl ne $layer} {
+                lappend pieces [list m2,$r [expr {$x - 145}] [expr {$x + 145}]] [list m3,$c [expr {$y - 145}] [expr {$y + 145}]]
+            } elseif {$layer eq "m2"} {
+                lappend pieces [list m2,$r [expr {min($x, [lindex $columns $pc]) - 145}] [expr {max($x, [lindex $columns $pc]) + 145}]]
+            } else {
+                lappend pieces [list $layer,$c [expr {min($y, [lindex $tracks $pr]) - 145}] [expr {max($y, [lindex $tracks $pr]) + 145}]]
             }
         }
+        set previous $n
+    }
+    return $pieces
+}
+
+# How far the left and right halves of a pair's net keep from the centre
+# column: one column each, but a pair that crosses in a channel keeps the
+# first net's left half and its image's right half two columns off.
+proc taysize::layout::half_gaps {net} {
+    variable crossings
+    variable mirrors
+    if {[dict exists $crossings $net]} {return {2 1}}
+    if {[dict exists $mirrors $net] && [dict exists $crossings [dict get $mirrors $net]]} {return {1 2}}
+    return {1 1}
+}
+
+# pins of image are the mirror images of the pins of net
+proc taysize::layout::pins_mirror {pins images} {
+    variable columns
+    set xs2 [expr {[lindex $columns 0] + [lindex $columns end]}]
+    set a [lsort [lmap p $pins {lsort [lmap s [spots $p] {list [expr {$xs2 - [lindex $s 0]}] [lsort -integer [lindex $s 1]]}]}]]
+    set b [lsort [lmap p $images {lsort [lmap s [spots $p] {list [lindex $s 0] [lsort -integer [lindex $s 1]]}]}]]
+    return [expr {$a eq $b}]
+}
+
+# Routes one net: pins are connected one by one to the growing tree; a
+# port is a pin whose ways end on a column at the cell's edge.
+proc taysize::layout::route_net {net indexed options {seed {}}} {
+    variable elements
+    variable tracks
+    variable columns
+    variable m4only
+    variable assigned
+    variable region
+    set layers [dict get $options layers]
+    set m4only [expr {"m4" in $layers && [dict exists $options m4only] && [dict get $options m4only]}]
+    set targets {}
+    foreach {index pin} $indexed {
+        set candidates [pin_access $pin $net]
+        if {[dict exists $assigned $net,$index]} {
+            set candidates [list [dict get $assigned $net,$index]]
+        }
+        set ways [lmap way $candidates {
+            if {![way_free $way $net] || ![in_region $way]} continue
+            set way
+        }]
+        if {[llength $ways] == 0} {
+            error "router: the pin of $net at [lindex [spots $pin] 0 0] has no way onto the grid (spots [spots $pin], out [expr {[dict exists $pin out] ? [dict get $pin out] : 0}], columns $region, tracks $tracks)"
+        }
+        lappend targets $index [dict create ways $ways]
+    }
+    if {![dict exists $elements $net]} {dict set elements $net {}}
+    set tree $seed
+    set first {}
+    if {[llength $tree] == 0} {
+        set first [dict get [lindex $targets 1] ways]
+        set targets [lrange $targets 2 end]
+        if {[llength $targets] == 0} {
+            # one pin alone: its cheapest way
+            set way [lindex [lsort -integer -index 0 $first] 0]
+            commit_way $net $way
+            lappend tree [way_node $way]
+        }
+    }
+    set banned {}
+    set attempts 0
+    while {[llength $targets] > 0} {
+        set first [lmap w $first {if {$w in $banned} continue; set w}]
+        set open {}
+        dict for {i pin} $targets {
+            lappend open $i [dict create ways [lmap w [dict get $pin ways] {if {$w in $banned} continue; set w}]]
+        }
+        set result [search $net $tree $first $open $layers]
+        if {$result eq ""} {
+            error "router: no way for $net to its pins [dict keys $targets] (columns $region)"
+        }
+        lassign $result nodes startway index way
+        # a connection whose pieces leave no room for the minimum area is
+        # taken back, and the ways on that piece are not offered again
+        variable used
+        variable shapes
+        variable bylayer
+        set saved [list $used $elements $shapes $bylayer]
+        if {$startway ne ""} {commit_way $net $startway}
+        commit_nodes $net $nodes
+        commit_way $net $way
+        set problem [area_problem $net]
+        if {$problem ne ""} {
+            lassign $saved used elements shapes bylayer
+            lassign $problem key a b
+            set before [llength $banned]
+            foreach w [list $startway $way] {
+                if {$w eq ""} continue
+                lassign $w cost r x
+                if {"m2,$r" eq $key && $x >= $a - 145 && $x <= $b + 145} {lappend banned $w}
+            }
+            if {[llength $banned] == $before || [incr attempts] > 40} {
+                error "router: no room for the minimum area of $net on $key at $a $b"
+            }
+            continue
+        }
+        set tree [lsort -unique [concat $tree $nodes]]
+        set first {}
+        set targets [dict remove $targets $index]
+        # ways of the pins left may have been taken by this net's own pieces
+        set kept {}
+        dict for {i pin} $targets {
+            lappend kept $i [dict create ways [lmap w [dict get $pin ways] {
+                if {![way_free $w $net]} continue
+                set w
+            }]]
+        }
+        set targets $kept
+    }
+    return $tree
+}
+
+# nets: {net options ...} in order, options: layers, mirror (the net whose
+# route this one mirrors), edge (top or bottom, for a port).  Returns the
+# port places: net -> {layer x0 y0 x1 y1}.
+proc taysize::layout::route_grid {nets pins height {tries 12}} {
+    variable used
+    variable elements
+    variable shapes
+    variable bylayer
+    variable columns
+    variable tracks
+    set saved $shapes
+    set order [dict keys $nets]
+    variable crossings
+    set kept $crossings
+    # the last tries give up the crossings in channels: a pair then crosses
+    # where the search finds room
+    variable mirrors
+    variable symmetric
+    set kept_mirrors $mirrors
+    set kept_symmetric $symmetric
+    for {set try 1} {$try <= $tries} {incr try} {
+        if {$try == $tries - 5 && [dict size $crossings] > 0} {
+            puts "router: the crossings in channels find no room, the next tries route without them"
+            set crossings [dict create]
+        }
+        if {$try == $tries - 2 && [dict size $mirrors] + [llength $symmetric] > 0} {
+            puts "router: the pairs find no mirrored routes, the last tries route every net on its own"
+            set mirrors [dict create]
+            set symmetric {}
+        }
+        set shapes $saved
+        set bylayer [dict create]
+        foreach s $shapes {dict lappend bylayer [lindex $s 0] $s}
+        set used [dict create]
+        set elements [dict create]
+        set places [dict create]
+        set_keepouts
+        variable pending [dict create]
+        assign_pins $pins
         set failed ""
-        foreach item $nets {
-            lassign $item net tx
+        variable mirrors
+        variable region
+        foreach net $order {
+            set options [dict get $nets $net]
+            if {[dict exists $elements $net]} continue
             if {[catch {
-                foreach pin [dict get $bynet $net] {
-                    if {[dict get $pin layer] eq "edge"} continue
-                    link_pin $pin $net $tx
+                set image [expr {[dict exists $mirrors $net] ? [dict get $mirrors $net] : ""}]
+                set edge [expr {[dict exists $options edge] ? [dict get $options edge] : ""}]
+                set indexed {}
+                set index 0
+                foreach pin [dict get $pins $net] {
+                    lappend indexed $index $pin
+                    incr index
+                }
+                if {$edge ne ""} {
+                    lappend indexed $index [edge_pin $net $edge $height]
+                }
+                set region {0 1000}
+                if {$image ne "" && [dict exists $nets $image]} {
+                    if {![pins_mirror [dict get $pins $net] [dict get $pins $image]]} {
+                        error "router: the pins of $image are no mirror image of those of $net"
+                    }
+                    route_pair $net $image $indexed $options
+                } elseif {$net in $symmetric && [pins_mirror [dict get $pins $net] [dict get $pins $net]]} {
+                    route_symmetric $net $indexed $options
+                } else {
+                    route_net $net $indexed $options
+                    finish_net $net
                 }
             } message]} {
-                set failed $item
+                set failed $net
+                set region {0 1000}
                 break
             }
-            lassign [dict get $trunks $net] tx y0 y1
-            record [list [list m4 [expr {$tx - 100}] $y0 [expr {$tx + 100}] $y1]] $net
+        }
+        if {$failed eq ""} {
+            dict for {net item} $pending {
+                lassign $item image trees singles
+                if {[catch {
+                    join_pair $net $image $trees $singles [dict get $nets $net]
+                } message]} {
+                    set failed $net
+                    break
+                }
+            }
         }
         if {$failed eq ""} break
         puts "router: try $try, $message"
-        set index [lsearch -exact $nets $failed]
-        set nets [concat [list $failed] [lreplace $nets $index $index]]
+        set index [lsearch -exact $order $failed]
+        set order [concat [list $failed] [lreplace $order $index $index]]
     }
-    # what was routed is drawn also when no order routes, for a look
-    foreach s $routes {
-        lassign $s layer x0 y0 x1 y1 net
-        rect $layer $x0 $y0 $x1 $y1
+    set crossings $kept
+    set mirrors $kept_mirrors
+    set symmetric $kept_symmetric
+    if {$failed ne ""} {
+        draw_routes
+        error "router: no order of the nets routes them all ($message)"
     }
-    if {$failed ne ""} {error "router: no order of the nets routes them all"}
     puts "router: all nets routed at try $try"
+    draw_routes
+    return [port_places $nets $height]
+}
+
+proc taysize::layout::draw_routes {} {
+    variable elements
+    variable tracks
+    variable columns
+    dict for {net list} $elements {
+        foreach e $list {
+            switch [lindex $e 0] {
+                m2 {
+                    lassign $e layer r a b
+                    set y [lindex $tracks $r]
+                    rect m2 $a [expr {$y - 100}] $b [expr {$y + 100}]
+                }
+                m3 - m4 {
+                    lassign $e layer c a b
+                    set x [lindex $columns $c]
+                    rect $layer [expr {$x - 100}] $a [expr {$x + 100}] $b
+                }
+                via1 - via2 - via3 {
+                    lassign $e layer x y
+                    rect $layer [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+                }
+                m1 {
+                    lassign $e layer x0 y0 x1 y1
+                    rect m1 $x0 $y0 $x1 $y1
+                }
+            }
+        }
+    }
+}
+
+# GRID
+
+# Columns stand one pitch apart about the cell's centre, so that a pair's
+# routes mirror.  The pitch is 420 nm, not the 410 nm that width and space
+# allow: Magic reads a via from GDS by growing each cut by 110 nm and
+# closing, so cuts of two nets 410 nm apart would come back as one via.  Tracks are chosen so that as many narrow via windows as
+# possible (gate landings) are crossed by one, then the gaps are filled.
+proc taysize::layout::set_grid {width height pins {pitch 420}} {
+    variable columns
+    variable tracks
+    variable bounds [list $width $height]
+    set xc [expr {$width / 2}]
+    set columns {}
+    for {set k [expr {-(($xc - 100) / $pitch)}]} {$xc + $k * $pitch + 100 <= $width} {incr k} {
+        lappend columns [expr {$xc + $k * $pitch}]
+    }
+    # Each pin is served by a track through any one of its windows.  The
+    # windows are taken from the lowest top, narrow ones first, and a new
+    # track goes as high in its window as the others allow, which serves
+    # the most windows that overlap.
+    set items {}
+    set index 0
+    dict for {net list} $pins {
+        foreach pin $list {
+            foreach spot [spots $pin] {
+                set ys [lindex $spot 1]
+                set lo [tcl::mathfunc::min {*}$ys]
+                set hi [tcl::mathfunc::max {*}$ys]
+                lappend items [list [expr {$hi - $lo >= $pitch}] $hi $lo $index]
+            }
+            incr index
+        }
+    }
+    set low 145
+    set high [expr {$height - 145}]
+    set tracks {}
+    set served {}
+    foreach item [lsort -integer -index 0 [lsort -integer -index 1 $items]] {
+        lassign $item wide hi lo index
+        if {$index in $served} continue
+        set found 0
+        foreach y $tracks {
+            if {$y >= $lo && $y <= $hi} {set found 1; break}
+        }
+        if {!$found} {
+            for {set y [expr {$hi / 5 * 5}]} {$y >= $lo} {incr y -5} {
+                if {$y < $low || $y > $high} continue
+                set clear 1
+                foreach t $tracks {
+                    if {abs($t - $y) < $pitch} {set clear 0; break}
+                }
+                if {$clear} {
+                    lappend tracks $y
+                    set found 1
+                    break
+                }
+            }
+        }
+        if {$found} {lappend served $index}
+    }
+    set tracks [lsort -integer $tracks]
+    # fill the gaps, the ends included
+    set filled {}
+    set edges [concat [list [expr {$low - $pitch}]] $tracks [list [expr {$high + $pitch}]]]
+    for {set i 0} {$i < [llength $edges] - 1} {incr i} {
+        set a [lindex $edges $i]
+        set b [lindex $edges [expr {$i + 1}]]
+        if {$i > 0} {lappend filled $a}
+        set count [expr {int(($b - $a) / $pitch) - 1}]
+        if {$count > 0} {
+            set step [expr {($b - $a) / double($count + 1)}]
+            for {set j 1} {$j <= $count} {incr j} {
+                lappend filled [expr {int(round(($a + $j * $step) / 5.0)) * 5}]
+            }
+        }
+    }
+    set tracks $filled
+}
+
+# where each port is labelled: on its Metal4 at the edge, or for a net
+# without an edge at the top of its highest Metal4
+proc taysize::layout::port_places {nets height} {
+    variable elements
+    variable columns
+    set places [dict create]
+    dict for {net options} $nets {
+        if {![dict exists $elements $net]} continue
+        set best ""
+        foreach e [dict get $elements $net] {
+            if {[lindex $e 0] ne "m4"} continue
+            lassign $e layer c a b
+            if {[dict exists $options edge] && [dict get $options edge] eq "bottom"} {
+                if {$a == 0} {set best [list $c 0 200]}
+            } elseif {[dict exists $options edge]} {
+                if {$b == $height} {set best [list $c [expr {$height - 200}] $height]}
+            } elseif {$best eq "" || $b > [lindex $best 2]} {
+                set best [list $c [expr {$b - 200}] $b]
+            }
+        }
+        if {$best eq ""} continue
+        lassign $best c y0 y1
+        set x [lindex $columns $c]
+        dict set places $net [list m4 [expr {$x - 100}] $y0 [expr {$x + 100}] $y1]
+    }
+    return $places
 }

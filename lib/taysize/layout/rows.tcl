@@ -1,6 +1,6 @@
 namespace eval taysize::layout {
     namespace export nm um box_nm rect metal hwire vwire via label_port device finish_row join_facing \
-        solve_row fold fit_row place_row row_bbox row_diff bbox
+        solve_row fold fit_row place_row row_bbox row_diff bbox device_slot dummy_slot interleave spread_row
     # Magic's internal grid on this kit, in nm
     variable grid 5
     # where generated device cells are written
@@ -196,13 +196,73 @@ proc taysize::layout::device {kind fw l nf side} {
     }
     set all {}
     dict for {layer rects} $layers {
-        if {$layer ni {properties nwell}} {set all [concat $all $rects]}
+        if {$layer ni {properties nwell checkpaint}} {set all [concat $all $rects]}
     }
     set geometry [dict create cell $cell kind $kind fw $fw l $l nf $nf side $side \
         gates $gates contacts $contacts pads $pads diff $diff \
         bbox [bbox $all] layers $layers]
     dict set devices $key $geometry
     return $geometry
+}
+
+# SLOTS
+
+# a slot of a device: its sizes, and its terminals from the netlist
+proc taysize::layout::device_slot {devices sizes instance args} {
+    if {![dict exists $sizes $instance]} {
+        error "the floorplan places $instance, which the sizes file does not size"
+    }
+    if {![dict exists $devices $instance]} {
+        error "the floorplan places $instance, which the netlist does not have"
+    }
+    set size [dict get $sizes $instance]
+    set device [dict get $devices $instance]
+    set slot [dict create name $instance kind [dict get $size kind] \
+        fw [dict get $size fw] l [dict get $size l] nf [dict get $size nf] \
+        nets [list [dict get $device d] [dict get $device s]] gate [dict get $device g] dummy 0]
+    return [dict merge $slot [dict create {*}$args]]
+}
+
+# A dummy shaped like a finger of its neighbour, every terminal on net: it
+# shares the neighbour's end contact, and LVS drops it as shorted.
+proc taysize::layout::dummy_slot {like net} {
+    return [dict create name DUMMY_[dict get $like name] kind [dict get $like kind] \
+        fw [dict get $like fw] l [dict get $like l] nf 1 \
+        nets [list $net $net] gate $net dummy 1]
+}
+
+# Splits devices a and b of a row, equal in finger count, into units of
+# two fingers and orders them ABAB..., so that the row mirrors about its
+# centre with a and b exchanged, and so do the wires of their drains.  The
+# centroids lie one unit apart.  A common centroid (ABBA) puts one drain
+# net on the outer units and the other inside, and the difference of their
+# wiring unbalances the latch.  Devices of an odd or unequal finger count
+# stay whole.  The two must stand side by side.
+proc taysize::layout::interleave {slots a b} {
+    set ia -1
+    set ib -1
+    set index 0
+    foreach slot $slots {
+        if {![dict get $slot dummy]} {
+            if {[dict get $slot name] eq $a} {set ia $index}
+            if {[dict get $slot name] eq $b} {set ib $index}
+        }
+        incr index
+    }
+    if {$ia < 0 || $ib < 0 || abs($ia - $ib) != 1} {return $slots}
+    set sa [lindex $slots $ia]
+    set sb [lindex $slots $ib]
+    set nf [dict get $sa nf]
+    if {$nf != [dict get $sb nf] || $nf % 2 != 0 || [dict get $sa fw] != [dict get $sb fw]} {
+        return $slots
+    }
+    set units [expr {$nf / 2}]
+    set pattern [string repeat AB $units]
+    dict set sa nf 2
+    dict set sb nf 2
+    set middle [lmap letter [split $pattern ""] {expr {$letter eq "A" ? $sa : $sb}}]
+    set first [expr {min($ia, $ib)}]
+    return [concat [lrange $slots 0 [expr {$first - 1}]] $middle [lrange $slots [expr {$first + 2}] end]]
 }
 
 # ROW SOLVER
@@ -349,7 +409,7 @@ proc taysize::layout::fold {slots k} {
 # Fits a row into the width available: first as drawn, then with dummies of
 # minimum length, then folded into 2, 3, ... rows.  Returns a list of solved
 # rows.
-proc taysize::layout::fit_row {name slots side mirror available} {
+proc taysize::layout::fit_row {name slots side mirror available {pairs {}}} {
     variable rule
     set maxnf 1
     foreach slot $slots {
@@ -365,6 +425,7 @@ proc taysize::layout::fit_row {name slots side mirror available} {
             set solved {}
             set fits 1
             foreach row [fold $variant $k] {
+                foreach pair $pairs {set row [interleave $row {*}$pair]}
                 set solution [solve_row $row $side $mirror]
                 lappend tried [dict get $solution width]
                 if {[dict get $solution width] > $available} {set fits 0}
@@ -374,6 +435,42 @@ proc taysize::layout::fit_row {name slots side mirror available} {
         }
     }
     error "row $name does not fit in [um $available] um (widths tried: [lmap w $tried {um $w}])"
+}
+
+# A row that fills less than 70% of its room is spread: each diffusion
+# break widens by the same amount, up to 840 nm, so that the contacts of
+# different nets stand farther apart for the router.  A mirrored row stays
+# mirrored.
+proc taysize::layout::spread_row {solution room} {
+    set slots [dict get $solution slots]
+    set width [dict get $solution width]
+    if {$width >= 0.7 * $room} {return $solution}
+    set breaks {}
+    for {set i 0} {$i < [llength $slots] - 1} {incr i} {
+        set a [lindex $slots $i]
+        set b [lindex $slots [expr {$i + 1}]]
+        set last [lindex [dict get $a geometry contacts] end]
+        set first [lindex [dict get $b geometry contacts] 0]
+        set right [expr {[dict get $a x] + ([lindex $last 0] + [lindex $last 2]) / 2}]
+        set left [expr {[dict get $b x] + ([lindex $first 0] + [lindex $first 2]) / 2}]
+        if {$right != $left} {lappend breaks $i}
+    }
+    if {[llength $breaks] == 0} {return $solution}
+    set extra [expr {int(min(840.0, (0.8 * $room - $width) / [llength $breaks]) / 10) * 10}]
+    if {$extra <= 0} {return $solution}
+    set shift 0
+    set result {}
+    set i 0
+    foreach slot $slots {
+        dict set slot x [expr {[dict get $slot x] + $shift}]
+        lappend result $slot
+        if {$i in $breaks} {incr shift $extra}
+        incr i
+    }
+    # centred again
+    set half [snap [expr {$shift / 2.0}]]
+    set result [lmap slot $result {dict set slot x [expr {[dict get $slot x] - $half}]}]
+    return [dict create slots $result width [expr {$width + $shift}]]
 }
 
 # Places the device cells of a solved row with its gate edge at y and its
@@ -474,7 +571,9 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
                 lappend covered [expr {([lindex $c 0] + [lindex $c 2]) / 2}]
             }
             set tied 0
-            if {$gate_rail_y ne ""} {
+            if {$net ni $rails} {
+                set tied 1
+            } elseif {$gate_rail_y ne ""} {
                 # gates and terminals to the rail that the gates face
                 foreach pad $pads {
                     lassign $pad px0 py0 px1 py1
@@ -492,7 +591,7 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
                 shape m1 $bx0 $cy0 [lindex $ring 1] $cy1 $net raw
                 set tied 1
             }
-            if {$rail_y ne ""} {
+            if {$rail_y ne "" && $net in $rails} {
                 foreach c $contacts {rail_stub $c $out $rail_y}
             } elseif {!$tied} {
                 set cx [expr {($ox0 + $ox1) / 2}]
@@ -516,6 +615,15 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
                     continue
                 }
                 if {$cx in $covered} continue
+                # the row's outermost contact meets the ring beside it
+                if {$ring ne "" && $slot eq [lindex $slots 0] && $c eq [lindex $contacts 0]} {
+                    shape m1 [lindex $ring 0] $cy0 [expr {$cx1 + 50}] $cy1 $net raw
+                    continue
+                }
+                if {$ring ne "" && $slot eq [lindex $slots end] && $c eq [lindex $contacts end]} {
+                    shape m1 [expr {$cx0 - 50}] $cy0 [lindex $ring 1] $cy1 $net raw
+                    continue
+                }
             }
             # Metal1 over the contact, lengthened towards the contact side
             # until a via fits and the area holds
@@ -535,10 +643,11 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
             }
             lappend pins [dict create net $net x $cx ys $ys layer m1 kind contact out $out]
         }
-        # gate: a bar over the pads; pins at every pad
+        # gate: a bar over the pads, whose Metal1 the generator draws 50 nm
+        # wider than the contact; pins at every pad
         set net [dict get $slot gate]
-        set px0 [lindex $pads 0 0]
-        set px1 [lindex $pads end 2]
+        set px0 [expr {[lindex $pads 0 0] - 50}]
+        set px1 [expr {[lindex $pads end 2] + 50}]
         lassign [lindex $pads 0] a py0 b py1
         shape m1 $px0 $py0 $px1 $py1 $net raw
         set xs [lmap pad $pads {expr {([lindex $pad 0] + [lindex $pad 2]) / 2}}]
@@ -580,7 +689,9 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
         foreach mx [dict get $g xs] {
             shape m1 [expr {$mx - 105}] $ya [expr {$mx + 105}] $yb $net raw
         }
-        lappend pins [dict create net $net x [lindex [dict get $g xs] 0] xs [dict get $g xs] ys [list $vy] layer m1 kind gate out [expr {-$out}]]
+        # a via fits anywhere on the landing beyond the pad
+        set far [expr {$out < 0 ? $yb - 145 : $ya + 145}]
+        lappend pins [dict create net $net x [lindex [dict get $g xs] 0] xs [dict get $g xs] ys [lsort -integer [list $vy $far]] layer m1 kind gate out [expr {-$out}]]
     }
     return $pins
 }
@@ -612,66 +723,171 @@ proc taysize::layout::rail_stub {contact out rail_y} {
 # straight bar or by two legs and a jog, and its two pins become one with
 # the spots of both.  top_lower is the top of the lower row's gate Metal1,
 # bottom_upper the bottom of the upper row's.
-proc taysize::layout::join_facing {lower upper top_lower bottom_upper} {
-    set joined {}
-    set used {}
+proc taysize::layout::join_facing {lower upper top_lower bottom_upper {mirror {}} {xs2 0} {reach 800}} {
     set ya [expr {$top_lower - 160}]
     set yb [expr {$bottom_upper + 160}]
+    # the closest pairs first, and none farther apart than reach
+    set pairs {}
+    set i 0
     foreach a $lower {
-        set done 0
+        set j 0
         foreach b $upper {
-            if {[dict get $a net] ne [dict get $b net] || [dict get $a kind] ne "gate" || [dict get $b kind] ne "gate"} continue
-            if {$b in $used} continue
-            set net [dict get $a net]
-            set pairs {}
-            foreach xa [spot_xs $a] {
-                foreach xb [spot_xs $b] {
-                    lappend pairs [list [expr {abs($xa - $xb)}] $xa $xb]
+            if {[dict get $a net] eq [dict get $b net] && [dict get $a kind] eq "gate" && [dict get $b kind] eq "gate"} {
+                foreach xa [spot_xs $a] {
+                    foreach xb [spot_xs $b] {
+                        set d [expr {abs($xa - $xb)}]
+                        if {$d <= $reach} {lappend pairs [list $d $i $j $xa $xb]}
+                    }
                 }
             }
-            set join ""
-            foreach pair [lsort -integer -index 0 $pairs] {
-                lassign $pair d xa xb
-                set join [join_shapes $xa $xb $ya $yb $net]
-                if {$join ne ""} break
-            }
-            if {$join eq ""} continue
-            lassign $join rects spots
-            foreach r $rects {shape {*}$r $net raw}
-            set merged $a
-            dict set merged x [lindex $spots 0 0]
-            dict set merged spots [concat $spots [spots $a] [spots $b]]
-            lappend joined $merged
-            lappend used $b
-            set done 1
-            break
+            incr j
         }
-        if {!$done} {lappend joined $a}
+        incr i
     }
+    set merged [dict create]
+    set used_upper {}
+    foreach pair [lsort -integer -index 0 $pairs] {
+        lassign $pair d i j xa xb
+        if {[dict exists $merged $i] || $j in $used_upper} continue
+        set a [lindex $lower $i]
+        set b [lindex $upper $j]
+        set net [dict get $a net]
+        set join [join_shapes $xa $xb $ya $yb $net]
+        if {$join eq ""} continue
+        lassign $join rects spots
+        set joins [list [list $i $j $net $rects $spots]]
+        # a pair's other half joins as the mirror image, or neither joins
+        if {[dict size $mirror] > 0} {
+            set image [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}]
+            set i2 [facing_image $lower $a $image $xs2]
+            set j2 [facing_image $upper $b $image $xs2]
+            if {$i2 eq "" || $j2 eq ""} continue
+            if {$i2 != $i || $j2 != $j} {
+                if {[dict exists $merged $i2] || $j2 in $used_upper} continue
+                set images [lmap r $rects {lassign $r layer x0 y0 x1 y1; list $layer [expr {$xs2 - $x1}] $y0 [expr {$xs2 - $x0}] $y1}]
+                if {![clear_raw $images $image]} continue
+                set apart 1
+                foreach r $rects {
+                    foreach q $images {
+                        if {$image ne $net && [too_close [lrange $r 1 4] [lrange $q 1 4] 180]} {set apart 0}
+                    }
+                }
+                if {!$apart} continue
+                set image_spots [lmap spot $spots {list [expr {$xs2 - [lindex $spot 0]}] [lindex $spot 1]}]
+                lappend joins [list $i2 $j2 $image $images $image_spots]
+            }
+        }
+        foreach item $joins {
+            lassign $item i j net rects spots
+            foreach r $rects {shape {*}$r $net raw}
+            set pin [lindex $lower $i]
+            dict set pin x [lindex $spots 0 0]
+            dict set pin spots [concat $spots [spots [lindex $lower $i]] [spots [lindex $upper $j]]]
+            dict set merged $i $pin
+            lappend used_upper $j
+        }
+    }
+    set joined {}
+    set i 0
+    foreach a $lower {
+        lappend joined [expr {[dict exists $merged $i] ? [dict get $merged $i] : $a}]
+        incr i
+    }
+    set j 0
     foreach b $upper {
-        if {$b ni $used} {lappend joined $b}
+        if {$j ni $used_upper} {lappend joined $b}
+        incr j
     }
     return $joined
+}
+
+# the index of the gate pin of net in pins whose spots mirror those of pin
+proc taysize::layout::facing_image {pins pin net xs2} {
+    set want [lsort -integer [lmap x [spot_xs $pin] {expr {$xs2 - $x}}]]
+    set index 0
+    foreach other $pins {
+        if {[dict get $other net] eq $net && [dict get $other kind] eq "gate" \
+                && [lsort -integer [spot_xs $other]] eq $want} {
+            return $index
+        }
+        incr index
+    }
+    return ""
+}
+
+# Rectangles that fill the gaps under the spacing between rects and the
+# shapes of their own net (a notch), or "" when a fill would come too
+# close to another net.  A gap only at a corner is left to the spacing.
+proc taysize::layout::notch_fills {rects net} {
+    # a fill may leave a notch of its own, so fill until none is left
+    set all {}
+    for {set round 0} {$round < 4} {incr round} {
+        set fills [notch_fills_once [concat $rects $all] $net]
+        if {$fills eq ""} {return ""}
+        set fills [lindex $fills 0]
+        if {[llength $fills] == 0} {return [list $all]}
+        set all [concat $all $fills]
+    }
+    return ""
+}
+
+proc taysize::layout::notch_fills_once {rects net} {
+    variable bylayer
+    set fills {}
+    foreach c $rects {
+        lassign $c layer x0 y0 x1 y1
+        foreach s [concat [dict get $bylayer $layer] [lmap r $rects {concat $r [list $net]}]] {
+            if {[lindex $s 5] ne $net} continue
+            lassign $s l u0 v0 u1 v1
+            set dx [expr {max($x0,$u0) - min($x1,$u1)}]
+            set dy [expr {max($y0,$v0) - min($y1,$v1)}]
+            if {($dx <= 0 && $dy <= 0) || max(0,$dx) ** 2 + max(0,$dy) ** 2 >= 180 ** 2} continue
+            if {$dx > 0 && $dy < 0} {
+                set fill [list $layer [expr {min($x1,$u1)}] [expr {max($y0,$v0)}] [expr {max($x0,$u0)}] [expr {min($y1,$v1)}]]
+            } elseif {$dy > 0 && $dx < 0} {
+                set fill [list $layer [expr {max($x0,$u0)}] [expr {min($y1,$v1)}] [expr {min($x1,$u1)}] [expr {max($y0,$v0)}]]
+            } else {
+                return ""
+            }
+            # a gap that a shape of the net already fills is no notch
+            set filled 0
+            lassign $fill l f0 g0 f1 g1
+            foreach o [concat [dict get $bylayer $layer] [lmap r [concat $rects $fills] {concat $r [list $net]}]] {
+                lassign $o l o0 p0 o1 p1 owner
+                if {$owner eq $net && $o0 <= $f0 && $o1 >= $f1 && $p0 <= $g0 && $p1 >= $g1} {set filled 1; break}
+            }
+            if {$filled} continue
+            if {![clear_raw [list $fill] $net]} {return ""}
+            lappend fills $fill
+        }
+    }
+    return [list $fills]
 }
 
 # Metal1 joining x xa at ya to x xb at yb, clear of other nets: {rects spots}
 # with the via spots along it, or "" when no shape fits
 proc taysize::layout::join_shapes {xa xb ya yb net} {
     set bar [list m1 [expr {min($xa,$xb) - 105}] $ya [expr {max($xa,$xb) + 105}] $yb]
-    if {[clear_raw [list $bar] $net]} {
+    if {[clear_raw [list $bar] $net] && [set fills [notch_fills [list $bar] $net]] ne ""} {
         set mx [snap [expr {($xa + $xb) / 2.0}]]
-        return [list [list $bar] [list [list $mx [strip_ys $ya $yb 1]]]]
+        return [list [concat [list $bar] [lindex $fills 0]] [list [list $mx [strip_ys $ya $yb 1]]]]
     }
-    # a jog 160 nm high, tried from the middle outwards
+    # a jog 160 nm high, tried from the middle outwards to both ends
     set my [snap [expr {($ya + $yb) / 2.0}]]
+    set heights {}
     for {set d 0} {$my - $d - 80 >= $ya} {incr d 25} {
-        foreach yj [lsort -unique [list [expr {$my - $d}] [expr {$my + $d}]]] {
-            if {$yj + 80 > $yb} continue
+        lappend heights [expr {$my - $d}] [expr {$my + $d}]
+    }
+    lappend heights [expr {$ya + 80}] [expr {$yb - 80}]
+    foreach yj $heights {
+        if {$yj - 80 < $ya || $yj + 80 > $yb} continue
+        if {1} {
             set rects [list \
                 [list m1 [expr {$xa - 105}] $ya [expr {$xa + 105}] [expr {$yj + 80}]] \
                 [list m1 [expr {min($xa,$xb) - 105}] [expr {$yj - 80}] [expr {max($xa,$xb) + 105}] [expr {$yj + 80}]] \
                 [list m1 [expr {$xb - 105}] [expr {$yj - 80}] [expr {$xb + 105}] $yb]]
-            if {[clear_raw $rects $net]} {
+            if {[clear_raw $rects $net] && [set fills [notch_fills $rects $net]] ne ""} {
+                set rects [concat $rects [lindex $fills 0]]
                 set spots [list [list $xa [strip_ys $ya [expr {$yj + 80}] 1]] [list $xb [strip_ys [expr {$yj - 80}] $yb 1]]]
                 return [list $rects $spots]
             }

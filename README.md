@@ -19,12 +19,20 @@ The first block is the sense amplifier `senseamp`. The repository holds the cell
 | docs/ | design notes of each block, and the sizing method with its equations |
 | build/ | everything that is built (ignored by git) |
 
-A sizes file holds one line per device instance:
+A sizes file holds one line per device instance, and `#` starts a comment anywhere on a line:
 
     # instance  kind  finger_width_um  fingers  length_um
     MNIN_L      nmos  1.00             2        0.50
 
-The kind is nmos or pmos (the kit's sg13_lv_nmos and sg13_lv_pmos). The finger width lies on the 10 nm grid, and the total width is the finger width times the finger count. The schematic and the layout both read this file, so a change of size reaches both views together. The build fails when a line cannot be read, when it names an instance that the schematic lacks, or when a device of the schematic has no line.
+The kind is nmos or pmos (the kit's sg13_lv_nmos and sg13_lv_pmos), and the total width is the finger width times the finger count. Each size lies within the bounds of the sizing loop:
+
+| field | lowest | highest | step |
+| --- | --- | --- | --- |
+| finger width | 0.15 um | 4.00 um | 10 nm |
+| fingers | 1 | 12 | 1 |
+| length | 0.13 um | 2.00 um | 10 nm |
+
+The numbers are plain decimals, so that 0.1e1 and a finger count of 010 are refused. An instance name is a letter followed by letters, digits and underscores, and an instance appears once, whatever the case of its letters. lib/taysize/sizes.tcl is the one parser of sizes files, and the schematic, the layout, the first cut and the tests all read them through it, so a change of size reaches both views together. The build fails when a line cannot be read, when it names an instance that the schematic lacks, when its kind is not that of the schematic's device, or when a device of the schematic has no line. Each message names the file and the line.
 
 ## Tools
 
@@ -43,20 +51,46 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 
 `make size` builds the sense amplifier's netlist and layout from its sizes file and prints the figures of the offset, decide, standby, develop and input benches at tt on the extracted netlist, with `signoff sim signoff/senseamp.toml offset decide standby develop input --corner tt`. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`, or `--schematic` for the schematic netlist.
 
-`make test` is what CI runs: it builds every netlist and every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
+`make test` is what CI runs: it makes the venv build/venv from requirements.txt when that file has changed, builds every netlist and every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
 
-The other targets are for designers.
+The other targets are for designers. Each builds every cell that CELLS in the Makefile names, today only senseamp.
 
 | target | what it does |
 | --- | --- |
-| `make netlist` | applies the sizes file to the schematic in xschem and writes build/netlist/senseamp.spice |
-| `make schematic` | as netlist, and also saves the sized schematic and copies the netlist to cells/senseamp/senseamp.spice, both to be committed |
-| `make placement` | runs the Magic layout script without routing the signal nets and writes build/layout/placed.gds, for looking at only |
-| `make layout` | runs the Magic layout script, which places and routes the cell from the sizes file and writes build/gds/senseamp.gds |
+| `make netlist` | applies each cell's sizes file to its schematic in xschem and writes build/netlist/CELL.spice |
+| `make schematic` | as netlist, and also saves each sized schematic and copies its netlist to cells/CELL/CELL.spice, both to be committed |
+| `make placement` | runs each cell's Magic layout script without routing the signal nets and writes build/placement/CELL.gds, for looking at only |
+| `make layout` | runs each cell's Magic layout script, which places and routes the cell from its sizes file and its built netlist and writes build/gds/CELL.gds |
 | `make views` | netlist and layout |
 | `make test-step` | the step routine's acceptance on known quadratics, in tclsh |
 | `make signoff` | `signoff run signoff/senseamp.toml`, which takes minutes |
 | `make lock` | copies the locked specification into the project (CI never runs it) |
+
+Every view is rebuilt at each call, since a copy of the project may not keep file times. Each tool's log lies beside its output, such as build/gds/senseamp.log.
+
+A cell's layout script runs from the project's root as `magic cells/CELL/CELL_layout.tcl` and takes its inputs from the environment:
+
+| variable | what it holds |
+| --- | --- |
+| TAYSIZE_SIZES | the sizes file |
+| TAYSIZE_NETLIST | the netlist that the build wrote from that sizes file, which gives the layout its connectivity |
+| TAYSIZE_GDS | the GDS to write |
+| TAYSIZE_ROUTE | 0 for the placement only, 1 otherwise |
+
+The script exits 1 on any error, a Magic DRC error among them, and then writes no GDS. Magic itself exits 0 after some script errors, so the build also fails on 'Error parsing' in the log and on a missing or empty GDS.
+
+### Sizes variants
+
+A cell may have more sizes files in cells/CELL/variants/, which the build turns into views of their own. The sense amplifier has two, which CI builds and judges beside the committed sizes:
+
+- least.sizes, with every device at its lower bound: one finger of 0.15 um, 0.13 um long
+- doubled.sizes, the committed sizes with the input pair and the tail at twice their fingers
+
+`make views VARIANT=NAME` builds variants/NAME.sizes of each cell that has one into build/variants/NAME/netlist and build/variants/NAME/gds. With VARIANT, `make size` and `make signoff` judge those views and keep their logs in build/variants/NAME/sim and build/variants/NAME/signoff, and `make schematic` refuses to run. signoff/senseamp.toml names the variant in [vars], so that
+
+    signoff run signoff/senseamp.toml --only drc,lvs -D variant=variants/least
+
+judges the layout of least.sizes against its own built netlist. Without -D it judges build/gds and build/netlist, and the rebuilt check holds that netlist equal to the committed one.
 
 ## The sizing tool
 
@@ -74,4 +108,6 @@ The step routine (lib/taysize/step.tcl) has no command of its own yet. The sizin
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses, makes the venv under build/, runs `make test`, then runs `signoff run` whole on every configuration in signoff/ and prints signoff/pending last. It fails when any of these fails, after all configurations have run. It works with an empty HOME, in which case xschem's folder goes under build/.
+`.ci/run` installs the Debian packages it uses and builds the two sizes variants of the sense amplifier. It then runs `make test`, which also makes the venv, and `signoff run signoff/senseamp.toml --only drc,lvs` on each variant. Last it runs `signoff run` whole on every configuration in signoff/, prints the sense amplifier's area (the lvs check's figure senseamp.area_um2) for the committed sizes and each variant, and prints signoff/pending.
+
+Each of the three builds runs Magic's DRC and fails on an error. A failing `make test` stops CI at once. Any other failed build or run, and a missing area, fail it after all configurations have run. It works with an empty HOME, in which case xschem's folder goes under build/.
