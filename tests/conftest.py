@@ -92,3 +92,19 @@ def run_taysize(*arguments, env=None, timeout=300):
         [str(TAYSIZE), *arguments], capture_output=True, text=True, timeout=timeout,
         stdin=subprocess.DEVNULL, cwd=ROOT, env=env,
     )
+
+
+def read_sizes(path):
+    """Instance -> (kind, finger width, fingers, length) as text, read by lib/taysize/sizes.tcl."""
+    body = f"""
+        dict for {{key size}} [taysize::sizes::read {{{path}}}] {{
+            puts [join [lmap field {{name kind fw nf l}} {{dict get $size $field}}]]
+        }}
+    """
+    result = run_tcl(require_tool("tclsh"), ["sizes"], body, timeout=30)
+    assert result.returncode == 0, result.stdout + result.stderr
+    sizes = {}
+    for line in result.stdout.splitlines():
+        instance, kind, finger, count, length = line.split()
+        sizes[instance] = (kind, finger, count, length)
+    return sizes

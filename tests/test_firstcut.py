@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, require_tool, run_taysize, run_tcl
+from conftest import ROOT, read_sizes as read_text_sizes, require_tool, run_taysize, run_tcl
 
 CASES = ROOT / "tests/cases/firstcut"
 LIMITS = ROOT / "signoff/senseamp.limits.toml"
@@ -34,19 +34,11 @@ def tcl(tclsh, body):
 
 
 def read_sizes(path):
-    """Instance -> (kind, finger width, fingers, length), read by lib/taysize/sizes.tcl."""
-    body = f"""
-        dict for {{key size}} [taysize::sizes::read {{{path}}}] {{
-            puts [join [lmap field {{name kind fw nf l}} {{dict get $size $field}}]]
-        }}
-    """
-    result = run_tcl(require_tool("tclsh"), ["sizes"], body, timeout=30)
-    assert result.returncode == 0, result.stdout + result.stderr
-    sizes = {}
-    for line in result.stdout.splitlines():
-        instance, kind, finger, count, length = line.split()
-        sizes[instance] = (kind, float(finger), int(count), float(length))
-    return sizes
+    """Instance -> (kind, finger width, fingers, length) as numbers."""
+    return {
+        instance: (kind, float(finger), int(count), float(length))
+        for instance, (kind, finger, count, length) in read_text_sizes(path).items()
+    }
 
 
 def input_width(path):

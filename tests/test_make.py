@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, require_tool
+from conftest import ROOT, read_sizes, require_tool
 
 SIZES = ROOT / "cells/senseamp/senseamp.sizes"
 VARIANTS = ROOT / "cells/senseamp/variants"
@@ -15,17 +15,6 @@ def dry_run(*arguments):
         [require_tool("make"), "-n", "--no-print-directory", *arguments],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
-
-
-def read_sizes(path):
-    """{instance: (kind, finger width, fingers, length)}, as text."""
-    rows = {}
-    for line in path.read_text().splitlines():
-        fields = line.split("#", 1)[0].split()
-        if fields:
-            instance, kind, finger_width, fingers, length = fields
-            rows[instance] = (kind, finger_width, fingers, length)
-    return rows
 
 
 # PATTERN RULES

@@ -373,9 +373,9 @@ proc taysize::layout::build {cell floorplan gds} {
     foreach {why boxes} [drc listall why] {
         puts "  [llength $boxes] x $why: [lmap b [lrange $boxes 0 2] {lmap v $b {format %.3f $v}}]"
     }
+    # an unrouted drawing is for looking at, and Magic's DRC is not asked of it
     if {!$routed} {
-        file mkdir build/layout
-        gds write build/layout/placed.gds
+        gds write $gds
         return
     }
     if {$count != 0} {

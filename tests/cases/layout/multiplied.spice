@@ -1,0 +1,4 @@
+** a device with m above 1, which the layout does not draw
+.subckt senseamp BL BLB SAE Q QB VDD VSS
+XMNTAIL TAIL SAE VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 m=2
+.ends

@@ -1,0 +1,114 @@
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, require_tool, run_tcl
+
+CASES = ROOT / "tests/cases/layout"
+NETLIST_PARTS = ["sizes", "layout/netlist"]
+
+
+def tcl(body):
+    return run_tcl(require_tool("tclsh"), NETLIST_PARTS, body, timeout=30)
+
+
+# CONNECTIVITY FROM THE BUILT NETLIST
+def test_committed_netlist_reads():
+    result = tcl(f"""
+        set netlist [taysize::layout::read_netlist {ROOT}/cells/senseamp/senseamp.spice senseamp]
+        puts "ports [dict get $netlist ports]"
+        puts "devices [dict size [dict get $netlist devices]]"
+        set tail [dict get $netlist devices MNTAIL]
+        puts "tail [dict get $tail kind] [dict get $tail d] [dict get $tail g] [dict get $tail s] [dict get $tail w_nm] [dict get $tail ng]"
+    """)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "ports BL BLB SAE Q QB VDD VSS" in result.stdout
+    assert "devices 19" in result.stdout
+    assert "tail nmos TAIL SAE VSS 2000 2" in result.stdout
+
+
+def test_continuation_line_reads():
+    result = tcl(f"""
+        set devices [dict get [taysize::layout::read_netlist {CASES}/tail.spice senseamp] devices]
+        puts "l [dict get $devices MNTAIL l_nm]"
+    """)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "l 130" in result.stdout
+
+
+@pytest.mark.parametrize(
+    "case, says",
+    [
+        ("garbled.spice", "garbled.spice:4: not a device line of senseamp: R1 TAIL VSS 1k"),
+        ("multiplied.spice", "multiplied.spice:3: XMNTAIL has m=2"),
+        ("unended.spice", ".subckt senseamp has no .ends"),
+        ("missing.spice", "missing.spice not found"),
+    ],
+)
+def test_bad_netlist_fails(case, says):
+    result = tcl(f"taysize::layout::read_netlist {CASES}/{case} senseamp")
+    assert result.returncode == 1, result.stdout
+    assert says in result.stdout, result.stdout
+
+
+def test_other_cell_fails():
+    result = tcl(f"taysize::layout::read_netlist {CASES}/tail.spice nocell")
+    assert result.returncode == 1
+    assert "has no .subckt nocell" in result.stdout
+
+
+# NETLIST AGAINST SIZES
+def check(sizes):
+    return tcl(f"""
+        set netlist [taysize::layout::read_netlist {CASES}/tail.spice senseamp]
+        taysize::layout::check_against_sizes $netlist [taysize::sizes::read {CASES}/{sizes}] tail.spice
+        puts agreed
+    """)
+
+
+def test_same_sizes_agree():
+    result = check("tail.sizes")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "agreed" in result.stdout
+
+
+@pytest.mark.parametrize(
+    "sizes, says",
+    [
+        ("tail_stale.sizes", "tail_stale.sizes:2: tail.spice has MNTAIL at w 2000 nm l 130 nm ng 2, not the sizes file's"),
+        ("tail_pmos.sizes", "tail_pmos.sizes:2: MNTAIL is a nmos in tail.spice, not pmos"),
+        ("tail_more.sizes", "tail_more.sizes:3: MNTAIL_R is not in tail.spice"),
+    ],
+)
+def test_netlist_from_other_sizes_fails(sizes, says):
+    result = check(sizes)
+    assert result.returncode == 1, result.stdout
+    assert says in result.stdout, result.stdout
+
+
+# THE CELL'S LAYOUT SCRIPT
+def test_layout_fails_without_the_floorplan(tmp_path, pdk_root):
+    """A copy of the project without cells/floorplan.tcl draws nothing."""
+    magic = require_tool("magic")
+    built = ROOT / "build/netlist/senseamp.spice"
+    assert built.is_file(), "the build writes build/netlist/senseamp.spice before the tests"
+    for part in ("cells", "lib"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    (tmp_path / "cells/floorplan.tcl").unlink()
+    netlist = tmp_path / "build/netlist/senseamp.spice"
+    netlist.parent.mkdir(parents=True)
+    shutil.copy(built, netlist)
+    gds = tmp_path / "build/gds/senseamp.gds"
+    env = dict(os.environ, TAYSIZE_SIZES="cells/senseamp/senseamp.sizes",
+               TAYSIZE_NETLIST=str(netlist.relative_to(tmp_path)), TAYSIZE_GDS=str(gds.relative_to(tmp_path)))
+    result = subprocess.run(
+        [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
+         "cells/senseamp/senseamp_layout.tcl"],
+        cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120,
+    )
+    output = result.stdout + result.stderr
+    assert result.returncode == 1, output
+    assert "cells/floorplan.tcl is missing" in output, output
+    assert not gds.exists()
