@@ -26,7 +26,7 @@ def test_committed_netlist_reads():
     assert result.returncode == 0, result.stdout + result.stderr
     assert "ports BL BLB SAE Q QB VDD VSS" in result.stdout
     assert "devices 19" in result.stdout
-    assert "tail nmos TAIL SAE VSS 2000 2" in result.stdout
+    assert "tail nmos TAIL SAE VSS 900 2" in result.stdout
 
 
 def test_continuation_line_reads():

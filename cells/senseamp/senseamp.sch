@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 990 2 0 {name=p35 lab=VSS}
 C {lab_pin.sym} 20 960 2 0 {name=p36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNTAIL
 l=0.13u
-w=2.00u
+w=0.90u
 ng=2
 m=1
 model=sg13_lv_nmos

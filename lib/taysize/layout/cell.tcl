@@ -138,10 +138,13 @@ proc taysize::layout::build {cell floorplan gds} {
     drc off
 
     # ROWS
-    # an nmos row may come up to the narrowed ring, a pmos row to its well
+    # An nmos row may come up to the narrowed ring, and the Metal1 of its end
+    # contacts, 20 nm outside its diffusion, keeps 0.22 um from the ring's,
+    # the space of a wide Metal1 with a long run (M1.e).  A pmos row keeps
+    # inside its well.
     variable frame
     set ring [dict get $frame ring]
-    set nmos_room [expr {$width - 2 * ([dict get $frame ring_narrow] + 210)}]
+    set nmos_room [expr {$width - 2 * max([dict get $frame ring_narrow] + 210, $ring + 220 - 20)}]
     set pmos_room [expr {$width - 2 * ($ring + [dict get $frame nwell_ring] + [dict get $frame nwell_pdiff])}]
     set mirror [dict get $plan mirror]
     set placed_instances {}

@@ -797,20 +797,35 @@ proc taysize::layout::commit_nodes {net nodes} {
 # track or column is free, first on both ends, then on one.
 proc taysize::layout::finish_net {net} {
     variable elements
-    variable used
-    set least 720
+    set result [lmap e [dict get $elements $net] {
+        if {[lindex $e 0] in {m2 m3 m4}} continue
+        set e
+    }]
+    dict for {key spans} [net_spans $net] {
+        lassign [split $key ,] layer index
+        foreach span $spans {
+            set grown [grown_span $key {*}$span $net]
+            if {$grown eq ""} {
+                error "router: no room for the minimum area of $net on $key at $span"
+            }
+            if {$grown ne $span} {occupy $key {*}$grown $net}
+            lappend result [list $layer $index {*}$grown]
+        }
+    }
+    dict set elements $net $result
+}
+
+# the pieces of a net merged along each track and column: key -> {{a b} ...}
+proc taysize::layout::net_spans {net} {
+    variable elements
     set merged [dict create]
-    set others {}
     foreach e [dict get $elements $net] {
         if {[lindex $e 0] in {m2 m3 m4}} {
             dict lappend merged [lindex $e 0],[lindex $e 1] [lrange $e 2 3]
-        } else {
-            lappend others $e
         }
     }
-    set result $others
+    set result [dict create]
     dict for {key pieces} $merged {
-        lassign [split $key ,] layer index
         set spans {}
         foreach piece [lsort -integer -index 0 $pieces] {
             lassign $piece a b
@@ -821,30 +836,9 @@ proc taysize::layout::finish_net {net} {
                 lappend spans [list $a $b]
             }
         }
-        foreach span $spans {
-            lassign $span a b
-            set short [expr {$least - ($b - $a)}]
-            if {$short > 0} {
-                set half [expr {($short + 9) / 10 * 5}]
-                set grown ""
-                foreach try [list [list [expr {$a - $half}] [expr {$b + $half}]] \
-                        [list [expr {$a - 2 * $half}] $b] [list $a [expr {$b + 2 * $half}]]] {
-                    if {[inside $key {*}$try] && [free $key {*}$try $net]} {
-                        set grown $try
-                        break
-                    }
-                }
-                if {$grown eq ""} {
-                    variable used
-                    error "router: no room for the minimum area of $net on $key at $a $b among [dict get $used $key]"
-                }
-                lassign $grown a b
-                occupy $key $a $b $net
-            }
-            lappend result [list $layer $index $a $b]
-        }
+        dict set result $key $spans
     }
-    dict set elements $net $result
+    return $result
 }
 
 # the columns that a search may use: {first last}
@@ -874,34 +868,9 @@ proc taysize::layout::route_join {net from to options} {
 # the first piece of net that cannot be lengthened to the minimum area:
 # {key a b}, or "" when all can
 proc taysize::layout::area_problem {net} {
-    variable elements
-    set merged [dict create]
-    foreach e [dict get $elements $net] {
-        if {[lindex $e 0] in {m2 m3 m4}} {
-            dict lappend merged [lindex $e 0],[lindex $e 1] [lrange $e 2 3]
-        }
-    }
-    dict for {key pieces} $merged {
-        set spans {}
-        foreach piece [lsort -integer -index 0 $pieces] {
-            lassign $piece a b
-            if {[llength $spans] > 0 && $a < [lindex $spans end 1] + 210} {
-                lset spans end 1 [expr {max([lindex $spans end 1], $b)}]
-            } else {
-                lappend spans [list $a $b]
-            }
-        }
+    dict for {key spans} [net_spans $net] {
         foreach span $spans {
-            lassign $span a b
-            set short [expr {720 - ($b - $a)}]
-            if {$short <= 0} continue
-            set half [expr {($short + 9) / 10 * 5}]
-            set fits 0
-            foreach try [list [list [expr {$a - $half}] [expr {$b + $half}]] \
-                    [list [expr {$a - 2 * $half}] $b] [list $a [expr {$b + 2 * $half}]]] {
-                if {[inside $key {*}$try] && [free $key {*}$try $net]} {set fits 1; break}
-            }
-            if {!$fits} {return [list $key $a $b]}
+            if {[grown_span $key {*}$span $net] eq ""} {return [list $key {*}$span]}
         }
     }
     return ""

@@ -13,7 +13,7 @@ This table follows each finding of the design review of the plan, DR1 to DR8, ea
 | DR5, step routine's test answer and conditioning | lib/taysize/step.tcl: log-width variables, components at active bounds zeroed, the best point kept, c halved when F rises, stalled reported apart from converged | tests/test_step.py: the exact factor (1 - c/2) on an isotropic quadratic, F of the kept point falling on anisotropic quadratics of curvature ratio 4 and 100, a stop at an active bound reported as stalled, and the flipped-gradient patch, which fails them on a copy. The same patch is a planted fault of signoff/senseamp.toml |
 | DR6, the stop rule F = 0 is never met | the step routine stops as converged when every row holds with half the target margin | tests/test_step.py: a margin of exactly half the target converges and one just under it does not |
 | DR7, tail behind two inverters misses 400 ps at ss_cold | direct drive from SAE, chosen by the enable-path sweep | studies/enable_path/ and the enable path section of the sense amplifier note |
-| DR8, sizes faults do not reach the built views | the sizes file holds finger width on the 10 nm grid and finger count, and `make views` builds the netlist and the layout from it with relative paths | tests/test_build.py (grid, built netlist equals committed, bad sizes files fail). The sizes faults with their build command are not built yet (sizing loop issue) |
+| DR8, sizes faults do not reach the built views | the sizes file holds finger width on the 10 nm grid and finger count, and `make views` builds the netlist and the layout from it with relative paths | tests/test_sizes.py (the grid and the bounds, at and just past each), tests/test_build.py (bad sizes files fail in xschem) and `signoff`'s rebuilt check (built netlist equals committed). The sizes faults with their build command are not built yet (sizing loop issue) |
 
 ## Second review cases
 
@@ -36,8 +36,8 @@ Case 2 holds for the plan's definition, because an ideal source integrated over 
 | R3, each bitline carries 22 fF through the amplifier | benches/senseamp/input.sp with the stretch rows input_capacitance and input_time_constant, and the datasheet section of the sense amplifier note | tests/test_input.py: the schematic figure at tt against a calculation from the kit's oxide thickness and the device areas, within 25%, and stand-ins with known capacitance and time constant in both orders. The array's budget for it is not built yet (array) |
 | R4, every bench starts from a DC operating point | the decide bench takes two decisions of opposite data, separated by the minimum SAE-low time after a read, and prints delay and kickback of both and the energy of the second cycle. studies/sae_low/ measures the minimum SAE-low time after a read and after a write | tests/test_benches.py: energy, delay and kickback recomputed from the waveforms, stand-ins just past the delay, energy and kickback rows, the larger bitline kick taken in both orders, a cell that never resolves fails. tests/test_studies.py tests the study's table, and tests/test_recovery.py compares the shift after a write with the split still left at the input gates in a plain transient. The array's back-to-back reads and read after a write are not built yet (array) |
 | R5, kickback holds only with the bench's 50 ps enable edge | studies/sae_transition/ sweeps the decide bench's SAE transition at the fast corners, and the datasheet states the largest transition at which the kickback row holds | tests/test_studies.py tests the study's table. The array's SAE driver is not built yet (array) |
-| R6, one Metal4 trunk per net is the main source of wiring | not built yet (layout issue) | |
+| R6, one Metal4 trunk per net is the main source of wiring | the cell is redrawn in six rows, 6.84 um by 11.67 um, and routed on Metal2 tracks and Metal3 columns; Metal4 carries the ports and SAE only. Each pair's route is the mirror image of the other's, but for the latch nets' two crossings, which stand in a channel of their own. The input pair stands in one row of 2 um fingers with dummies on shared diffusion, side by side rather than interleaved, for the reason the layout section of the sense amplifier note gives | `signoff run` (DRC, LVS, extraction), the wiring table by net before and after in the note, and the offset rows at no mismatch, which show what is left of the asymmetry |
 | R7, the energy attribution in the note is three times too high | `bin/taysize wiring` sums the extracted capacitance by net pair and by net, and studies/energy_attribution/ removes each group's wiring in turn and scales that of X and Y. The note and the energy row's pending reason follow its table | tests/test_wiring.py: sums, both orders of a pair, ranking in both orders, every value suffix, garbled and missing inputs, and one net's total against an ngspice AC run of the capacitors alone. tests/test_energy_attribution.py tests the study's table, and the study itself checks that the energy moves linearly with the X and Y wiring |
-| R8, `make test` fails on a fresh clone | not built yet (layout issue) | |
-| R9, three parsers read the sizes file by different rules | not built yet (layout issue) | |
-| R10, the build is bound to one cell, and a test copies a sign-off check | not built yet (layout issue) | |
+| R8, `make test` fails on a fresh clone | `make test` makes build/venv from requirements.txt when that file has changed, and .ci/run calls it | .ci/run on a clean clone, where no venv exists before `make test` |
+| R9, three parsers read the sizes file by different rules | lib/taysize/sizes.tcl, the one parser, which the xschem script, the Magic scripts, the first cut and the tests source | tests/test_sizes.py: finger width 0.15 and 0.14 um, 4.00 and 4.01 um, length 0.13 and 0.12 um, 2.00 and 2.01 um, 1 and 0 fingers, 12 and 13 fingers, a leading zero, widths and lengths off the grid, a doubled instance, a trailing comment, four fields, a garbled number, an empty and a missing file, each failing case with its line. tests/test_build.py: a kind that disagrees with the schematic fails in xschem |
+| R10, the build is bound to one cell, and a test copies a sign-off check | the Makefile builds the cells of CELLS with pattern rules, and variants of the sizes with VARIANT. lib/taysize/layout/ holds rows, stack, frame, ports and the router, and the cell's script holds only its floorplan and reads its connectivity from the built netlist. tests/test_build.py no longer compares the built and the committed netlists | tests/test_make.py (pattern rules for a second cell, variants), tests/test_layout.py (the netlist reader, a netlist of other sizes fails, no drawing without cells/floorplan.tcl), and three sizes files through Magic's DRC and `signoff run --only drc,lvs` in CI |
