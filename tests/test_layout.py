@@ -112,3 +112,26 @@ def test_layout_fails_without_the_floorplan(tmp_path, pdk_root):
     assert result.returncode == 1, output
     assert "cells/floorplan.tcl is missing" in output, output
     assert not gds.exists()
+
+
+def test_devices_that_the_generator_names_alike(tmp_path, pdk_root, size_schematic):
+    """The kit's generator gave a 0.70 um tail of two fingers and a 0.30 um
+    output device one cell name, and the second redrew the first."""
+    magic = require_tool("magic")
+    for part in ("cells", "lib"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    netlist = tmp_path / "build/netlist/senseamp.spice"
+    result = size_schematic("cells/senseamp/senseamp.sch", str(CASES / "shared_name.sizes"), netlist)
+    assert result.returncode == 0, result.stdout + result.stderr
+    gds = tmp_path / "build/gds/senseamp.gds"
+    env = dict(os.environ, TAYSIZE_SIZES=str(CASES / "shared_name.sizes"),
+               TAYSIZE_NETLIST=str(netlist), TAYSIZE_GDS=str(gds))
+    result = subprocess.run(
+        [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
+         "cells/senseamp/senseamp_layout.tcl"],
+        cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+    )
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "magic drc: 0" in output, output
+    assert gds.stat().st_size > 0

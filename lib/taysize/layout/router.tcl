@@ -27,11 +27,13 @@ namespace eval taysize::layout {
     # pieces of tracks and columns that only a pair may use, for its
     # crossing or always: {key lo hi nets ?always?}
     variable keepouts {}
+    # set while a crossing is drawn, which may use what is kept for it
     variable crossing_now 0
     # pairs of nets whose routes mirror about the centre: NET -> IMAGE
     variable mirrors [dict create]
     # the way onto the grid given to each pin: "NET,INDEX" -> way
     variable assigned [dict create]
+    # what each net draws: {m2 ROW LO HI}, {m3 or m4 COLUMN LO HI}, {via X Y}, {m1 X0 Y0 X1 Y1}
     variable elements [dict create]
     # how far a pin's Metal1 may be lengthened to reach a track
     variable stub_reach 700
@@ -83,10 +85,6 @@ proc taysize::layout::too_close {a b space} {
     return [expr {$dx * $dx + $dy * $dy < $space * $space}]
 }
 
-proc taysize::layout::same_net {a b} {
-    return [expr {$a eq $b}]
-}
-
 # candidates keep the spacing from every shape of another net
 proc taysize::layout::clear_raw {candidates net} {
     variable bylayer
@@ -114,9 +112,12 @@ proc taysize::layout::clear_raw {candidates net} {
 # stub of Metal1 lengthened to the track, and a Metal2 piece along the
 # track to a column.  Every piece keeps the spacing from other nets along
 # its track or column; neighbouring tracks and columns are one pitch
-# apart, which keeps the spacing by construction.  Nets are routed one at
-# a time by a cheapest-path search from the net's tree to its next pin, and
-# when a net finds no way it moves to the front and all start again.
+# apart, which keeps the spacing by construction.  Each pin is given its
+# way onto the grid before any net is routed.  Nets are then routed one at
+# a time by a cheapest-path search from the net's tree to its next pin;
+# the second net of a pair takes the mirror image, and a pair that crosses
+# the centre crosses last.  When a net finds no way it moves to the front
+# and all start again.
 
 proc taysize::layout::node {layer c r} {return "$layer,$c,$r"}
 
@@ -248,34 +249,6 @@ proc taysize::layout::way_free {way net} {
 proc taysize::layout::way_node {way} {
     lassign $way cost r x stub c kind
     return [node [expr {$kind eq "edge" ? "m3" : "m2"}] $c $r]
-}
-
-# A pin that only one track crosses keeps its via pad there for its
-# own net, so that a net routed before it does not take it.
-proc taysize::layout::reserve {pins} {
-    variable tracks
-    dict for {net list} $pins {
-        foreach pin $list {
-            if {[dict get $pin kind] eq "edge"} continue
-            set found {}
-            foreach spot [spots $pin] {
-                lassign $spot x ys
-                set lo [tcl::mathfunc::min {*}$ys]
-                set hi [tcl::mathfunc::max {*}$ys]
-                set r 0
-                foreach y $tracks {
-                    if {$y >= $lo && $y <= $hi} {lappend found [list $r $x]}
-                    incr r
-                }
-            }
-            if {[llength $found] == 1} {
-                foreach item $found {
-                    lassign $item r x
-                    occupy m2,$r [expr {$x - 145}] [expr {$x + 145}] $net
-                }
-            }
-        }
-    }
 }
 
 # Pins are given their way onto the grid before any net is routed, those
@@ -753,43 +726,15 @@ proc taysize::layout::commit_way {net way} {
 }
 
 proc taysize::layout::commit_nodes {net nodes} {
-    variable columns
-    variable tracks
     variable elements
-    set previous ""
-    foreach n $nodes {
-        lassign [split $n ,] layer c r
-        set x [lindex $columns $c]
-        set y [lindex $tracks $r]
-        if {$previous ne ""} {
-            lassign [split $previous ,] pl pc pr
-            if {$pl ne $layer} {
-                set upper [expr {$pl eq "m4" || $layer eq "m4" ? "via3" : "via2"}]
-                dict lappend elements $net [list $upper $x $y]
-                if {$upper eq "via2"} {
-                    occupy m2,$r [expr {$x - 145}] [expr {$x + 145}] $net
-                    occupy m3,$c [expr {$y - 145}] [expr {$y + 145}] $net
-                    dict lappend elements $net [list m2 $r [expr {$x - 145}] [expr {$x + 145}]]
-                    dict lappend elements $net [list m3 $c [expr {$y - 145}] [expr {$y + 145}]]
-                } else {
-                    occupy m3,$c [expr {$y - 145}] [expr {$y + 145}] $net
-                    occupy m4,$c [expr {$y - 145}] [expr {$y + 145}] $net
-                    dict lappend elements $net [list m3 $c [expr {$y - 145}] [expr {$y + 145}]]
-                    dict lappend elements $net [list m4 $c [expr {$y - 145}] [expr {$y + 145}]]
-                }
-            } elseif {$layer eq "m2"} {
-                set lo [expr {min($x, [lindex $columns $pc]) - 145}]
-                set hi [expr {max($x, [lindex $columns $pc]) + 145}]
-                occupy m2,$r $lo $hi $net
-                dict lappend elements $net [list m2 $r $lo $hi]
-            } else {
-                set lo [expr {min($y, [lindex $tracks $pr]) - 145}]
-                set hi [expr {max($y, [lindex $tracks $pr]) + 145}]
-                occupy $layer,$c $lo $hi $net
-                dict lappend elements $net [list $layer $c $lo $hi]
-            }
+    foreach item [path_steps $nodes] {
+        if {[lindex $item 0] eq "piece"} {
+            lassign $item kind key lo hi
+            occupy $key $lo $hi $net
+            dict lappend elements $net [list {*}[split $key ,] $lo $hi]
+        } else {
+            dict lappend elements $net [lrange $item 1 end]
         }
-        set previous $n
     }
 }
 
@@ -1275,11 +1220,12 @@ proc taysize::layout::path_free {nodes net {other {}} {owner ""}} {
     return 1
 }
 
-# the pieces that commit_nodes would occupy: {key lo hi}
-proc taysize::layout::path_pieces {nodes} {
+# what a path draws: {piece KEY LO HI} along tracks and columns, and
+# {via NAME X Y} where it changes layer
+proc taysize::layout::path_steps {nodes} {
     variable columns
     variable tracks
-    set pieces {}
+    set steps {}
     set previous ""
     foreach n $nodes {
         lassign [split $n ,] layer c r
@@ -1288,16 +1234,28 @@ proc taysize::layout::path_pieces {nodes} {
         if {$previous ne ""} {
             lassign [split $previous ,] pl pc pr
             if {$pl ne $layer} {
-                lappend pieces [list m2,$r [expr {$x - 145}] [expr {$x + 145}]] [list m3,$c [expr {$y - 145}] [expr {$y + 145}]]
+                set lower [expr {$pl eq "m4" || $layer eq "m4" ? "m3" : "m2"}]
+                set upper [expr {$lower eq "m3" ? "m4" : "m3"}]
+                set landing [expr {$lower eq "m2" ? [list m2,$r [expr {$x - 145}] [expr {$x + 145}]] : [list m3,$c [expr {$y - 145}] [expr {$y + 145}]]}]
+                lappend steps [list via [expr {$lower eq "m2" ? "via2" : "via3"}] $x $y] \
+                    [list piece {*}$landing] [list piece $upper,$c [expr {$y - 145}] [expr {$y + 145}]]
             } elseif {$layer eq "m2"} {
-                lappend pieces [list m2,$r [expr {min($x, [lindex $columns $pc]) - 145}] [expr {max($x, [lindex $columns $pc]) + 145}]]
+                lappend steps [list piece m2,$r [expr {min($x, [lindex $columns $pc]) - 145}] [expr {max($x, [lindex $columns $pc]) + 145}]]
             } else {
-                lappend pieces [list $layer,$c [expr {min($y, [lindex $tracks $pr]) - 145}] [expr {max($y, [lindex $tracks $pr]) + 145}]]
+                lappend steps [list piece $layer,$c [expr {min($y, [lindex $tracks $pr]) - 145}] [expr {max($y, [lindex $tracks $pr]) + 145}]]
             }
         }
         set previous $n
     }
-    return $pieces
+    return $steps
+}
+
+# the pieces that commit_nodes would occupy: {key lo hi}
+proc taysize::layout::path_pieces {nodes} {
+    return [lmap step [path_steps $nodes] {
+        if {[lindex $step 0] ne "piece"} continue
+        lrange $step 1 end
+    }]
 }
 
 # How far the left and right halves of a pair's net keep from the centre

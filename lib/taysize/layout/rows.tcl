@@ -168,9 +168,14 @@ proc taysize::layout::device {kind fw l nf side} {
     }
     set topc [expr {$side eq "up"}]
     set botc [expr {$side eq "down"}]
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind \
+    set made [magic::gencell_makecell sg13g2::sg13_lv_$kind \
         w $fw l $l nf $nf m 1 guard 0 topc $topc botc $botc \
         conn_gates 0 gate_ring 0 viasrc 0 viadrn 0 viagate 0 doports 0]
+    # The generator names a cell by a short hash of its parameters, and two
+    # devices can get one name, the second then redrawing the first, so each
+    # cell takes a name of its own parameters at once.
+    set cell [string map {. p} sg13_lv_${kind}_w${fw}_l${l}_nf${nf}_$side]
+    cellname rename $made $cell
     cellname filepath $cell $magdir
     set current [cellname list self]
     load $cell

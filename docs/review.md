@@ -36,7 +36,7 @@ Case 2 holds for the plan's definition, because an ideal source integrated over 
 | R3, each bitline carries 22 fF through the amplifier | benches/senseamp/input.sp with the stretch rows input_capacitance and input_time_constant, and the datasheet section of the sense amplifier note | tests/test_input.py: the schematic figure at tt against a calculation from the kit's oxide thickness and the device areas, within 25%, and stand-ins with known capacitance and time constant in both orders. The array's budget for it is not built yet (array) |
 | R4, every bench starts from a DC operating point | the decide bench takes two decisions of opposite data, separated by the minimum SAE-low time after a read, and prints delay and kickback of both and the energy of the second cycle. studies/sae_low/ measures the minimum SAE-low time after a read and after a write | tests/test_benches.py: energy, delay and kickback recomputed from the waveforms, stand-ins just past the delay, energy and kickback rows, the larger bitline kick taken in both orders, a cell that never resolves fails. tests/test_studies.py tests the study's table, and tests/test_recovery.py compares the shift after a write with the split still left at the input gates in a plain transient. The array's back-to-back reads and read after a write are not built yet (array) |
 | R5, kickback holds only with the bench's 50 ps enable edge | studies/sae_transition/ sweeps the decide bench's SAE transition at the fast corners, and the datasheet states the largest transition at which the kickback row holds | tests/test_studies.py tests the study's table. The array's SAE driver is not built yet (array) |
-| R6, one Metal4 trunk per net is the main source of wiring | the cell is redrawn in six rows, 6.84 um by 11.67 um, and routed on Metal2 tracks and Metal3 columns; Metal4 carries the ports and SAE only. Each pair's route is the mirror image of the other's, but for the latch nets' two crossings, which stand in a channel of their own. The input pair stands in one row of 2 um fingers with dummies on shared diffusion, side by side rather than interleaved, for the reason the layout section of the sense amplifier note gives | `signoff run` (DRC, LVS, extraction), the wiring table by net before and after in the note, and the offset rows at no mismatch, which show what is left of the asymmetry |
+| R6, one Metal4 trunk per net is the main source of wiring | the cell is redrawn in five rows and a VDD rail, 6.84 um by 11.67 um, and routed on Metal2 tracks and Metal3 columns; Metal4 carries the ports and SAE only. Each pair's route is the mirror image of the other's, but for the latch nets' two crossings, which stand in a channel of their own. The input pair stands in one row of 2 um fingers with dummies on shared diffusion, side by side rather than interleaved, for the reason the layout section of the sense amplifier note gives | `signoff run` (DRC, LVS, extraction), the wiring table by net before and after in the note, and the offset rows at no mismatch, which show what is left of the asymmetry |
 | R7, the energy attribution in the note is three times too high | `bin/taysize wiring` sums the extracted capacitance by net pair and by net, and studies/energy_attribution/ removes each group's wiring in turn and scales that of X and Y. The note and the energy row's pending reason follow its table | tests/test_wiring.py: sums, both orders of a pair, ranking in both orders, every value suffix, garbled and missing inputs, and one net's total against an ngspice AC run of the capacitors alone. tests/test_energy_attribution.py tests the study's table, and the study itself checks that the energy moves linearly with the X and Y wiring |
 | R8, `make test` fails on a fresh clone | `make test` makes build/venv from requirements.txt when that file has changed, and .ci/run calls it | .ci/run on a clean clone, where no venv exists before `make test` |
 | R9, three parsers read the sizes file by different rules | lib/taysize/sizes.tcl, the one parser, which the xschem script, the Magic scripts, the first cut and the tests source | tests/test_sizes.py: finger width 0.15 and 0.14 um, 4.00 and 4.01 um, length 0.13 and 0.12 um, 2.00 and 2.01 um, 1 and 0 fingers, 12 and 13 fingers, a leading zero, widths and lengths off the grid, a doubled instance, a trailing comment, four fields, a garbled number, an empty and a missing file, each failing case with its line. tests/test_build.py: a kind that disagrees with the schematic fails in xschem |
