@@ -94,17 +94,26 @@ def run_taysize(*arguments, env=None, timeout=300):
     )
 
 
-def read_sizes(path):
-    """Instance -> (kind, finger width, fingers, length) as text, read by lib/taysize/sizes.tcl."""
+def sizes_read(path):
+    """Reads a sizes file with lib/taysize/sizes.tcl: (key -> fields, None), or (None, its error message)."""
     body = f"""
         dict for {{key size}} [taysize::sizes::read {{{path}}}] {{
-            puts [join [lmap field {{name kind fw nf l}} {{dict get $size $field}}]]
+            puts [list $key {{*}}$size]
         }}
     """
     result = run_tcl(require_tool("tclsh"), ["sizes"], body, timeout=30)
-    assert result.returncode == 0, result.stdout + result.stderr
+    if result.returncode != 0:
+        assert result.stdout.startswith("error: "), result.stdout + result.stderr
+        return None, result.stdout[len("error: "):].strip()
     sizes = {}
     for line in result.stdout.splitlines():
-        instance, kind, finger, count, length = line.split()
-        sizes[instance] = (kind, finger, count, length)
-    return sizes
+        key, *fields = line.split()
+        sizes[key] = dict(zip(fields[0::2], fields[1::2]))
+    return sizes, None
+
+
+def read_sizes(path):
+    """Instance -> (kind, finger width, fingers, length) as text."""
+    sizes, message = sizes_read(path)
+    assert message is None, message
+    return {size["name"]: (size["kind"], size["fw"], size["nf"], size["l"]) for size in sizes.values()}

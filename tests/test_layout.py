@@ -88,7 +88,45 @@ def test_netlist_from_other_sizes_fails(sizes, says):
     assert says in result.stdout, result.stdout
 
 
+# FLOORPLAN WORDS
+def word(body):
+    return run_tcl(require_tool("tclsh"), ["layout/cell"], body, timeout=30)
+
+
+def test_known_options_are_kept():
+    result = word("""
+        puts [taysize::layout::word_options route {layers {m2 m3 m4} trunk 1} {layers edge symmetric trunk}]
+        puts [taysize::layout::word_options row {taps 1} {taps}]
+    """)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == ["layers {m2 m3 m4} trunk 1", "taps 1"]
+
+
+@pytest.mark.parametrize(
+    "call, says",
+    [
+        ("route BL edge top m4only 1", "route: unknown option 'm4only', not one of layers edge symmetric trunk"),
+        ("row input nmos down {MNIN_L MNIN_R} pairs {{MNIN_L MNIN_R}}", "row: unknown option 'pairs', not one of taps"),
+        ("route BL edge", "route: option 'edge' has no value"),
+    ],
+)
+def test_unknown_or_unvalued_option_fails(call, says):
+    result = word(f"namespace eval taysize::layout::words {{{call}}}")
+    assert result.returncode == 1, result.stdout
+    assert result.stdout.strip() == f"error: {says}", result.stdout
+
+
 # THE CELL'S LAYOUT SCRIPT
+def draw(magic, pdk_root, cwd, sizes, netlist, gds, timeout):
+    """Runs the cell's layout script as the Makefile does."""
+    env = dict(os.environ, TAYSIZE_SIZES=str(sizes), TAYSIZE_NETLIST=str(netlist), TAYSIZE_GDS=str(gds))
+    return subprocess.run(
+        [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
+         "cells/senseamp/senseamp_layout.tcl"],
+        cwd=cwd, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
+    )
+
+
 def test_layout_fails_without_the_floorplan(tmp_path, pdk_root):
     """A copy of the project without cells/floorplan.tcl draws nothing."""
     magic = require_tool("magic")
@@ -101,13 +139,8 @@ def test_layout_fails_without_the_floorplan(tmp_path, pdk_root):
     netlist.parent.mkdir(parents=True)
     shutil.copy(built, netlist)
     gds = tmp_path / "build/gds/senseamp.gds"
-    env = dict(os.environ, TAYSIZE_SIZES="cells/senseamp/senseamp.sizes",
-               TAYSIZE_NETLIST=str(netlist.relative_to(tmp_path)), TAYSIZE_GDS=str(gds.relative_to(tmp_path)))
-    result = subprocess.run(
-        [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
-         "cells/senseamp/senseamp_layout.tcl"],
-        cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120,
-    )
+    result = draw(magic, pdk_root, tmp_path, "cells/senseamp/senseamp.sizes",
+                  netlist.relative_to(tmp_path), gds.relative_to(tmp_path), 120)
     output = result.stdout + result.stderr
     assert result.returncode == 1, output
     assert "cells/floorplan.tcl is missing" in output, output
@@ -124,13 +157,7 @@ def test_devices_that_the_generator_names_alike(tmp_path, pdk_root, size_schemat
     result = size_schematic("cells/senseamp/senseamp.sch", str(CASES / "shared_name.sizes"), netlist)
     assert result.returncode == 0, result.stdout + result.stderr
     gds = tmp_path / "build/gds/senseamp.gds"
-    env = dict(os.environ, TAYSIZE_SIZES=str(CASES / "shared_name.sizes"),
-               TAYSIZE_NETLIST=str(netlist), TAYSIZE_GDS=str(gds))
-    result = subprocess.run(
-        [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
-         "cells/senseamp/senseamp_layout.tcl"],
-        cwd=tmp_path, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
-    )
+    result = draw(magic, pdk_root, tmp_path, CASES / "shared_name.sizes", netlist, gds, 300)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "magic drc: 0" in output, output

@@ -1,27 +1,9 @@
 import pytest
 
-from conftest import ROOT, run_tcl
+from conftest import ROOT, run_tcl, sizes_read
 
 CASES = "tests/cases/sizes"
 CELL_SIZES = "cells/senseamp/senseamp.sizes"
-
-
-def read_sizes(tclsh, path):
-    """Reads a sizes file with lib/taysize/sizes.tcl: (sizes, None) or (None, the error message)."""
-    body = f"""
-        dict for {{key size}} [taysize::sizes::read {{{path}}}] {{
-            puts [list $key {{*}}$size]
-        }}
-    """
-    result = run_tcl(tclsh, ["sizes"], body, timeout=30)
-    if result.returncode != 0:
-        assert result.stdout.startswith("error: "), result.stdout + result.stderr
-        return None, result.stdout[len("error: "):].strip()
-    sizes = {}
-    for line in result.stdout.splitlines():
-        key, *fields = line.split()
-        sizes[key] = dict(zip(fields[0::2], fields[1::2]))
-    return sizes, None
 
 
 # PASSING CASES
@@ -38,9 +20,9 @@ def read_sizes(tclsh, path):
         ("trailing_comment", 1000, 2, 500),
     ],
 )
-def test_at_the_limit_passes(tclsh, case, fw_nm, nf, l_nm):
+def test_at_the_limit_passes(case, fw_nm, nf, l_nm):
     path = f"{CASES}/{case}.sizes"
-    sizes, message = read_sizes(tclsh, path)
+    sizes, message = sizes_read(path)
     assert message is None, message
     assert list(sizes) == ["MNIN_L", "MNIN_R"]
     size = sizes["MNIN_R"]
@@ -50,8 +32,8 @@ def test_at_the_limit_passes(tclsh, case, fw_nm, nf, l_nm):
     assert (sizes["MNIN_L"]["fw_nm"], sizes["MNIN_L"]["nf"], sizes["MNIN_L"]["l_nm"]) == ("1000", "2", "500")
 
 
-def test_keys_are_upper_case_and_names_as_written(tclsh):
-    sizes, message = read_sizes(tclsh, f"{CASES}/lower_case.sizes")
+def test_keys_are_upper_case_and_names_as_written():
+    sizes, message = sizes_read(f"{CASES}/lower_case.sizes")
     assert message is None, message
     assert sizes["MNIN_R"]["name"] == "mnin_r"
 
@@ -76,29 +58,29 @@ def test_keys_are_upper_case_and_names_as_written(tclsh):
         ("doubled_case", 6, f"instance mnin_l is sized twice, first at {CASES}/doubled_case.sizes:2"),
     ],
 )
-def test_past_the_limit_fails_naming_the_line(tclsh, case, line, says):
+def test_past_the_limit_fails_naming_the_line(case, line, says):
     path = f"{CASES}/{case}.sizes"
-    sizes, message = read_sizes(tclsh, path)
+    sizes, message = sizes_read(path)
     assert sizes is None, sizes
     assert message.startswith(f"{path}:{line}: "), message
     assert says in message, message
 
 
-def test_empty_file_fails(tclsh):
+def test_empty_file_fails():
     path = f"{CASES}/empty.sizes"
     assert (ROOT / path).stat().st_size == 0
-    assert read_sizes(tclsh, path) == (None, f"{path} holds no sizes")
+    assert sizes_read(path) == (None, f"{path} holds no sizes")
 
 
-def test_missing_file_fails(tclsh):
+def test_missing_file_fails():
     path = f"{CASES}/missing.sizes"
     assert not (ROOT / path).exists()
-    assert read_sizes(tclsh, path) == (None, f"sizes file {path} not found")
+    assert sizes_read(path) == (None, f"sizes file {path} not found")
 
 
 # CELL
-def test_cell_sizes_parse(tclsh):
-    sizes, message = read_sizes(tclsh, CELL_SIZES)
+def test_cell_sizes_parse():
+    sizes, message = sizes_read(CELL_SIZES)
     assert message is None, message
     assert {"MNIN_L", "MNIN_R", "MNTAIL"} <= set(sizes)
 

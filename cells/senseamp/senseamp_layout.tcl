@@ -5,7 +5,8 @@ taysize::layout::draw senseamp {
     # Hold capacitors and tail on one diffusion, their rail contacts on the ring
     row captail nmos up {MNCAP_L MNTAIL MNCAP_R}
     # The input pair side by side, its dummies sharing the end contacts on
-    # TAIL (docs/senseamp.md gives why it is not interleaved)
+    # TAIL. The sense amplifier note gives why it is not interleaved, under
+    # Layout, Matching.
     row input nmos down {{dummy MNIN_L TAIL} MNIN_L MNIN_R {dummy MNIN_R TAIL}}
     row latchn nmos up {{MNOUT_L prefer VSS} MNLAT_L MNLAT_R {MNOUT_R prefer VSS}}
     # Each latch pmos gate faces the latch nmos gate of its net, and the two

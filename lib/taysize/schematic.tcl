@@ -10,13 +10,6 @@ namespace eval taysize {
     variable wiring_types {ipin opin iopin label logo noconn}
 }
 
-# The one place where names meet: a sizes line names the schematic instance
-# (MNIN_L), and xschem writes it to SPICE with the symbol's prefix (XMNIN_L).
-# Matching ignores case as SPICE does.
-proc taysize::instance_key {name} {
-    return [string toupper $name]
-}
-
 proc taysize::apply_sizes {sizes path} {
     variable symbols
     variable models
@@ -31,7 +24,7 @@ proc taysize::apply_sizes {sizes path} {
         if {$type in $wiring_types} {
             continue
         }
-        set key [instance_key $name]
+        set key [taysize::sizes::key $name]
         if {$key in $seen} {
             lappend problems "instance name $name is used twice in the schematic"
             continue

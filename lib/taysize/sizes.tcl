@@ -44,7 +44,7 @@ proc taysize::sizes::read {path} {
         set fw_nm [dimension $where "finger width" $finger_width finger_width_nm]
         set nf [count $where $count]
         set l_nm [dimension $where length $length length_nm]
-        set key [string toupper $name]
+        set key [key $name]
         if {[dict exists $sizes $key]} {
             error "$where: instance $name is sized twice, first at [dict get $sizes $key line]"
         }
@@ -56,6 +56,14 @@ proc taysize::sizes::read {path} {
         error "$path holds no sizes"
     }
     return $sizes
+}
+
+# The key of an instance in a sizes dict, and the one place where names
+# meet. A sizes line names the schematic instance (MNIN_L), and xschem
+# writes it to SPICE with the symbol's prefix (XMNIN_L). Matching ignores
+# case as SPICE does.
+proc taysize::sizes::key {name} {
+    return [string toupper $name]
 }
 
 # Decimal microns read as text into integer nanometres, never through a

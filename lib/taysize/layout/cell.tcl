@@ -19,17 +19,29 @@ namespace eval taysize::layout {
 
 namespace eval taysize::layout::words {}
 
-# row NAME KIND SIDE ITEMS ?pairs {{A B} ...}? ?taps 1?: a row of devices
+# the options of a word as a dict, an option that the word does not know
+# being an error rather than ignored
+proc taysize::layout::word_options {word arguments names} {
+    if {[llength $arguments] % 2} {
+        error "$word: option '[lindex $arguments end]' has no value"
+    }
+    foreach {key value} $arguments {
+        if {$key ni $names} {
+            error "$word: unknown option '$key', not one of $names"
+        }
+    }
+    return [dict create {*}$arguments]
+}
+
+# row NAME KIND SIDE ITEMS ?taps 1?: a row of devices
 # from left to right; an item is an instance, {INSTANCE prefer NET} for the
 # net wanted at its outer end, or {dummy INSTANCE NET}.  SIDE is where the
 # gates are.  A pmos row with taps has an ntap at each end, joined to the
 # VDD rail next to it.
 proc taysize::layout::words::row {name kind side items args} {
     upvar #0 taysize::layout::plan plan
-    dict set plan rows $name [dict create kind $kind side $side items $items pairs {}]
-    foreach {key value} $args {
-        dict set plan rows $name $key $value
-    }
+    dict set plan rows $name [dict merge [dict create kind $kind side $side items $items] \
+        [taysize::layout::word_options row $args {taps}]]
 }
 
 # stack ITEMS: rows, "tap", "rail" and "ring", from the bottom
@@ -44,13 +56,14 @@ proc taysize::layout::words::channel {below above room} {
     dict set plan channels "$below,$above" $room
 }
 
-# route NET ?layers {m2 m3}? ?edge top|bottom? ?m4only 1? ?symmetric 1?
-# ?trunk 1?, in the order of routing; the image of a mirrored pair takes the
+# route NET ?layers {m2 m3}? ?edge top|bottom? ?symmetric 1? ?trunk 1?,
+# in the order of routing; the image of a mirrored pair takes the
 # mirror image of the route, a symmetric net is its own mirror image, and a
 # net with a trunk climbs on Metal4 only at the centre column
 proc taysize::layout::words::route {net args} {
     upvar #0 taysize::layout::plan plan
-    dict set plan nets $net [dict merge [dict create layers {m2 m3}] [dict create {*}$args]]
+    dict set plan nets $net [dict merge [dict create layers {m2 m3}] \
+        [taysize::layout::word_options route $args {layers edge symmetric trunk}]]
 }
 
 # apart NET OTHER WEIGHT: the cost of a track beside the other net
@@ -149,6 +162,7 @@ proc taysize::layout::build {cell floorplan gds} {
     set mirror [dict get $plan mirror]
     set placed_instances {}
     set solved [dict create]
+    set tapped {}
     dict for {name spec} [dict get $plan rows] {
         set slots {}
         foreach item [dict get $spec items] {
@@ -167,13 +181,17 @@ proc taysize::layout::build {cell floorplan gds} {
             set room [expr {$width - 2 * ($ring + [dict get $frame nwell_ring] + [dict get $frame nwell_ntap] \
                 + [dict get $frame tap] + [dict get $frame fet_tap])}]
         }
-        set rows [fit_row $name $slots [dict get $spec side] $mirror $room [dict get $spec pairs]]
+        set rows [fit_row $name $slots [dict get $spec side] $mirror $room]
         set index 0
         foreach row $rows {
             set row [spread_row $row $room]
             dict set row side [dict get $spec side]
             dict set row kind $kind
-            dict set solved [expr {[llength $rows] == 1 ? $name : "$name$index"}] $row
+            set part [expr {[llength $rows] == 1 ? $name : "$name$index"}]
+            dict set solved $part $row
+            if {[dict exists $spec taps] && [dict get $spec taps]} {
+                lappend tapped $part
+            }
             incr index
         }
     }
@@ -213,14 +231,6 @@ proc taysize::layout::build {cell floorplan gds} {
             set result [stack_rows $stack $solved $xc $channels]
             set placed [dict get $result rows]
             set height [dict get $result height]
-            set tapped {}
-            dict for {name spec} [dict get $plan rows] {
-                if {[dict exists $spec taps] && [dict get $spec taps]} {
-                    foreach row [dict keys $placed] {
-                        if {$row eq $name || [regexp "^${name}\\d+\$" $row]} {lappend tapped $row}
-                    }
-                }
-            }
             set frame_shapes [draw_frame $width $height $placed [dict get $result taps] [dict get $result rails] $tapped]
             puts "$cell: [um $width] x [um $height] um, area [format %.2f [expr {$width * $height / 1e6}]] um2"
             dict for {name row} $placed {
@@ -234,18 +244,9 @@ proc taysize::layout::build {cell floorplan gds} {
             set ringx [list $ring [expr {$width - $ring}]]
             set rowpins [dict create]
             dict for {name row} $placed {
-                set rail [expr {[dict get $row kind] eq "nmos" ? "VSS" : "VDD"}]
-                set rail_y [dict get $row rail_y]
-                set gate_rail_y [dict get $row gate_rail_y]
-                # a rail of the other net is no rail of this row
-                set facing [dict get $row above]
-                foreach {key neighbour} [list rail_y [expr {[dict get $row side] eq "down" ? [dict get $row above] : [dict get $row below]}] \
-                        gate_rail_y [expr {[dict get $row side] eq "up" ? [dict get $row above] : [dict get $row below]}]] {
-                    set net [expr {$neighbour eq "ring" ? "VSS" : ($neighbour in {tap rail} ? "VDD" : "")}]
-                    if {$net ne $rail} {set $key ""}
-                }
-                dict set rowpins $name [finish_row $row [list $rail] $rail_y \
-                    [expr {$rail eq "VSS" ? $ringx : ""}] $gate_rail_y]
+                set rail [row_net $row]
+                dict set rowpins $name [finish_row $row [list $rail] [dict get $row rail_y] \
+                    [expr {$rail eq "VSS" ? $ringx : ""}] [dict get $row gate_rail_y]]
             }
             # rows whose gates face each other join their common gate nets on Metal1
             set pins {}
@@ -338,7 +339,6 @@ proc taysize::layout::build {cell floorplan gds} {
                     lappend taysize::layout::trunks $net
                 }
             }
-            set taysize::layout::verbose [expr {[setting TAYSIZE_VERBOSE 0] ne "0"}]
             set places [dict create]
             if {$routed} {
                 set places [route_grid $order $bynet $height]

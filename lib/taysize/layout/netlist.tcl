@@ -62,7 +62,7 @@ proc taysize::layout::read_netlist {path cell} {
         if {[dict exists $params m] && [dict get $params m] ne "1"} {
             error "$path:$number: $name has m=[dict get $params m], which the layout does not draw"
         }
-        set key [string toupper [string range $name 1 end]]
+        set key [taysize::sizes::key [string range $name 1 end]]
         if {[dict exists $devices $key]} {
             error "$path:$number: $name is given twice"
         }

@@ -4,7 +4,6 @@ namespace eval taysize::layout {
     variable shapes {}
     variable bylayer [dict create]
     variable spacing [dict create m1 180 m2 210 m3 210 m4 210 via1 220 via2 220 via3 220]
-    variable verbose 0
     # grid: columns (x of Metal3 and Metal4) and tracks (y of Metal2)
     variable columns {}
     variable tracks {}
@@ -85,6 +84,11 @@ proc taysize::layout::too_close {a b space} {
     return [expr {$dx * $dx + $dy * $dy < $space * $space}]
 }
 
+# the Metal1 that a Via1 at x y needs
+proc taysize::layout::via1_pad {x y} {
+    return [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
+}
+
 # candidates keep the spacing from every shape of another net
 proc taysize::layout::clear_raw {candidates net} {
     variable bylayer
@@ -96,7 +100,6 @@ proc taysize::layout::clear_raw {candidates net} {
         foreach s [dict get $bylayer $layer] {
             if {[lindex $s 5] eq $net} continue
             if {[too_close [list $x0 $y0 $x1 $y1] [lrange $s 1 4] $space]} {
-                variable blocker [list $c $s]
                 return 0
             }
         }
@@ -205,18 +208,12 @@ proc taysize::layout::pin_access {pin net} {
                 incr r
                 continue
             }
-            set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
-            set m1 [expr {$stub eq "" ? [list $pad] : [list $stub $pad]}]
-            set fills [notch_fills $m1 $net]
             set stubs [expr {$stub eq "" ? {} : [list $stub]}]
-            if {$fills eq ""} {
-                variable verbose
-                if {$verbose} {puts "router: $net at $x $y leaves a notch that no fill closes"}
-            } elseif {![clear_raw $m1 $net]} {
-                variable verbose
-                variable blocker
-                if {$verbose} {puts "router: $net at $x $y blocked: $blocker"}
-            } else {
+            set m1 [concat $stubs [list [via1_pad $x $y]]]
+            set fills [notch_fills $m1 $net]
+            # a way whose notch no fill closes, or whose Metal1 comes too
+            # close to another net, is no way
+            if {$fills ne "" && [clear_raw $m1 $net]} {
                 set c 0
                 foreach cx $columns {
                     set run [expr {abs($cx - $x)}]
@@ -316,8 +313,7 @@ proc taysize::layout::assign_pins {pins {rounds 12}} {
                     set away [expr {$image eq "" ? "" : ($x < $xc ? "left" : "right")}]
                     set span [grown_span m2,$r [expr {min($x, $cx) - 145}] [expr {max($x, $cx) + 145}] $owner $away]
                     set y [lindex $tracks $r]
-                    set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
-                    set m1 [concat $stubs [list $pad]]
+                    set m1 [concat $stubs [list [via1_pad $x $y]]]
                     if {$span eq "" || ![clear_raw $m1 $owner]} {set ok 0; break}
                     # the two halves must keep apart from each other too
                     foreach piece $pieces {
@@ -339,7 +335,7 @@ proc taysize::layout::assign_pins {pins {rounds 12}} {
                 set found 1
                 break
             }
-            if {!$found} {lappend missed $item; if {$::taysize::layout::verbose} {puts "assign round $round: no way for $net,$index"}}
+            if {!$found} {lappend missed $item}
         }
         if {$best eq "" || [llength $missed] < [lindex $best 0]} {
             set best [list [llength $missed] $given $used $bylayer $shapes]
@@ -428,17 +424,13 @@ proc taysize::layout::channel_tracks {ylo yhi} {
 # image has none
 proc taysize::layout::image_pin {pins net index} {
     variable mirrors
-    variable columns
-    set xs2 [expr {[lindex $columns 0] + [lindex $columns end]}]
     set image [expr {[dict exists $mirrors $net] ? [dict get $mirrors $net] : $net}]
     if {![dict exists $pins $image]} {return {"" ""}}
-    set pin [lindex [dict get $pins $net] $index]
-    set want [lsort [lmap s [spots $pin] {list [expr {$xs2 - [lindex $s 0]}] [lsort -integer [lindex $s 1]]}]]
+    set want [spot_key [lindex [dict get $pins $net] $index] 1]
     set jndex 0
     foreach other [dict get $pins $image] {
         if {[dict get $other kind] ne "edge"} {
-            set have [lsort [lmap s [spots $other] {list [lindex $s 0] [lsort -integer [lindex $s 1]]}]]
-            if {$have eq $want} {
+            if {[spot_key $other] eq $want} {
                 if {$image eq $net && $jndex == $index} {return {"" ""}}
                 return [list $image $jndex]
             }
@@ -530,7 +522,6 @@ proc taysize::layout::search {net tree startways targets layers {goalnodes {}}} 
     # a net with a trunk climbs on Metal4 only at the centre column
     set trunk [expr {$net in $trunks ? [llength $columns] / 2 : ""}]
     variable tracks
-    variable m4only
     set ncol [llength $columns]
     set nrow [llength $tracks]
     set best [dict create]
@@ -620,17 +611,15 @@ proc taysize::layout::search {net tree startways targets layers {goalnodes {}}} 
                 }
             }
             m3 {
-                if {!$m4only} {
-                    foreach d {-1 1} {
-                        set r2 [expr {$r + $d}]
-                        if {$r2 < 0 || $r2 >= $nrow} continue
-                        set lo [expr {min([lindex $tracks $r], [lindex $tracks $r2]) - 145}]
-                        set hi [expr {max([lindex $tracks $r], [lindex $tracks $r2]) + 145}]
-                        if {[free m3,$c $lo $hi $net]} {
-                            # a net with a trunk climbs on Metal3 only for short hops
-                            set climb [expr {$trunk eq "" ? 10 : 40}]
-                            lappend steps [list [node m3 $c $r2] [expr {$climb + [coupling_cost $net m3 $c $lo $hi]}]]
-                        }
+                foreach d {-1 1} {
+                    set r2 [expr {$r + $d}]
+                    if {$r2 < 0 || $r2 >= $nrow} continue
+                    set lo [expr {min([lindex $tracks $r], [lindex $tracks $r2]) - 145}]
+                    set hi [expr {max([lindex $tracks $r], [lindex $tracks $r2]) + 145}]
+                    if {[free m3,$c $lo $hi $net]} {
+                        # a net with a trunk climbs on Metal3 only for short hops
+                        set climb [expr {$trunk eq "" ? 10 : 40}]
+                        lappend steps [list [node m3 $c $r2] [expr {$climb + [coupling_cost $net m3 $c $lo $hi]}]]
                     }
                 }
                 lappend steps [list [node m2 $c $r] 20]
@@ -717,8 +706,7 @@ proc taysize::layout::commit_way {net way} {
     occupy m2,$r $lo $hi $net
     dict lappend elements $net [list m2 $r $lo $hi]
     dict lappend elements $net [list via1 $x $y]
-    set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
-    foreach m1 [concat $stub [list $pad]] {
+    foreach m1 [concat $stub [list [via1_pad $x $y]]] {
         dict lappend bylayer m1 [concat $m1 [list $net]]
         lappend shapes [concat $m1 [list $net]]
         dict lappend elements $net [list m1 {*}[lrange $m1 1 4]]
@@ -795,9 +783,7 @@ proc taysize::layout::in_region {way} {
 
 # joins two trees of one net by the cheapest path; returns its nodes
 proc taysize::layout::route_join {net from to options} {
-    variable m4only
     set layers [dict get $options layers]
-    set m4only [expr {"m4" in $layers && [dict exists $options m4only] && [dict get $options m4only]}]
     set result [search $net $from {} {} $layers $to]
     if {$result eq ""} {
         error "router: no way to join the two halves of $net"
@@ -945,10 +931,8 @@ proc taysize::layout::route_pair {net image indexed options} {
 
 # the two halves of a pair joined across the centre, and its pieces finished
 proc taysize::layout::join_pair {net image trees singles options} {
-    variable columns
     variable guide
     variable crossings
-    set ncol [llength $columns]
     if {[dict size $trees] == 2 && [cross_join $net $image [dict get $trees left] [dict get $trees right] \
             [dict get $singles left] [dict get $singles right]]} {
     } elseif {[dict size $trees] == 2} {
@@ -958,12 +942,10 @@ proc taysize::layout::join_pair {net image trees singles options} {
         puts "router: $net and $image cross by a searched join, not a balanced one"
         set join [route_join $net [dict get $trees left] [dict get $trees right] $options]
         set guide [dict create]
-        foreach n $join {
-            lassign [split $n ,] layer c r
-            dict set guide [node $layer [expr {$ncol - 1 - $c}] $r] 1
+        foreach n [mirror_nodes $join] {
+            dict set guide $n 1
         }
-        set mirror_nodes {{nodes} {lmap n $nodes {lassign [split $n ,] layer c r; list $layer,[expr {[llength $::taysize::layout::columns] - 1 - $c}],$r}}}
-        set joined [route_join $image [apply $mirror_nodes [dict get $trees right]] [apply $mirror_nodes [dict get $trees left]] $options]
+        route_join $image [mirror_nodes [dict get $trees right]] [mirror_nodes [dict get $trees left]] $options
         set guide [dict create]
     }
     # the pair's own pieces may grow where the channel is kept for it
@@ -1151,20 +1133,20 @@ proc taysize::layout::beside {nodes net pair} {
 # a pin's way and its mirror image are free for the pair, and apart
 proc taysize::layout::way_clear {way net image} {
     variable tracks
+    variable columns
     set image_way [mirror_way $way]
     foreach {w owner} [list $way $net $image_way $image] {
         if {![way_free $w $owner]} {return 0}
         lassign $w cost r x stubs
         set y [lindex $tracks $r]
-        set pad [list m1 [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]
-        if {![clear_raw [concat $stubs [list $pad]] $owner]} {return 0}
+        if {![clear_raw [concat $stubs [list [via1_pad $x $y]]] $owner]} {return 0}
     }
     lassign $way cost r x stubs c
     lassign $image_way icost ir ix istubs ic
-    set lo [expr {min($x, [lindex $::taysize::layout::columns $c]) - 145}]
-    set hi [expr {max($x, [lindex $::taysize::layout::columns $c]) + 145}]
-    set ilo [expr {min($ix, [lindex $::taysize::layout::columns $ic]) - 145}]
-    set ihi [expr {max($ix, [lindex $::taysize::layout::columns $ic]) + 145}]
+    set lo [expr {min($x, [lindex $columns $c]) - 145}]
+    set hi [expr {max($x, [lindex $columns $c]) + 145}]
+    set ilo [expr {min($ix, [lindex $columns $ic]) - 145}]
+    set ihi [expr {max($ix, [lindex $columns $ic]) + 145}]
     return [expr {$r != $ir || $lo >= $ihi + 210 || $ilo >= $hi + 210}]
 }
 
@@ -1271,11 +1253,19 @@ proc taysize::layout::half_gaps {net} {
 
 # pins of image are the mirror images of the pins of net
 proc taysize::layout::pins_mirror {pins images} {
-    variable columns
-    set xs2 [expr {[lindex $columns 0] + [lindex $columns end]}]
-    set a [lsort [lmap p $pins {lsort [lmap s [spots $p] {list [expr {$xs2 - [lindex $s 0]}] [lsort -integer [lindex $s 1]]}]}]]
-    set b [lsort [lmap p $images {lsort [lmap s [spots $p] {list [lindex $s 0] [lsort -integer [lindex $s 1]]}]}]]
+    set a [lsort [lmap p $pins {spot_key $p 1}]]
+    set b [lsort [lmap p $images {spot_key $p}]]
     return [expr {$a eq $b}]
+}
+
+# the spots of a pin in a form to compare, mirrored about the centre column
+# where asked
+proc taysize::layout::spot_key {pin {mirrored 0}} {
+    variable columns
+    set xs2 [expr {$mirrored ? [lindex $columns 0] + [lindex $columns end] : 0}]
+    return [lsort [lmap s [spots $pin] {
+        list [expr {$mirrored ? $xs2 - [lindex $s 0] : [lindex $s 0]}] [lsort -integer [lindex $s 1]]
+    }]]
 }
 
 # Routes one net: pins are connected one by one to the growing tree; a
@@ -1284,11 +1274,9 @@ proc taysize::layout::route_net {net indexed options {seed {}}} {
     variable elements
     variable tracks
     variable columns
-    variable m4only
     variable assigned
     variable region
     set layers [dict get $options layers]
-    set m4only [expr {"m4" in $layers && [dict exists $options m4only] && [dict get $options m4only]}]
     set targets {}
     foreach {index pin} $indexed {
         set candidates [pin_access $pin $net]
@@ -1410,7 +1398,6 @@ proc taysize::layout::route_grid {nets pins height {tries 12}} {
         variable pending [dict create]
         assign_pins $pins
         set failed ""
-        variable mirrors
         variable region
         foreach net $order {
             set options [dict get $nets $net]

@@ -1,6 +1,6 @@
 namespace eval taysize::layout {
     namespace export nm um box_nm rect metal hwire vwire via label_port device finish_row join_facing \
-        solve_row fold fit_row place_row row_bbox row_diff bbox device_slot dummy_slot interleave spread_row
+        solve_row fold fit_row place_row row_bbox row_diff bbox device_slot dummy_slot spread_row
     # Magic's internal grid on this kit, in nm
     variable grid 5
     # where generated device cells are written
@@ -236,40 +236,6 @@ proc taysize::layout::dummy_slot {like net} {
         nets [list $net $net] gate $net dummy 1]
 }
 
-# Splits devices a and b of a row, equal in finger count, into units of
-# two fingers and orders them ABAB..., so that the row mirrors about its
-# centre with a and b exchanged, and so do the wires of their drains.  The
-# centroids lie one unit apart.  A common centroid (ABBA) puts one drain
-# net on the outer units and the other inside, and the difference of their
-# wiring unbalances the latch.  Devices of an odd or unequal finger count
-# stay whole.  The two must stand side by side.
-proc taysize::layout::interleave {slots a b} {
-    set ia -1
-    set ib -1
-    set index 0
-    foreach slot $slots {
-        if {![dict get $slot dummy]} {
-            if {[dict get $slot name] eq $a} {set ia $index}
-            if {[dict get $slot name] eq $b} {set ib $index}
-        }
-        incr index
-    }
-    if {$ia < 0 || $ib < 0 || abs($ia - $ib) != 1} {return $slots}
-    set sa [lindex $slots $ia]
-    set sb [lindex $slots $ib]
-    set nf [dict get $sa nf]
-    if {$nf != [dict get $sb nf] || $nf % 2 != 0 || [dict get $sa fw] != [dict get $sb fw]} {
-        return $slots
-    }
-    set units [expr {$nf / 2}]
-    set pattern [string repeat AB $units]
-    dict set sa nf 2
-    dict set sb nf 2
-    set middle [lmap letter [split $pattern ""] {expr {$letter eq "A" ? $sa : $sb}}]
-    set first [expr {min($ia, $ib)}]
-    return [concat [lrange $slots 0 [expr {$first - 1}]] $middle [lrange $slots [expr {$first + 2}] end]]
-}
-
 # ROW SOLVER
 #
 # A slot is a dict: name, kind, fw, l, nf, nets {a b} (the two diffusion
@@ -414,7 +380,7 @@ proc taysize::layout::fold {slots k} {
 # Fits a row into the width available: first as drawn, then with dummies of
 # minimum length, then folded into 2, 3, ... rows.  Returns a list of solved
 # rows.
-proc taysize::layout::fit_row {name slots side mirror available {pairs {}}} {
+proc taysize::layout::fit_row {name slots side mirror available} {
     variable rule
     set maxnf 1
     foreach slot $slots {
@@ -430,7 +396,6 @@ proc taysize::layout::fit_row {name slots side mirror available {pairs {}}} {
             set solved {}
             set fits 1
             foreach row [fold $variant $k] {
-                foreach pair $pairs {set row [interleave $row {*}$pair]}
                 set solution [solve_row $row $side $mirror]
                 lappend tried [dict get $solution width]
                 if {[dict get $solution width] > $available} {set fits 0}
@@ -886,16 +851,14 @@ proc taysize::layout::join_shapes {xa xb ya yb net} {
     lappend heights [expr {$ya + 80}] [expr {$yb - 80}]
     foreach yj $heights {
         if {$yj - 80 < $ya || $yj + 80 > $yb} continue
-        if {1} {
-            set rects [list \
-                [list m1 [expr {$xa - 105}] $ya [expr {$xa + 105}] [expr {$yj + 80}]] \
-                [list m1 [expr {min($xa,$xb) - 105}] [expr {$yj - 80}] [expr {max($xa,$xb) + 105}] [expr {$yj + 80}]] \
-                [list m1 [expr {$xb - 105}] [expr {$yj - 80}] [expr {$xb + 105}] $yb]]
-            if {[clear_raw $rects $net] && [set fills [notch_fills $rects $net]] ne ""} {
-                set rects [concat $rects [lindex $fills 0]]
-                set spots [list [list $xa [strip_ys $ya [expr {$yj + 80}] 1]] [list $xb [strip_ys [expr {$yj - 80}] $yb 1]]]
-                return [list $rects $spots]
-            }
+        set rects [list \
+            [list m1 [expr {$xa - 105}] $ya [expr {$xa + 105}] [expr {$yj + 80}]] \
+            [list m1 [expr {min($xa,$xb) - 105}] [expr {$yj - 80}] [expr {max($xa,$xb) + 105}] [expr {$yj + 80}]] \
+            [list m1 [expr {$xb - 105}] [expr {$yj - 80}] [expr {$xb + 105}] $yb]]
+        if {[clear_raw $rects $net] && [set fills [notch_fills $rects $net]] ne ""} {
+            set rects [concat $rects [lindex $fills 0]]
+            set spots [list [list $xa [strip_ys $ya [expr {$yj + 80}] 1]] [list $xb [strip_ys [expr {$yj - 80}] $yb 1]]]
+            return [list $rects $spots]
         }
     }
     return ""

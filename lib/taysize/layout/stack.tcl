@@ -61,7 +61,7 @@ proc taysize::layout::row_profile {row} {
 
 proc taysize::layout::rail_profile {kind height} {
     variable frame
-    set inset [expr {$kind eq "ring_top" ? 0 : ($kind eq "ring" ? [dict get $frame inset] : 0)}]
+    set inset [expr {$kind eq "ring" ? [dict get $frame inset] : 0}]
     set top [expr {$kind eq "ring_top" ? $height - [dict get $frame inset] : $height}]
     # a Metal1 rail has no diffusion and no body to keep apart
     if {$kind eq "rail"} {
@@ -159,35 +159,34 @@ proc taysize::layout::stack_rows {stack solved xc {channels {}}} {
                 set slots [place_row $row $xc $y $item]
                 dict set placed $item [dict create slots $slots ref $y side [dict get $row side] \
                     kind [dict get $row kind] diff [row_diff $slots] bbox [row_bbox $slots] \
-                    profile $profile below $previous_name above "" rail_y "" gate_rail_y ""]
+                    profile $profile rail_y "" gate_rail_y ""]
             }
         }
-        # the rail that a row's diffusion side faces takes its rail stubs
-        if {$previous_name ni {ring tap rail} && $item in {ring tap rail}} {
-            set row [dict get $placed $previous_name]
-            dict set row above $item
-            if {[dict get $row side] eq "down"} {
-                dict set row rail_y [expr {$item eq "ring" ? $y : $y}]
-            } else {
-                dict set row gate_rail_y $y
-            }
-            dict set placed $previous_name $row
-        } elseif {$previous_name ni {ring tap rail}} {
-            dict set placed $previous_name above $item
+        # A rail of the row's own net next to it takes the stubs of the
+        # side that faces it, the diffusion's or the gates'
+        if {$previous_name ni {ring tap rail} && [rail_net $item] eq [row_net [dict get $placed $previous_name]]} {
+            set key [expr {[dict get $placed $previous_name side] eq "down" ? "rail_y" : "gate_rail_y"}]
+            dict set placed $previous_name $key $y
         }
-        if {$item ni {ring tap rail} && $previous_name in {ring tap rail}} {
-            set top [expr {$previous_y + [lindex [dict get $previous m1] 1]}]
-            if {[dict get $placed $item side] eq "up"} {
-                dict set placed $item rail_y $top
-            } else {
-                dict set placed $item gate_rail_y $top
-            }
+        if {$item ni {ring tap rail} && [rail_net $previous_name] eq [row_net [dict get $placed $item]]} {
+            set key [expr {[dict get $placed $item side] eq "up" ? "rail_y" : "gate_rail_y"}]
+            dict set placed $item $key [expr {$previous_y + [lindex [dict get $previous m1] 1]}]
         }
         set previous $profile
         set previous_name $item
         set previous_y $y
     }
     return [dict create rows $placed taps $taps rails $rails height [expr {int(ceil($height / 10.0)) * 10}]]
+}
+
+# the net of a stack item, "" for a row
+proc taysize::layout::rail_net {item} {
+    set nets {ring VSS tap VDD rail VDD}
+    return [expr {[dict exists $nets $item] ? [dict get $nets $item] : ""}]
+}
+
+proc taysize::layout::row_net {row} {
+    return [expr {[dict get $row kind] eq "nmos" ? "VSS" : "VDD"}]
 }
 
 # FRAME

@@ -109,6 +109,8 @@ The develop and input benches feed stretch rows of signoff/senseamp.toml, which 
 
 The layout is drawn by the layout library in lib/taysize/layout/. The cell's script, cells/senseamp/senseamp_layout.tcl, holds only the floorplan below. The library reads the sizes through lib/taysize/sizes.tcl and the connectivity from the netlist that the build wrote from the same sizes, and it stops when the two disagree. The width is two bitcell column pitches, 6.84 um, from cells/floorplan.tcl (see the floorplan note). A ptap guard ring to VSS runs round the cell, its activ 30 nm inside the edge because the kit grows pSD 30 nm round it.
 
+The positions, counts, distances and areas of the drawing in this section are from the build log and sign-off report of the CI run of commit 915d9a6. The later commits draw the same shapes, which an XOR of their GDS against that run's, layer by layer, confirms for the committed sizes and both variants.
+
 ### Floorplan
 
 The devices stand in five rows between the guard ring's two sides, with a VDD rail on Metal1 between the two pmos rows, which share one NWell. From the bottom:
@@ -171,7 +173,7 @@ The offset is very sensitive to any difference between the two halves. In an ear
 
 ### Sizes variants
 
-The generator draws any sizes within the loop's bounds. CI builds three sizes files, each through Magic's DRC and `signoff run --only drc,lvs -D variant=...`, and prints the area of each.
+The generator draws any sizes within the loop's bounds. CI builds three sizes files, each through Magic's DRC and `signoff run --only drc,lvs -D variant=...`, and prints the area of each. The table is from the CI run of commit 915d9a6.
 
 | sizes | what changes | cell (um) | area (um2) |
 | --- | --- | --- | --- |
@@ -205,7 +207,7 @@ We summed the capacitors of the netlist that `signoff extract signoff/senseamp.t
 
 X, Y and the input nodes lost 3.6 to 3.8 fF each, as the review expected, and BL and BLB are unchanged. LN, RN and SAE gained. SAE's trunk runs the height of the cell, and its reset devices in the latch pmos row reach it from both sides. The latch nets carry the crossing, which the old trunks did without.
 
-The wiring table is a figure that `signoff` does not simulate, so tests/test_wiring.py compares one wire with a calculation from the kit's coefficients. It draws an isolated Metal2 wire 0.20 um wide and 20 um long, extracts it with `signoff extract`, sums it with `bin/taysize wiring`, and reads the area and fringe coefficients of Metal2 to substrate from the kit's Magic extraction file. The calculation gives 4 um2 times 18.180 aF/um2 plus 40.4 um times 34.798 aF/um, 1478.6 aF, against 1.479 fF extracted, and the test allows 15%. A wire of twice the length gives twice the capacitance within 2%, and the same holds on Metal4.
+The wiring table is a figure that `signoff` does not simulate, so tests/test_wiring.py compares one wire with a calculation from the kit's coefficients. It draws an isolated Metal2 wire 0.20 um wide and 20 um long, extracts it with `signoff extract`, sums it with `bin/taysize wiring`, and reads the area and fringe coefficients of Metal2 to substrate from the kit's Magic extraction file. The calculation gives 4 um2 times 18.180 aF/um2 plus 40.4 um times 34.798 aF/um, 1478.6 aF, against 1.479 fF extracted when we ran the test's steps on their own on commit 4ed3bfe, and the test allows 15%. A wire of twice the length gives twice the capacitance within 2%, and the same holds on Metal4.
 
 ## Results
 
