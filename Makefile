@@ -25,21 +25,39 @@ PYTHON := build/venv/bin/python
 # SIZES
 # VARIANT=NAME builds cells/CELL/variants/NAME.sizes of each cell that has it
 # into build/variants/NAME, and signoff judges those views with -D variant
+# A variant may bring a circuit of its own, cells/CELL/variants/NAME/CELL.sch,
+# whose subcircuit keeps the cell's name.
 VARIANT ?=
 ifeq ($(VARIANT),)
 VIEWS ?= build
 BUILT := $(CELLS)
 sizes = cells/$(1)/$(1).sizes
+schematic = cells/$(1)/$(1).sch
 RUN_VARIANT :=
 SIM_VARIANT :=
 else
 VIEWS ?= build/variants/$(VARIANT)
 BUILT := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/variants/$(VARIANT).sizes),$(cell)))
 sizes = cells/$(1)/variants/$(VARIANT).sizes
+schematic = $(firstword $(wildcard cells/$(1)/variants/$(VARIANT)/$(1).sch) cells/$(1)/$(1).sch)
 RUN_VARIANT := -D variant=variants/$(VARIANT) --out $(VIEWS)/signoff
 SIM_VARIANT := -D variant=variants/$(VARIANT) --out $(VIEWS)/sim
 ifeq ($(BUILT),)
 $(error no cell of CELLS has a variant $(VARIANT))
+endif
+endif
+
+# SIZES and SCHEMATIC name the files of a single cell's build, as the sizing
+# loop gives them for each evaluation with its own VIEWS
+ifneq ($(SIZES),)
+sizes = $(SIZES)
+endif
+ifneq ($(SCHEMATIC),)
+schematic = $(SCHEMATIC)
+endif
+ifneq ($(SIZES)$(SCHEMATIC),)
+ifneq ($(words $(BUILT)),1)
+$(error SIZES and SCHEMATIC build one cell, and CELLS names $(words $(BUILT)))
 endif
 endif
 
@@ -50,7 +68,7 @@ PLACEMENTS := $(BUILT:%=$(VIEWS)/placement/%.gds)
 # save also writes the sized schematic back to cells/CELL/CELL.sch
 SCHEMATIC_MODE ?= netlist
 
-.PHONY: views netlist schematic layout placement test test-step size lock signoff FORCE
+.PHONY: views netlist schematic layout placement test test-step figures size lock signoff FORCE
 .DELETE_ON_ERROR:
 
 views: netlist layout
@@ -75,7 +93,7 @@ schematic:
 $(VIEWS)/netlist/%.spice: FORCE
 	@mkdir -p $(@D) "$$HOME/.xschem"
 	@rm -f $@
-	$(XSCHEM) --tcl 'set undo_type memory; array set taysize {mode $(SCHEMATIC_MODE) schematic cells/$*/$*.sch sizes $(call sizes,$*) netlist $@}' \
+	$(XSCHEM) --tcl 'set undo_type memory; array set taysize {mode $(SCHEMATIC_MODE) schematic $(call schematic,$*) sizes $(call sizes,$*) netlist $@}' \
 		--script lib/taysize/schematic.tcl < /dev/null > $(@:.spice=.log) 2>&1 \
 		|| { cat $(@:.spice=.log); echo "make: xschem failed on $*"; exit 1; }
 	@test -s $@ \
@@ -127,8 +145,20 @@ test-step:
 
 # FIGURES
 # signoff extracts the layout and simulates the extracted netlist
-size: views
+figures: views
 	signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt $(SIM_VARIANT) $(SIM_FLAGS)
+
+# SIZING
+# The sizing loop of the sense amplifier from its committed sizes, or from
+# START with the circuit SCHEMATIC, in build/runs/size/$(RUN), with the rows
+# of AIM aimed at their start values
+RUN ?= latest
+START ?=
+AIM ?=
+size:
+	$(if $(VARIANT),$(error make size starts from START and SCHEMATIC, not a VARIANT))
+	JOBS=$(JOBS) bin/taysize size senseamp --run $(RUN) $(if $(START),--start $(START)) \
+		$(if $(SCHEMATIC),--schematic $(SCHEMATIC)) $(if $(AIM),--aim $(AIM))
 
 # SIGN-OFF
 lock:

@@ -80,7 +80,7 @@ def test_real_cell_capacitance_matches_hand_figure(runner, pdk_root):
     # These partly cancel. 25% still fails a missing or doubled device.
     capacitance, _ = input_figures(runner, CELL)
     expected = hand_capacitance_ff(pdk_root)
-    assert 10 < expected < 20
+    assert 5 < expected < 20
     assert capacitance == pytest.approx([expected, expected], rel=0.25)
 
 

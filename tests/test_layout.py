@@ -26,7 +26,7 @@ def test_committed_netlist_reads():
     assert result.returncode == 0, result.stdout + result.stderr
     assert "ports BL BLB SAE Q QB VDD VSS" in result.stdout
     assert "devices 19" in result.stdout
-    assert "tail nmos TAIL SAE VSS 900 2" in result.stdout
+    assert "tail nmos TAIL SAE VSS 920 4" in result.stdout
 
 
 def test_continuation_line_reads():
@@ -162,3 +162,67 @@ def test_devices_that_the_generator_names_alike(tmp_path, pdk_root, size_schemat
     assert result.returncode == 0, output
     assert "magic drc: 0" in output, output
     assert gds.stat().st_size > 0
+
+
+# OPTIONAL ROW ITEMS
+def slots(items, instances):
+    """The names of a row's slots, with devices and sizes for the given instances."""
+    return run_tcl(require_tool("tclsh"), ["layout/rows"], f"""
+        set devices [dict create]
+        set sizes [dict create]
+        foreach instance {{{instances}}} {{
+            dict set devices $instance [dict create kind pmos d X g SAE s VDD]
+            dict set sizes $instance [dict create kind pmos fw 0.3 nf 1 l 0.13]
+        }}
+        puts [lmap slot [taysize::layout::row_slots {{{items}}} $devices $sizes] {{
+            list [dict get $slot name] [dict get $slot dummy]
+        }}]
+    """, timeout=30)
+
+
+def test_optional_item_is_placed_when_the_circuit_has_it():
+    result = slots("{optional MPRSTX_L} MPRST_L {optional MPRSTX_R prefer VDD}", "MPRSTX_L MPRST_L MPRSTX_R")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.split("\n")[0] == "{MPRSTX_L 0} {MPRST_L 0} {MPRSTX_R 0}"
+
+
+def test_absent_optional_item_is_dropped():
+    result = slots("{optional MPRSTX_L} MPRST_L {optional MPRSTX_R}", "MPRST_L")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.split("\n")[0] == "{MPRST_L 0}"
+
+
+@pytest.mark.parametrize(
+    "items, says",
+    [
+        ("MPRSTX_L MPRST_L", "the floorplan places MPRSTX_L, which the sizes file does not size"),
+        ("{optional} MPRST_L", "the floorplan item {optional} names no instance"),
+        ("{optional dummy MPRST_L VDD} MPRST_L", "the floorplan item {optional dummy MPRST_L VDD} names no instance"),
+    ],
+)
+def test_absent_plain_item_or_garbled_optional_fails(items, says):
+    result = slots(items, "MPRST_L")
+    assert result.returncode == 1, result.stdout
+    assert says in result.stdout, result.stdout
+
+
+def test_circuit_without_the_drain_reset():
+    text = (ROOT / "cells/senseamp/variants/noreset/senseamp.sch").read_text()
+    assert "MPRST_L" in text and "MPRST_R" in text
+    assert "MPRSTX" not in text
+    sizes = (ROOT / "cells/senseamp/variants/noreset.sizes").read_text()
+    assert "MPRSTX" not in sizes
+
+
+# LISTED MISS
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss taysize:misses:layout_drc: at the sizes of tests/cases/layout/drc_miss.sizes, "
+    "which the sizing loop reached, the layout library draws 4 Magic DRC errors"
+))
+def test_loop_sizes_draw_clean():
+    views = "build/tests/drc_miss"
+    result = subprocess.run(
+        [require_tool("make"), "views", f"VIEWS={views}", "SIZES=tests/cases/layout/drc_miss.sizes"],
+        cwd=ROOT, capture_output=True, text=True, timeout=300,
+    )
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 
 import pytest
@@ -87,3 +88,58 @@ def test_doubled_from_committed(instance):
 
 def test_doubled_instances():
     assert read_sizes(VARIANTS / "doubled.sizes").keys() == read_sizes(SIZES).keys()
+
+
+# SIZES FAULTS
+def patched(tmp_path, name):
+    """The committed sizes with a fault patch applied, read back."""
+    target = tmp_path / "cells/senseamp"
+    target.mkdir(parents=True)
+    shutil.copy(SIZES, target / "senseamp.sizes")
+    patch = ROOT / "tests/faults" / name
+    assert patch.read_text().startswith("Deliberate test bug:")
+    result = subprocess.run(
+        [require_tool("patch"), "-p1", "-s", "-i", str(patch)],
+        cwd=tmp_path, capture_output=True, text=True, timeout=30,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return read_sizes(target / "senseamp.sizes")
+
+
+def changed(before, after):
+    return {name for name in before if before[name] != after[name]}
+
+
+def test_double_input_fault_doubles_one_input_device(tmp_path):
+    before = read_sizes(SIZES)
+    after = patched(tmp_path, "double_input.patch")
+    assert changed(before, after) == {"MNIN_L"}
+    kind, finger, fingers, length = before["MNIN_L"]
+    assert after["MNIN_L"] == (kind, finger, str(2 * int(fingers)), length)
+
+
+def test_quarter_tail_fault_keeps_one_finger_of_four(tmp_path):
+    before = read_sizes(SIZES)
+    after = patched(tmp_path, "quarter_tail.patch")
+    assert changed(before, after) == {"MNTAIL"}
+    kind, finger, fingers, length = before["MNTAIL"]
+    assert fingers == "4"
+    assert after["MNTAIL"] == (kind, finger, "1", length)
+
+
+# SIZING LOOP
+def test_size_passes_its_options():
+    result = dry_run("size", "RUN=trial", "START=cells/senseamp/variants/noreset.sizes",
+                     "SCHEMATIC=cells/senseamp/variants/noreset/senseamp.sch", "AIM=energy", "JOBS=3")
+    assert result.returncode == 0, result.stderr
+    command = " ".join(result.stdout.replace("\\\n", " ").split())
+    assert command == (
+        "JOBS=3 bin/taysize size senseamp --run trial --start cells/senseamp/variants/noreset.sizes "
+        "--schematic cells/senseamp/variants/noreset/senseamp.sch --aim energy"
+    )
+
+
+def test_size_refuses_a_variant():
+    result = dry_run("size", "VARIANT=least")
+    assert result.returncode != 0
+    assert "make size starts from START and SCHEMATIC, not a VARIANT" in result.stderr

@@ -4,7 +4,7 @@ from benchrun import ROOT, BenchFailed, Runner, figures, replace_once
 
 DECK = ROOT / "studies/sae_low/recovery.sp"
 # Short enough that the written bitline's input node is still a few mV low
-SAE_LOW = "0.6n"
+SAE_LOW = "0.4n"
 
 
 def body():

@@ -26,6 +26,13 @@ CASES = {
     "differences": [
         "per_step", "fixed_variable", "probes_inside_bounds", "converges", "reuse_after_rise",
     ],
+    "options": [
+        "grid_per_width", "finger_probe_moves", "length_snapped", "probe_called_once_per_gradient",
+        "probe_count_wrong", "budget_before_gradient", "budget_before_step", "budget_just_enough",
+        "cost_zero_not_counted", "onstep_each_step", "garbled_grid_list", "garbled_budget",
+        "garbled_cost", "infeasible_probe_backward", "infeasible_both_ways_held",
+        "infeasible_step_is_rise", "infeasible_start_fails", "infeasible_without_reason_fails",
+    ],
     "garbled": [
         "width_word", "width_zero", "width_negative", "width_nan", "widths_empty",
         "widths_unbalanced", "lower_short", "upper_long", "lower_word", "upper_nan",

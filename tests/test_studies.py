@@ -344,3 +344,237 @@ def test_wrong_argument_count_fails(script, arguments):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "usage: table.py FOLDER COMMIT" in result.stderr
+
+
+# OFFSET BUDGET
+PLANT = "studies/offset_budget/plant.py"
+BUDGET = "studies/offset_budget/table.py"
+BUDGET_CASES = CASES / "offset_budget"
+PAIR = BUDGET_CASES / "pair.spice"
+PAIR_EXTRACTED = BUDGET_CASES / "pair_extracted.spice"
+BUDGET_CORNERS = "tt,ff_hot"
+BUDGET_DEVICES = "MNIN_L,MNLAT_L,MPLAT_L"
+
+
+def planting(extracted, instance, out):
+    return generate(PLANT, PAIR, extracted, instance, 10, out)
+
+
+def not_planted(extracted, instance, out, message):
+    result = planting(extracted, instance, out)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def edited(tmp_path, old, new):
+    """A copy of the pair's extracted netlist with one line changed or dropped."""
+    text = PAIR_EXTRACTED.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "extracted.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_plant_shifts_every_finger_through_one_source(tmp_path):
+    out = tmp_path / "cells.spice"
+    result = planting(PAIR_EXTRACTED, "MNIN_L", out)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "MNIN_L 10 X0 X2\n"
+    before = PAIR_EXTRACTED.read_text().splitlines()
+    after = out.read_text().splitlines()
+    assert [line for line in after if "_shifted" in line] == [
+        "X0 tail inp_shifted x VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0",
+        "X2 x inp_shifted tail VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0",
+        "Vshift inp_shifted inp 10m",
+    ]
+    assert [line for line in after if "_shifted" not in line] == [
+        line for line in before if not line.startswith(("X0 ", "X2 "))
+    ]
+
+
+@pytest.mark.parametrize("instance, devices", [("MNIN_R", "X1 X3"), ("MPLAT_L", "X4"), ("MNTAIL", "X6 X7")])
+def test_plant_finds_devices_by_their_nets(tmp_path, instance, devices):
+    result = planting(PAIR_EXTRACTED, instance, tmp_path / "cells.spice")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == f"{instance} 10 {devices}\n"
+
+
+def test_plant_instance_without_a_device_fails(tmp_path):
+    # Every instance is matched, not only the planted one
+    extracted = edited(tmp_path, "X4 VDD y x VDD", "* X4 VDD y x VDD")
+    not_planted(extracted, "MNIN_L", tmp_path / "cells.spice", "MPLAT_L matches no device")
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("X4 VDD y x VDD sg13_lv_pmos", "X4 VDD y x VDD sg13_lv_nmos", "X4 matches no instance"),
+        ("X4 VDD y x VDD", "X4 VDD x y VDD", "X4 matches no instance"),
+        ("X6 VSS SAE tail", "X6 VSS SAE x", "X6 matches no instance"),
+        ("X2 x inp tail VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u",
+         "X2 x inp tail VSS sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=1u",
+         "MNIN_L is 4.000 um wide and its devices"),
+        ("w=0.3u", "l=0.13u", "X4 has no width"),
+    ],
+)
+def test_plant_device_that_does_not_fit_fails(tmp_path, old, new, message):
+    not_planted(edited(tmp_path, old, new), "MPLAT_L", tmp_path / "cells.spice", message)
+
+
+def test_plant_unknown_instance_fails(tmp_path):
+    not_planted(PAIR_EXTRACTED, "MNLAT_L", tmp_path / "cells.spice", "has no instance MNLAT_L")
+
+
+def test_plant_dummies_match_nothing(tmp_path):
+    # X5 has every terminal on TAIL, a shape that no instance has
+    extracted = edited(tmp_path, "X5 tail tail tail", "X5 VSS VSS VSS")
+    result = planting(extracted, "MNTAIL", tmp_path / "cells.spice")
+    assert result.returncode == 0, result.stderr
+    assert "X5" not in result.stdout
+
+
+def budget_runs(folder):
+    """The run tree of the case, each offset in the run.log that ngspice or signoff writes."""
+    for line in (BUDGET_CASES / "offsets.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        corner, run, offset, *devices = line.split()
+        if run == "signoff":
+            log = folder / "signoff/spec/offset" / corner / "run.log"
+        else:
+            log = folder / "runs" / corner / run / "run.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(f"Circuit: * run at {corner}\n\noffset_mv = {offset}\n")
+        if devices:
+            (log.parent / "planted.txt").write_text(f"{run} 10 {' '.join(devices)}\n")
+    return folder
+
+
+@pytest.fixture
+def budget(tmp_path):
+    target = tmp_path / "study"
+    target.mkdir()
+    return budget_runs(tmp_path / "out"), target
+
+
+def budget_table(folder, target):
+    return generate(BUDGET, folder, COMMIT, BUDGET_CORNERS, BUDGET_DEVICES, target)
+
+
+def budget_refused(budget, message):
+    folder, target = budget
+    for name in ("results.md", "shares.txt"):
+        (target / name).write_text("from an earlier run\n")
+    result = budget_table(folder, target)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert sorted(path.name for path in target.iterdir()) == ["results.md", "shares.txt"]
+    assert all((target / name).read_text() == "from an earlier run\n" for name in ("results.md", "shares.txt"))
+
+
+def budget_log(folder, corner, run):
+    return folder / "runs" / corner / run / "run.log"
+
+
+# OFFSET BUDGET TABLE
+def test_budget_shares_are_signed_changes_over_the_shift(budget):
+    folder, target = budget
+    result = budget_table(folder, target)
+    assert result.returncode == 0, result.stderr
+    shares = (target / "shares.txt").read_text().splitlines()
+    assert shares[0].startswith(f"# generated by studies/offset_budget/run.sh on commit {COMMIT}, on the extracted")
+    assert [line for line in shares if not line.startswith("#")] == [
+        "share MNIN_L tt -1.000",
+        "share MNIN_L ff_hot -0.950",
+        "share MNLAT_L tt -0.525",
+        "share MNLAT_L ff_hot -0.700",
+        "share MPLAT_L tt 0.050",
+        "share MPLAT_L ff_hot -0.100",
+        "systematic tt -1.25",
+        "systematic ff_hot 2.00",
+    ]
+
+
+def test_budget_table_rows_and_source(budget):
+    folder, target = budget
+    result = budget_table(folder, target)
+    assert result.returncode == 0, result.stderr
+    results = (target / "results.md").read_text()
+    assert results == result.stdout
+    assert results.startswith("<!-- generated by studies/offset_budget/run.sh on commit abc1234, on the extracted")
+    rows = [line for line in results.splitlines() if line.startswith("| M")]
+    assert rows == [
+        "| MNIN_L | 2 | -10.00 | -1.000 | -9.50 | -0.950 |",
+        "| MNLAT_L | 2 | -5.25 | -0.525 | -7.00 | -0.700 |",
+        "| MPLAT_L | 1 | 0.50 | 0.050 | -1.00 | -0.100 |",
+    ]
+    assert "| tt | -1.25 |" in results and "| ff_hot | 2.00 |" in results
+    assert not list(target.glob("*.partial"))
+
+
+def test_budget_missing_figure_fails(budget):
+    set_figures(budget_log(budget[0], "ff_hot", "MNLAT_L"), "offset_mv", [None])
+    budget_refused(budget, "ff_hot/MNLAT_L/run.log: 0 lines of offset_mv, expected 1")
+
+
+def test_budget_repeated_figure_fails(budget):
+    add_line(budget_log(budget[0], "tt", "MPLAT_L"), "offset_mv = -0.75")
+    budget_refused(budget, "tt/MPLAT_L/run.log: 2 lines of offset_mv, expected 1")
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "-0.75 mV", "nan"])
+def test_budget_garbled_figure_fails(budget, value):
+    set_figures(budget_log(budget[0], "tt", "MNIN_L"), "offset_mv", [value])
+    budget_refused(budget, "tt/MNIN_L/run.log: cannot read the offset")
+
+
+def test_budget_missing_device_fails(budget):
+    shutil.rmtree(budget_log(budget[0], "ff_hot", "MPLAT_L").parent)
+    budget_refused(budget, "ff_hot/MPLAT_L/planted.txt: no such file")
+
+
+def test_budget_missing_unshifted_run_fails(budget):
+    shutil.rmtree(budget_log(budget[0], "tt", "unshifted").parent)
+    budget_refused(budget, "tt/unshifted/run.log: no such file")
+
+
+def test_budget_missing_corner_fails(budget):
+    shutil.rmtree(budget[0] / "runs/ff_hot")
+    budget_refused(budget, "no runs at ff_hot")
+
+
+def test_budget_unexpected_run_fails(budget):
+    shutil.copytree(budget_log(budget[0], "tt", "MPLAT_L").parent, budget[0] / "runs/tt/MPLAT_R")
+    budget_refused(budget, "unexpected run folders MPLAT_R")
+
+
+def test_budget_unshifted_run_unlike_signoff_fails(budget):
+    set_figures(budget_log(budget[0], "ff_hot", "unshifted"), "offset_mv", ["2.10"])
+    budget_refused(budget, "the unshifted run at ff_hot gives 2.1 mV and signoff's own run 2 mV")
+
+
+@pytest.mark.parametrize(
+    "record, message",
+    [("MNLAT_L 10 X4\n", "expected MPLAT_L"), ("MPLAT_L 10\n", "expected MPLAT_L"),
+     ("MPLAT_L ten X4\n", "cannot read the shift 'ten'"), ("", "expected MPLAT_L")],
+)
+def test_budget_bad_planting_record_fails(budget, record, message):
+    (budget_log(budget[0], "tt", "MPLAT_L").parent / "planted.txt").write_text(record)
+    budget_refused(budget, message)
+
+
+def test_budget_planted_differently_at_two_corners_fails(budget):
+    (budget_log(budget[0], "ff_hot", "MNIN_L").parent / "planted.txt").write_text("MNIN_L 10 X0\n")
+    budget_refused(budget, "MNIN_L was planted differently at ff_hot")
+
+
+@pytest.mark.parametrize("arguments", [(), ("out", COMMIT, BUDGET_CORNERS, BUDGET_DEVICES)])
+def test_budget_wrong_argument_count_fails(arguments):
+    result = generate(BUDGET, *arguments)
+    assert result.returncode != 0
+    assert "usage: table.py FOLDER COMMIT CORNERS DEVICES TARGET" in result.stderr

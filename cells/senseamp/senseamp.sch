@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=p3 lab=BL}
 C {lab_pin.sym} 20 0 2 0 {name=p4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNCAP_L
 l=0.50u
-w=1.00u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -30,8 +30,8 @@ C {lab_pin.sym} 20 150 2 0 {name=p7 lab=VSS}
 C {lab_pin.sym} 20 120 2 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNIN_L
 l=0.13u
-w=8.00u
-ng=4
+w=6.00u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -114,8 +114,8 @@ C {lab_pin.sym} 20 990 2 0 {name=p35 lab=VSS}
 C {lab_pin.sym} 20 960 2 0 {name=p36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNTAIL
 l=0.13u
-w=0.90u
-ng=2
+w=0.92u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -138,7 +138,7 @@ C {lab_pin.sym} 620 -30 2 0 {name=p43 lab=BLB}
 C {lab_pin.sym} 620 0 2 0 {name=p44 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MNCAP_R
 l=0.50u
-w=1.00u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -150,8 +150,8 @@ C {lab_pin.sym} 620 150 2 0 {name=p47 lab=VSS}
 C {lab_pin.sym} 620 120 2 0 {name=p48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MNIN_R
 l=0.13u
-w=8.00u
-ng=4
+w=6.00u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -11,8 +11,9 @@ taysize::layout::draw senseamp {
     row latchn nmos up {{MNOUT_L prefer VSS} MNLAT_L MNLAT_R {MNOUT_R prefer VSS}}
     # Each latch pmos gate faces the latch nmos gate of its net, and the two
     # meet in the middle, where the latch nets cross; the well's ntaps stand
-    # at the ends of this row
-    row latchp pmos down {MPRSTX_L MPRST_L MPLAT_L MPLAT_R MPRST_R MPRSTX_R} taps 1
+    # at the ends of this row. The circuit without the X and Y reset leaves
+    # its devices out.
+    row latchp pmos down {{optional MPRSTX_L} MPRST_L MPLAT_L MPLAT_R MPRST_R {optional MPRSTX_R}} taps 1
     # The outputs at the outer ends, so that VDD stands between each output
     # and its bitline
     row output pmos up {{MPOUT_L prefer Q} MPISO_L MPISO_R {MPOUT_R prefer QB}}

@@ -248,27 +248,56 @@ proc taysize::firstcut::constants {path} {
     return $constants
 }
 
-# Shares at the input of the latch devices, from the offset budget study's table
-proc taysize::firstcut::offset_shares {} {
-    set path [taysize::path studies/offset_budget/results.md]
+# The offset budget study's shares file: lines 'share DEVICE CORNER SHARE'
+# and 'systematic CORNER OFFSET_MV'. Returns the signed shares by corner and
+# device; the sizing loop reads it too.
+proc taysize::firstcut::read_shares {path} {
     set shares [dict create]
+    set number 0
     foreach line [split [taysize::read_text $path] \n] {
-        set fields [lmap field [split [string trim $line |] |] {string trim $field}]
-        if {[llength $fields] != 3} continue
-        lassign $fields device shift share
-        if {$device ni {MNLAT_L MPLAT_L}} continue
-        if {![string is double -strict $share] || $share < 0 || $share > 1} {
-            taysize::fail "$path: cannot read the share of $device in '$line'"
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [lindex $fields 0]
+        if {$kind eq "share" && [llength $fields] == 4} {
+            lassign $fields kind device corner value
+        } elseif {$kind eq "systematic" && [llength $fields] == 3} {
+            lassign $fields kind corner value
+            set device ""
+        } else {
+            taysize::fail "$path:$number: cannot read '$line'"
         }
-        if {[dict exists $shares $device]} {
-            taysize::fail "$path: $device given twice"
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            taysize::fail "$path:$number: cannot read the number in '$line'"
         }
-        dict set shares $device $share
+        if {$device eq ""} continue
+        # scan, because expr would read 010 as octal
+        set value [scan $value %g]
+        if {[dict exists $shares $corner $device]} {
+            taysize::fail "$path:$number: $device at $corner given twice"
+        }
+        dict set shares $corner $device $value
     }
+    return $shares
+}
+
+# Shares at the input of the latch devices at tt, as magnitudes
+proc taysize::firstcut::offset_shares {{path ""}} {
+    if {$path eq ""} {
+        set path [taysize::path studies/offset_budget/shares.txt]
+    }
+    set all [read_shares $path]
+    set shares [dict create]
     foreach device {MNLAT_L MPLAT_L} {
-        if {![dict exists $shares $device]} {
-            taysize::fail "$path has no share of $device"
+        if {![dict exists $all tt $device]} {
+            taysize::fail "$path has no share of $device at tt"
         }
+        set value [dict get $all tt $device]
+        if {abs($value) > 1} {
+            taysize::fail "$path: the share of $device is above 1 at tt, $value"
+        }
+        dict set shares $device [expr {abs($value)}]
     }
     return $shares
 }

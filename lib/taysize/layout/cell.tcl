@@ -35,7 +35,9 @@ proc taysize::layout::word_options {word arguments names} {
 
 # row NAME KIND SIDE ITEMS ?taps 1?: a row of devices
 # from left to right; an item is an instance, {INSTANCE prefer NET} for the
-# net wanted at its outer end, or {dummy INSTANCE NET}.  SIDE is where the
+# net wanted at its outer end, {dummy INSTANCE NET}, or {optional INSTANCE
+# ...}, the item {INSTANCE ...} when the circuit has that device and
+# nothing otherwise.  SIDE is where the
 # gates are.  A pmos row with taps has an ntap at each end, joined to the
 # VDD rail next to it.
 proc taysize::layout::words::row {name kind side items args} {
@@ -164,14 +166,13 @@ proc taysize::layout::build {cell floorplan gds} {
     set solved [dict create]
     set tapped {}
     dict for {name spec} [dict get $plan rows] {
-        set slots {}
-        foreach item [dict get $spec items] {
-            if {[lindex $item 0] eq "dummy"} {
-                lassign $item word like net
-                lappend slots [dummy_slot [device_slot $devices $sizes $like] $net]
-            } else {
-                lappend slots [device_slot $devices $sizes {*}$item]
-                lappend placed_instances [lindex $item 0]
+        set slots [row_slots [dict get $spec items] $devices $sizes]
+        if {[llength $slots] == 0} {
+            error "the floorplan's row $name holds no device of $netlist_path"
+        }
+        foreach slot $slots {
+            if {![dict get $slot dummy]} {
+                lappend placed_instances [dict get $slot name]
             }
         }
         set kind [dict get $spec kind]
@@ -284,6 +285,7 @@ proc taysize::layout::build {cell floorplan gds} {
                 }
             }
             set_grid $width $height $bynet
+            clear_rails [dict get $frame_shapes rails]
             set tracks $taysize::layout::tracks
             set inside [lmap y $tracks {if {$y < $ring + 145 || $y > $height - $ring - 145} continue; set y}]
             dict set rails VSS [dict create net VSS kind rail out 0 \

@@ -1569,6 +1569,32 @@ proc taysize::layout::set_grid {width height pins {pitch 420}} {
     set tracks $filled
 }
 
+# A track whose Via1 pads would come within Metal1 space of a rail, and
+# not onto it, takes no via of any net there.  Such a track moves away from
+# the rail until its pads clear it, where its neighbours leave the room.
+proc taysize::layout::clear_rails {rails {pitch 420}} {
+    variable tracks
+    variable spacing
+    set space [dict get $spacing m1]
+    set last [expr {[llength $tracks] - 1}]
+    for {set r 0} {$r <= $last} {incr r} {
+        set y [lindex $tracks $r]
+        foreach rail $rails {
+            lassign $rail x0 y0 x1 y1
+            set pad0 [expr {$y - 145}]
+            set pad1 [expr {$y + 145}]
+            if {$pad1 >= $y0 && $pad0 <= $y1} continue
+            if {$pad0 >= $y1 + $space || $pad1 <= $y0 - $space} continue
+            set moved [expr {$pad0 > $y1 ? $y1 + $space + 145 : $y0 - $space - 145}]
+            set below [expr {$r > 0 ? [lindex $tracks [expr {$r - 1}]] : -1e9}]
+            set above [expr {$r < $last ? [lindex $tracks [expr {$r + 1}]] : 1e9}]
+            if {$moved - $below >= $pitch && $above - $moved >= $pitch} {
+                lset tracks $r $moved
+            }
+        }
+    }
+}
+
 # where each port is labelled: on its Metal4 at the edge, or for a net
 # without an edge at the top of its highest Metal4
 proc taysize::layout::port_places {nets height} {

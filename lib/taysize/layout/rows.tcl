@@ -1,6 +1,6 @@
 namespace eval taysize::layout {
     namespace export nm um box_nm rect metal hwire vwire via label_port device finish_row join_facing \
-        solve_row fold fit_row place_row row_bbox row_diff bbox device_slot dummy_slot spread_row
+        solve_row fold fit_row place_row row_bbox row_diff bbox device_slot dummy_slot row_slots spread_row
     # Magic's internal grid on this kit, in nm
     variable grid 5
     # where generated device cells are written
@@ -226,6 +226,35 @@ proc taysize::layout::device_slot {devices sizes instance args} {
         fw [dict get $size fw] l [dict get $size l] nf [dict get $size nf] \
         nets [list [dict get $device d] [dict get $device s]] gate [dict get $device g] dummy 0]
     return [dict merge $slot [dict create {*}$args]]
+}
+
+# The slots of a row's items from left to right.  {optional INSTANCE ...}
+# stands for the item {INSTANCE ...} when the netlist or the sizes file has
+# the instance, and for nothing when neither has it, so that one floorplan
+# draws a circuit with and without that device.
+proc taysize::layout::row_slots {items devices sizes} {
+    set slots {}
+    foreach item $items {
+        switch -- [lindex $item 0] {
+            dummy {
+                lassign $item word like net
+                lappend slots [dummy_slot [device_slot $devices $sizes $like] $net]
+            }
+            optional {
+                set instance [lindex $item 1]
+                if {$instance eq "" || $instance in {dummy optional}} {
+                    error "the floorplan item {$item} names no instance"
+                }
+                if {[dict exists $devices $instance] || [dict exists $sizes $instance]} {
+                    lappend slots [device_slot $devices $sizes {*}[lrange $item 1 end]]
+                }
+            }
+            default {
+                lappend slots [device_slot $devices $sizes {*}$item]
+            }
+        }
+    }
+    return $slots
 }
 
 # A dummy shaped like a finger of its neighbour, every terminal on net: it

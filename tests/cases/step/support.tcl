@@ -7,48 +7,10 @@ if {$argc > 0} {
 }
 source [file join $library step.tcl]
 
-# CASES
-set cases [dict create]
-set failures {}
+source [file join [file dirname [info script]] .. harness.tcl]
 
-proc case {name body} {
-    dict set ::cases $name $body
-}
-
-# The condition is an expression, taken in the caller's frame
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        lappend ::failures $message
-    }
-}
-
-proc run {} {
-    set names [dict keys $::cases]
-    if {$::argc > 1} {
-        set names [lrange $::argv 1 end]
-    }
-    set failed 0
-    foreach name $names {
-        if {![dict exists $::cases $name]} {
-            puts "FAIL $name: no such case in [file tail $::argv0]"
-            set failed 1
-            continue
-        }
-        set ::failures {}
-        set ::visited {}
-        if {[catch {apply [list {} [dict get $::cases $name]]} message]} {
-            puts "FAIL $name: error: $message"
-            set failed 1
-        } elseif {[llength $::failures] > 0} {
-            foreach failure $::failures {
-                puts "FAIL $name: check: $failure"
-            }
-            set failed 1
-        } else {
-            puts "ok $name"
-        }
-    }
-    exit $failed
+proc before_case {} {
+    set ::visited {}
 }
 
 # Runs a script that must stop with the routine's own error naming phrase

@@ -1,0 +1,275 @@
+source [file join [file dirname [info script]] support.tcl]
+
+# A run's state without simulating: limits, constants, shares and variables
+proc prepare {} {
+    set options [options]
+    array unset taysize::size::state
+    array set taysize::size::state {evaluations 0 confirmations 0 counter 0 log {} cache {} c 0.5 scale {} bias {} aims {}}
+    set taysize::size::state(options) $options
+    set taysize::size::state(limits) [taysize::size::rows_of [taysize::read_limits [dict get $options limits]]]
+    set taysize::size::state(constants) [taysize::mismatch::read_constants [dict get $options constants]]
+    set taysize::size::state(shares) [taysize::size::read_shares [dict get $options shares]]
+    set taysize::size::state(base) [taysize::size::read_sizes [dict get $options start]]
+    set taysize::size::state(variables) [taysize::size::variables \
+        [taysize::size::read_groups [dict get $options groups]] $taysize::size::state(base)]
+    return [lmap variable $taysize::size::state(variables) {dict get $variable value}]
+}
+
+proc written {name text} {
+    set path [file join $::scratch $name]
+    taysize::write_atomic $path $text
+    return $path
+}
+
+proc fails {script pattern} {
+    set failed [catch {uplevel 1 $script} message]
+    expect {$failed} "no error, expected '$pattern'"
+    expect {!$failed || [string match $pattern $message]} "message '$message'"
+}
+
+# OFFSET ESTIMATE
+# Input pair of 4 fingers of 2 um, 0.13 um long, share 1: by hand
+# sqrt(2) * 3.818 mV um / sqrt(8 * 0.13 um2) = 5.2946 mV
+case estimate_by_hand {
+    set values [prepare]
+    set sigma [taysize::size::estimate $values tt]
+    expect {abs($sigma - 5.2946) < 0.001} "estimate $sigma mV"
+    # ff_cold takes the ff_hot shares, whose sign does not count
+    expect {abs([taysize::size::estimate $values ff_cold] - $sigma) < 1e-9} "ff_cold [taysize::size::estimate $values ff_cold]"
+}
+
+# Measured above and below the estimate: each corner's later estimates
+# carry measured over estimated sigma, and the mean its offset from the
+# nominal search
+proc confirmed {values ratio mean} {
+    set figures {}
+    foreach corner {tt ss_cold ss_hot ff_cold ff_hot} {
+        dict set figures "sigma $corner" [expr {$ratio * [taysize::size::estimate $values $corner]}]
+        dict set figures "mean $corner" $mean
+        dict set figures "systematic $corner" 1.0
+    }
+    return $figures
+}
+
+foreach {name ratio} {measured_above_estimate 1.5 measured_below_estimate 0.6} {
+    case $name [string map [list RATIO $ratio] {
+        set values [prepare]
+        taysize::size::rescale [confirmed $values RATIO -2.0] $values
+        expect {abs([taysize::size::scale ff_hot] - RATIO) < 1e-9} "scale [taysize::size::scale ff_hot]"
+        expect {abs([taysize::size::bias ff_hot] + 3.0) < 1e-9} "bias [taysize::size::bias ff_hot]"
+        # a wider input pair: the estimate falls as 1/sqrt(W L), scaled
+        set wider [lreplace $values 1 1 4.0]
+        set sigma [taysize::size::sigma {} $wider tt]
+        expect {abs($sigma - RATIO * 5.2946 / sqrt(2)) < 0.001} "sigma $sigma mV"
+        set margins [taysize::size::row_margins offset_spread {{systematic tt} 0.5} $wider]
+        set spread [expr {abs(0.5 - 3.0) + 3.0 * $sigma}]
+        expect {abs([dict get $margins tt] - (24.0 - $spread) / 24.0) < 1e-9} "spread margin [dict get $margins tt]"
+    }]
+}
+
+case measured_sigma_taken_over_estimate {
+    set values [prepare]
+    expect {[taysize::size::sigma {{sigma tt} 9.0} $values tt] == 9.0} "measured sigma not taken"
+}
+
+# SIGNOFF'S VALUES
+case values_worst_in_both_orders {
+    set first [list {delay ss_cold {} 500.0} {delay ss_cold {} 620.0}]
+    set second [lreverse $first]
+    foreach values [list $first $second] {
+        set figures [taysize::size::bench_figures decide $values]
+        expect {[dict get $figures "delay ss_cold"] == 620.0} "delay [dict get $figures {delay ss_cold}]"
+    }
+}
+
+# The spread row's two values are mean - 3 sigma and mean + 3 sigma:
+# (-16.957 + 21.358) / 2 = 2.2005 mV
+case spread_mean_by_hand {
+    set values [list {offset_spread tt {3sigma of 40 samples} -16.957} {offset_spread tt {3sigma of 40 samples} 21.358} {offset_sigma tt {sigma of 40 samples} 6.386}]
+    set figures [taysize::size::bench_figures offset $values]
+    expect {abs([dict get $figures "mean tt"] - 2.2005) < 1e-9} "mean [dict get $figures {mean tt}]"
+    expect {[dict get $figures "sigma tt"] == 6.386} "sigma [dict get $figures {sigma tt}]"
+}
+
+case spread_with_one_value_fails {
+    fails {taysize::size::bench_figures offset [list {offset_spread tt {} 3.0}]} "*gives 1 values*"
+}
+
+case standby_at_27_only {
+    set figures [taysize::size::bench_figures standby [list {standby ff_hot temp=27 4.37} {standby ff_hot temp=85 12.4}]]
+    expect {[dict get $figures "standby ff_hot"] == 4.37} "standby [dict get $figures {standby ff_hot}]"
+}
+
+case values_read {
+    set path [written values.csv "row,where,value,unit,netlist\ndelay,ss_cold,619.7,ps,layout\nstandby,ff_hot temp=27,4.37,nA,layout\noffset_sigma,\"tt, sigma of 40 samples\",6.38,mV,layout\n"]
+    set values [taysize::size::read_values $path]
+    expect {[lindex $values 0] eq {delay ss_cold {} 619.7}} "first [lindex $values 0]"
+    expect {[lindex $values 1] eq {standby ff_hot temp=27 4.37}} "second [lindex $values 1]"
+    expect {[lindex $values 2] eq {offset_sigma tt {sigma of 40 samples} 6.38}} "third [lindex $values 2]"
+}
+
+case values_garbled {
+    set path [written values.csv "row,where,value,unit,netlist\ndelay,ss_cold,fast,ps,layout\n"]
+    fails {taysize::size::read_values $path} "*value 'fast' of delay is not a number*"
+}
+
+case values_schematic {
+    set path [written values.csv "row,where,value,unit,netlist\ndelay,ss_cold,400,ps,schematic\n"]
+    fails {taysize::size::read_values $path} "*not taken on the extracted netlist*"
+}
+
+case values_missing {
+    fails {taysize::size::read_values [file join $::scratch none.csv]} "*is not a readable file*"
+}
+
+case values_without_header {
+    set path [written values.csv "delay,ss_cold,400,ps,layout\n"]
+    fails {taysize::size::read_values $path} "*does not start with signoff's header*"
+}
+
+# ROWS
+case margin_just_past_limit {
+    set values [prepare]
+    set margins [taysize::size::row_margins delay {{delay ss_cold} 400.1 {delay tt} 399.9} $values]
+    expect {[dict get $margins ss_cold] < 0 && [dict get $margins tt] > 0} "margins $margins"
+}
+
+case worst_corner_in_both_orders {
+    set values [prepare]
+    foreach figures [list {{delay ss_cold} 500.0 {delay tt} 300.0 area 50 {kickback tt} 1 {energy tt} 1 {standby tt} 1 {systematic tt} 0} \
+            {{delay tt} 300.0 {delay ss_cold} 500.0 area 50 {kickback tt} 1 {energy tt} 1 {standby tt} 1 {systematic tt} 0}] {
+        set judged [taysize::size::judge $figures $values]
+        expect {[dict get $judged details delay corner] eq "ss_cold"} "worst [dict get $judged details delay corner]"
+    }
+}
+
+case row_without_figure_fails {
+    set values [prepare]
+    fails {taysize::size::row_margins delay {area 50} $values} "*no figure of row delay*"
+}
+
+# INPUTS
+case group_partly_in_sizes {
+    prepare
+    set groups [taysize::size::read_groups [written partly.groups "input {width} {MNIN_L MNIN_X}\ntail {width} {MNTAIL}\nisolation {width} {MPISO_L MPISO_R}\n"]]
+    fails {taysize::size::variables $groups $taysize::size::state(base)} "*only partly in the sizes file*"
+}
+
+case group_absent_is_left_out {
+    prepare
+    set groups [taysize::size::read_groups [written absent.groups "input {width} {MNIN_L MNIN_R}\ntail {width} {MNTAIL}\nisolation {width} {MPISO_L MPISO_R}\nreset_drains {width} {MPRSTX_L MPRSTX_R}\n"]]
+    set names [lmap variable [taysize::size::variables $groups $taysize::size::state(base)] {dict get $variable name}]
+    expect {$names eq {input.width tail.width isolation.width}} "variables $names"
+}
+
+case instance_in_no_group {
+    prepare
+    set groups [taysize::size::read_groups [written none.groups "input {width} {MNIN_L MNIN_R}\nisolation {width} {MPISO_L MPISO_R}\n"]]
+    fails {taysize::size::variables $groups $taysize::size::state(base)} "*MNTAIL of the sizes file is in no group*"
+}
+
+case group_not_matched {
+    prepare
+    set sizes $taysize::size::state(base)
+    dict set sizes MNIN_R nf 2
+    set groups [taysize::size::read_groups [file join $::here start.groups]]
+    fails {taysize::size::variables $groups $sizes} "*not matched*MNIN_R*nf*"
+}
+
+case group_garbled {
+    fails {taysize::size::read_groups [written garbled.groups "input {width depth} {MNIN_L MNIN_R}\n"]} "*'depth' is not a size*"
+    fails {taysize::size::read_groups [written twice.groups "input {width} {MNIN_L}\ntail {width} {mnin_l}\n"]} "*already in group input*"
+    fails {taysize::size::read_groups [written short.groups "input {width}\n"]} "*expected a group*"
+}
+
+case shares_garbled {
+    fails {taysize::size::read_shares [written shares.txt "share MNIN_L tt large\n"]} "*cannot read*"
+    fails {taysize::size::read_shares [written shares.txt "share MNIN_L tt 1.0\nshare MNIN_L tt 0.9\n"]} "*given twice*"
+    fails {taysize::size::read_shares [written shares.txt "# nothing\n"]} "*holds no share*"
+    fails {taysize::size::read_shares [file join $::scratch missing.txt]} "*is not a readable file*"
+}
+
+case binding_row_unknown {
+    set text [taysize::read_text [taysize::path signoff/senseamp.limits.toml]]
+    append text "\n\[\[spec\]\]\nname = \"noise\"\nfigure = \"noise.vn_uv\"\nmax = 10\n"
+    set limits [taysize::read_limits [written limits.toml $text]]
+    fails {taysize::size::rows_of $limits} "*binding row noise has no figure*"
+}
+
+# UNDRAWABLE SIZES
+case undrawable_marker_read {
+    set folder [file join $::scratch undrawn]
+    file delete -force $folder
+    file mkdir $folder
+    written undrawn/undrawable "senseamp layout: row latchp does not fit in 3.960 um (widths tried: 4.380)\n"
+    set figures [taysize::size::figures_of $folder {decide tt standby {} develop {} offset {} samples 0}]
+    expect {$figures eq {infeasible {undrawable, row latchp does not fit in 3.960 um (widths tried: 4.380)}}} "figures $figures"
+}
+
+case undrawable_marker_empty_fails {
+    set folder [file join $::scratch undrawn]
+    file delete -force $folder
+    file mkdir $folder
+    written undrawn/undrawable ""
+    fails {taysize::size::figures_of $folder {decide tt standby {} develop {} offset {} samples 0}} "*undrawable is empty*"
+}
+
+# A decision that never resolves gives no figures, and only in the decide
+# and develop benches
+case unresolved_decision {
+    set log [written decide.log "decide tt: vsupply=1.2\ndecide ff_hot: the measure delaynext found nothing, and other figures rest on it; see run.log\n"]
+    set reason [taysize::size::unresolved $log decide]
+    expect {$reason eq "unresolved, the decide bench's measure delaynext found nothing at ff_hot"} "reason '$reason'"
+    set log [written offset.log "offset ff_hot: the measure delaynext found nothing\n"]
+    expect {[taysize::size::unresolved $log offset] eq ""} "the offset bench read as unresolved"
+    set log [written develop.log "develop ss_cold: the measure delayfirst gave nan\n"]
+    expect {[taysize::size::unresolved $log develop] eq ""} "another failure read as unresolved"
+    fails {taysize::size::unresolved [file join $::scratch absent.log] decide} "*absent.log*"
+}
+
+# The evaluation's script keeps a failed build that is not a fit as a failure
+case undrawable_only_for_fit {
+    prepare
+    set script [taysize::size::script [file join [taysize::path build] runs size test e000] \
+        {decide tt standby {} develop {} offset {} samples 0} 1]
+    set pattern "senseamp layout: .*($taysize::size::undrawable)"
+    foreach {line drawn} {
+        "senseamp layout: row latchp does not fit in 3.960 um (widths tried: 4.380)" 0
+        "senseamp layout: the floorplan crosses LN at row latchn, which it does not place whole" 0
+        "senseamp layout: Magic's DRC finds 3 errors in senseamp" 1
+        "make: magic failed on senseamp" 1
+    } {
+        expect {[regexp $pattern $line] == !$drawn} "'$line' read as [expr {$drawn ? "undrawable" : "a failure"}]"
+    }
+    expect {[string match "*grep -E -m 1 *senseamp layout: *does not fit in*undrawable; then exit 0; fi*make views failed*exit 1*" $script]} "script\n$script"
+}
+
+# AIMED ROWS
+case aimed_rows_read {
+    expect {[taysize::size::aimed_rows energy] eq "energy"} "energy"
+    expect {[taysize::size::aimed_rows energy,delay] eq "energy delay"} "two rows"
+    fails {taysize::size::aimed_rows nokit_row} "*'nokit_row' is not one of the binding rows*"
+    fails {taysize::size::aimed_rows energy,energy} "*names a row twice*"
+    fails {taysize::size::aimed_rows ""} "*names no row*"
+}
+
+# Energy limit 60 fJ aimed at 96 fJ: 96 fJ gives half the target margin,
+# 100.8 fJ none, 91.2 fJ the whole target
+case aimed_margin_by_hand {
+    prepare
+    dict set taysize::size::state(aims) energy 96.0
+    foreach {value expected} {96.0 0.05 100.8 0.0 91.2 0.10} {
+        set margin [expr {(60.0 - $value) / 60.0}]
+        set aimed [taysize::size::aimed energy $margin]
+        expect {abs($aimed - $expected) < 1e-9} "$value fJ gives $aimed, expected $expected"
+    }
+}
+
+case sizes_text_reads_back {
+    prepare
+    set path [written back.sizes [taysize::size::sizes_text $taysize::size::state(base) "# test"]]
+    set sizes [taysize::sizes::read $path]
+    expect {[dict get $sizes MNIN_L fw] eq "2.00" && [dict get $sizes MNIN_L nf] == 4} "read back [dict get $sizes MNIN_L]"
+}
+
+run

@@ -2,7 +2,7 @@
 
 taysize sizes the read path of small SRAMs on IHP SG13G2 at 1.2 V: a StrongARM-style latch sense amplifier, a 6T bitcell, the precharge and the write driver. It is a Tcl program that drives xschem, ngspice, Magic, netgen and KLayout with the kit's decks, and every block it sizes is judged by `signoff`.
 
-The first block is the sense amplifier `senseamp`. The repository holds the cell's views, its benches, the build that turns a sizes file into a netlist and a layout, and the first parts of the sizing tool `bin/taysize`: the measured mismatch constant, the first-cut sizes from equations and the damped step routine. The sizing loop on extracted netlists comes in a later issue.
+The first block is the sense amplifier `senseamp`. The repository holds the cell's views, its benches, the build that turns a sizes file into a netlist and a layout, and the sizing tool `bin/taysize`: the measured mismatch constant, the first-cut sizes from equations, the damped step routine and the sizing loop on extracted netlists.
 
 ## Layout of the repository
 
@@ -48,7 +48,7 @@ A cell's Magic script, cells/CELL/CELL_layout.tcl, holds only its floorplan, wri
 
 | word | meaning |
 | --- | --- |
-| `row NAME KIND SIDE ITEMS ?taps 1?` | a row of devices from left to right, its gates up or down; a dummy is `{dummy INSTANCE NET}`, a wanted outer net `{INSTANCE prefer NET}` |
+| `row NAME KIND SIDE ITEMS ?taps 1?` | a row of devices from left to right, its gates up or down; a dummy is `{dummy INSTANCE NET}`, a wanted outer net `{INSTANCE prefer NET}`, and `{optional INSTANCE ...}` a device that only some circuits of the cell have |
 | `stack ITEMS` | rows, `rail`, `tap` and `ring` from the bottom |
 | `channel BELOW ABOVE NM` | room added between two items |
 | `route NET ...` | the nets in the order of routing, with their layers, port edge, symmetry and trunk |
@@ -73,7 +73,11 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 
 ## Commands
 
-`make size` builds the sense amplifier's netlist and layout from its sizes file and prints the figures of the offset, decide, standby, develop and input benches at tt on the extracted netlist, with `signoff sim signoff/senseamp.toml offset decide standby develop input --corner tt`. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`, or `--schematic` for the schematic netlist.
+`make size` runs the sizing loop of the sense amplifier, `bin/taysize size senseamp --run latest`, from the committed sizes. START names another sizes file to start from and SCHEMATIC another circuit, such as `make size START=cells/senseamp/variants/noreset.sizes SCHEMATIC=cells/senseamp/variants/noreset/senseamp.sch RUN=noreset`. It writes the best point to build/runs/size/RUN/senseamp.sizes and the run log to docs/sizing/RUN.md. A run takes at most 150 nominal evaluations and three Monte Carlo confirmations, and it ends converged, stalled or out of budget. The runs recorded in the sense amplifier note took 80 to 117 core-minutes of CPU time each, so a run takes about 40 to 60 minutes on two cores (JOBS=2). We measured CPU time with JOBS=3 on a machine shared with other runs, and we did not time a run pinned to two cores.
+
+AIM, `--aim ROWS` of the command, names binding rows, such as energy, that the run aims at their start values in place of their limits, for a row that no sizing on the present floorplan can bring to its limit. The limit stays the row's limit in sign-off, and the run log says which rows were aimed.
+
+`make figures` builds the sense amplifier's netlist and layout from its sizes file and prints the figures of the offset, decide, standby, develop and input benches at tt on the extracted netlist, with `signoff sim signoff/senseamp.toml offset decide standby develop input --corner tt`. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`, or `--schematic` for the schematic netlist.
 
 `make test` is what CI runs: it makes the venv build/venv from requirements.txt when that file has changed, builds every netlist and every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
 
@@ -105,12 +109,15 @@ The script exits 1 on any error, a Magic DRC error among them, and then writes n
 
 ### Sizes variants
 
-A cell may have more sizes files in cells/CELL/variants/, which the build turns into views of their own. The sense amplifier has two, which CI builds and judges beside the committed sizes:
+A cell may have more sizes files in cells/CELL/variants/, which the build turns into views of their own. The sense amplifier has three, which CI builds and judges beside the committed sizes:
 
 - least.sizes, with every device at its lower bound: one finger of 0.15 um, 0.13 um long
 - doubled.sizes, the committed sizes with the input pair and the tail at twice their fingers
+- noreset.sizes, the circuit without the X and Y reset, whose schematic is variants/noreset/senseamp.sch
 
-`make views VARIANT=NAME` builds variants/NAME.sizes of each cell that has one into build/variants/NAME/netlist and build/variants/NAME/gds. With VARIANT, `make size` and `make signoff` judge those views and keep their logs in build/variants/NAME/sim and build/variants/NAME/signoff, and `make schematic` refuses to run. signoff/senseamp.toml names the variant in [vars], so that
+A variant that brings its own circuit, cells/CELL/variants/NAME/CELL.sch, is built from it, and the same floorplan draws it.
+
+`make views VARIANT=NAME` builds variants/NAME.sizes of each cell that has one into build/variants/NAME/netlist and build/variants/NAME/gds. With VARIANT, `make figures` and `make signoff` judge those views and keep their logs in build/variants/NAME/sim and build/variants/NAME/signoff, and `make schematic` refuses to run. signoff/senseamp.toml names the variant in [vars], so that
 
     signoff run signoff/senseamp.toml --only drc,lvs -D variant=variants/least
 
@@ -124,14 +131,15 @@ judges the layout of least.sizes against its own built netlist. Without -D it ju
 | --- | --- |
 | `bin/taysize mismatch` | measures the threshold mismatch constant of sg13_lv_nmos and sg13_lv_pmos by fixed-seed Monte Carlo, one sample per ngspice process, and writes sizing/mismatch.txt |
 | `bin/taysize firstcut senseamp` | writes starting sizes from the equations of docs/method.md to build/firstcut/senseamp.sizes, with a table against the cell's committed sizes |
+| `bin/taysize size senseamp` | the sizing loop on extracted netlists, described under Commands and in docs/method.md |
 | `bin/taysize wiring NETLIST` | tables of an extracted netlist's capacitance by net pair and by net, with the total wiring |
 | `bin/taysize wiring NETLIST --scale NET,NET=FACTOR --out FILE` | a copy of the netlist with every capacitor on the named nets multiplied by FACTOR, for studies of the wiring |
 | `bin/taysize help` | the usage message |
 
-The step routine (lib/taysize/step.tcl) has no command of its own yet. The sizing loop will call it. `make test-step` runs its acceptance on known quadratics, which a planted fault of signoff/senseamp.toml also runs on a copy with the gradient's sign flipped.
+The step routine (lib/taysize/step.tcl) has no command of its own, and the sizing loop calls it. `make test-step` runs its acceptance on known quadratics, which a planted fault of signoff/senseamp.toml also runs on a copy with the gradient's sign flipped.
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses and builds the two sizes variants of the sense amplifier. It then runs `make test`, which also makes the venv, and `signoff run signoff/senseamp.toml --only drc,lvs` on each variant. Last it runs `signoff run` whole on every configuration in signoff/, prints the sense amplifier's area (the lvs check's figure senseamp.area_um2) for the committed sizes and each variant, and prints signoff/pending.
+`.ci/run` installs the Debian packages it uses and builds the three sizes variants of the sense amplifier. It then runs `make test`, which also makes the venv, and `signoff run signoff/senseamp.toml --only drc,lvs` on each variant. Last it runs `signoff run` whole on every configuration in signoff/, prints the sense amplifier's area (the lvs check's figure senseamp.area_um2) for the committed sizes and each variant, and prints signoff/pending.
 
-Each of the three builds runs Magic's DRC and fails on an error. A failing `make test` stops CI at once. Any other failed build or run, and a missing area, fail it after all configurations have run. It works with an empty HOME, in which case xschem's folder goes under build/.
+Each of the four builds runs Magic's DRC and fails on an error. A failing `make test` stops CI at once. Any other failed build or run, and a missing area, fail it after all configurations have run. It works with an empty HOME, in which case xschem's folder goes under build/.

@@ -29,7 +29,7 @@ The command reads only files of the project. No limit, corner or load is typed i
 | --- | --- | --- |
 | limits and corners | the locked limits file of the sense amplifier | the offset_sigma, offset_spread, delay and kickback rows, and the process, vdd and temp of each corner |
 | mismatch constants | sizing/mismatch.txt, written by `taysize mismatch` | A_n and A_p, one-device constants in mV um |
-| offset shares | the offset budget study's table | the input-referred share of the nmos and pmos latch devices |
+| offset shares | studies/offset_budget/shares.txt, written by `bash studies/offset_budget/run.sh` from a 10 mV gate shift on the extracted netlist | the magnitude at tt of the input-referred share of the nmos and pmos latch devices |
 | loads | the decide bench | the bitline capacitance C_BL, the output load C_Q and the input split dV_in |
 | committed sizes | the cell's sizes file | the instance list, and the right-hand side of the table |
 
@@ -202,16 +202,82 @@ The first cut is the loop's starting point. The committed sizes of the cell stay
 
 The sizing loop steps the widths by the damped safety-distance gradient of the reference on dynamic stability (A Robustness Optimization of SRAM Dynamic Stability by Sensitivity-based Reachability Analysis). The routine is `taysize::step::descend` in lib/taysize/step.tcl. It knows nothing of circuits. It calls an evaluation with a list of widths and gets back the safety distance F and the normalised margin of every row, and optionally the gradient.
 
-- The variables are the logarithms of the widths, one for each matched group, so that a 0.15 um device and a 10 um device are stepped alike.
-- Without a gradient from the evaluation, the routine takes forward differences with a step of 0.05 in ln w, snapped to the grid, one evaluation for each free variable.
+- The variables are the logarithms of the widths, one for each matched group, so that a 0.15 um device and a 10 um device are stepped alike. A variable may be any positive size on a grid of its own, such as a length on the 10 nm grid or a finger count on a grid of 1.
+- Without a gradient from the evaluation, the routine takes forward differences with a step of 0.05 in ln w, snapped to the grid, one evaluation for each free variable. Where the snapped probe equals the width, as for a finger count, the probe takes one grid step. The probes of one gradient go to the evaluation in one batch, so that the sizing loop runs them side by side.
+- An evaluation budget ends the run as out of budget before a gradient or a step that would pass it. A point that the evaluation already knows costs nothing.
 - Gradient components that would push a width out through an active bound are zeroed before the step.
 - The step is x(k+1) = x(k) - b g with b = c F / (g'g) and a damping c between 0 and 1, 0.5 by default. The new widths are clamped to their bounds and snapped to the 10 nm grid.
 - The routine keeps the best point seen. A step whose F is not below the kept point's is rejected, c is halved, and the next step starts again from the kept point.
+- An evaluation may answer that the widths are infeasible, with the reason, when they give no figures at all. A step to such a point is rejected like a rise. A forward probe that lands there is taken backward in a second batch, while the budget allows, and a variable that cannot be probed either way gets a zero component for that step. A start that cannot be built stops the routine with an error.
 
-On the isotropic F = a |x - t|^2 each step shrinks the error by exactly (1 - c/2), because b g = (c/2)(x - t). With c below 1 a locally linear F only halves at each step and never reaches zero, so the routine stops as converged when every row holds with half the target margin, 5% inside its limit. It stops as stalled when the step moves no width by a whole grid step, when the gradient is zero once the bound components are zeroed, or when the step count is reached, and its result says which.
+On the isotropic F = a |x - t|^2 each step shrinks the error by exactly (1 - c/2), because b g = (c/2)(x - t). With c below 1 a locally linear F only halves at each step and never reaches zero, so the routine stops as converged when every row holds with half the target margin, 5% inside its limit. It stops as stalled when the step moves no variable by a whole step of its grid, when the gradient is zero once the bound components are zeroed, or when the step count is reached, and its result says which.
 
 Each step prints one line with the step number, F, the worst row and its margin, and the evaluations used so far, in this form.
 
     step STEP  F VALUE  worst ROW margin VALUE  evaluations COUNT
 
 The routine's acceptance is in tests/test_step.py and `make test-step`: the exact factor on an isotropic quadratic, F of the kept point falling at every step on anisotropic quadratics of curvature ratio 4 and 100, and a stop at an active bound reported as stalled. A patch in tests/faults/ that flips the gradient's sign makes all of them fail, in the test suite and as a planted fault of the sense amplifier's sign-off configuration.
+
+## Sizing loop
+
+`bin/taysize size senseamp` (lib/taysize/size.tcl) sizes the sense amplifier on extracted netlists. It starts from the committed sizes or from the sizes file that `--start` names, with the circuit that `--schematic` names, and works in build/runs/size/RUN/.
+
+### Variables
+
+cells/senseamp/senseamp.groups lists the matched groups and the sizes that each group varies. The instances of a group share every size, and a pair is one variable. A group whose instances are all missing from the sizes file, the X and Y reset of the circuit without it, is left out, and an instance in no group stops the run.
+
+| group | instances | varied |
+| --- | --- | --- |
+| isolation | MPISO_L, MPISO_R | finger width |
+| hold | MNCAP_L, MNCAP_R | finger width, length |
+| input | MNIN_L, MNIN_R | finger width, fingers, length |
+| tail | MNTAIL | finger width, length |
+| latch_nmos | MNLAT_L, MNLAT_R | finger width, fingers, length |
+| latch_pmos | MPLAT_L, MPLAT_R | finger width, length |
+| reset_latch | MPRST_L, MPRST_R | finger width |
+| reset_drains | MPRSTX_L, MPRSTX_R | finger width |
+| output_pmos | MPOUT_L, MPOUT_R | finger width |
+| output_nmos | MNOUT_L, MNOUT_R | finger width |
+
+Finger widths and lengths step on the 10 nm grid and finger counts on a grid of one, each within the bounds of the sizes file. The tail keeps four fingers, so that a quarter of its width is one finger.
+
+### Evaluation
+
+Each evaluation has a folder of its own, eNNN, with the sizes file and a script. The script builds the netlist and the layout there with `make views VIEWS=... SIZES=... SCHEMATIC=...`, takes the area from signoff's lvs check, which must pass, and runs the benches with `signoff sim` on the extracted netlist at each row's worst corner. The probes of a gradient run side by side, as many as JOBS allows. A figure that an evaluation does not give, an lvs check that does not pass, or a failed build stops the run with an error, and then no sizes file is written.
+
+Two kinds of missing figures belong to the design and not to the tools, and they make a point infeasible, which the step routine treats as above.
+
+- Undrawable sizes. The floorplan has a fixed width, the column pitch, and a row that grows past it, or a latch nmos pair of more than two fingers, whose row then folds under the latch nets' crossing, cannot be drawn. The layout library says so in a few fixed messages (a row that does not fit, a crossing at a row not placed whole, no room for the ntaps, no route in any attempt), and the script keeps such a build as undrawable.
+- A decision that never resolves. signoff says that a measure of the decide or the develop bench found nothing when no output crosses, as when the circuit without the X and Y reset keeps the first decision's state at ff_hot.
+
+Any other failed build or missing figure, a DRC error or an offset search that does not bracket among them, still stops the run. Each infeasible point is a row of the run log with its reason.
+
+The safety distance F is the norm of the shortfalls of the binding rows of the locked limits file against the target margin of 10%, each margin (limit - value) / limit at the row's worst corner. A binding row that the loop has no figure for stops it, so that no row is left out.
+
+### Offset estimate
+
+A 40-sample Monte Carlo at every corner is too dear for each evaluation, so the offset rows inside the loop come from Pelgrom's relation. Each device's threshold sigma A / sqrt(W L), with the measured one-device constant A, reaches the input through its share from the offset budget study (studies/offset_budget/shares.txt), and the devices add in power, both halves of a pair counting.
+
+    sigma_est(c) = k(c) * sqrt( sum over devices of n (s(d, c) A)^2 / (W L) )
+
+Here n is 2 for a pair and 1 for a single device, and s(d, c) is the share at corner c, or at the study's corner of the same process, or at tt.
+
+The shares come from the offset budget study, `bash studies/offset_budget/run.sh`. It extracts the committed layout, plants a 10 mV source in series with the gate of every extracted device of one instance, found by its nets and model, and runs the offset bench's search with nominal devices at tt and at ff_hot, the corner where the offset rows bind. The share is the change of the offset over the planted shift, signed, and the study also writes the offset of the unshifted netlist, the systematic offset. studies/offset_budget/shares.txt holds both, generated, and the first cut reads its latch shares at tt from the same file. The input pair's share is about 1 at both corners, and the latch nmos's rises from 0.52 at tt to 0.72 at ff_hot, which is why the offset rows bind at ff_hot. The spread row takes the nominal offset from the offset bench with no mismatch, plus the mean that the samples added at the last confirmation, b(c).
+
+    spread_est(c) = |offset_nominal(c) + b(c)| + 3 sigma_est(c)
+
+Each confirmation runs every bench at every corner with the 40 Monte Carlo samples through `signoff sim`. It sets k(c) to the measured sigma over the unscaled estimate and b(c) to the measured mean less the nominal offset, at each corner, and it sets the corners at which the steps run each bench: those whose margin lies within 0.05 of the row's worst, and the develop bench at its slowest corner.
+
+### Run
+
+1. Confirm the start, which also sets the scale and the worst corners.
+2. Descend with the step routine, c = 0.5, on the nominal figures and the scaled estimate, within what is left of the budget of 150 evaluations.
+3. Confirm the best point. When every measured row holds with half the target margin, the run has converged.
+4. When the confirmation fails, the estimate is rescaled and the descent goes on from the failed point (the second review of the plan, case 5), with half the c that the last descent started with, while confirmations and budget are left. The rises of a descent halve its own c, which the next descent does not inherit, because the rescaled estimate gives a new F.
+5. The result is the best confirmed point: one where every row holds, or else the one that breaks the fewest rows that held at the start, and then the one of least F. So the loop gives up no row that its start met, and the result may be the start itself.
+
+A run has at most three confirmations, the start's among them. It ends converged, stalled or out of budget and says which, writes the best confirmed point to build/runs/size/RUN/senseamp.sizes and writes the run log to docs/sizing/RUN.md, with each step's sizes, margins and F, and the best confirmation's figures at every corner. Each step prints one line.
+
+    step STEP  F VALUE  worst ROW margin VALUE at CORNER  evaluations COUNT  develop DELAY ps at CORNER
+
+The loop's tests are in tests/test_size.py, on stand-in benches that give figures from a model of the sizes: the three stop reasons, a failed confirmation that rescales and goes on from the failed point with c halved, a stalled descent that goes on after its failed confirmation, the start written as the result when every later confirmation is worse, a point of lower F that breaks a row the start met losing to the start, an aimed row, the scale with the measured sigma above and below the estimate, a missing figure that ends the run with no sizes file, a length stepped off the grid, a tail that cannot be drawn past a width, an undrawable build told apart from a failed one, a decision that does not resolve, and the Pelgrom estimate against a hand calculation.
