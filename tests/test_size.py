@@ -10,7 +10,8 @@ SCRIPTS = ROOT / "tests/cases/size"
 # benches and prints "ok CASE" or "FAIL CASE: ..." lines
 CASES = {
     "loop": [
-        "converged", "stalled", "unmoved_not_confirmed_again", "best_confirmation_written", "out_of_budget", "failed_confirmation", "undrawable_tail", "aimed_row_from_start", "no_row_given_up",
+        "converged", "stalled", "unmoved_not_confirmed_again", "converged_estimate_failed_confirmations",
+        "best_confirmation_written", "out_of_budget", "failed_confirmation", "undrawable_tail", "aimed_row_from_start", "no_row_given_up",
         "missing_figure", "missing_sample_figure", "length_off_grid",
     ],
     "parts": [

@@ -97,6 +97,20 @@ proc taysize::models {} {
     return $path
 }
 
+# The line numbers and trimmed lines of a text file, without blank lines and
+# lines that start with #
+proc taysize::data_lines {path} {
+    set lines {}
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend lines $number $line
+    }
+    return $lines
+}
+
 # LIMITS FILE
 # The locked limits files use a small part of TOML: comments, key = value with
 # strings, numbers, booleans, arrays and inline tables, and [[table]] arrays.
@@ -105,11 +119,7 @@ proc taysize::models {} {
 proc taysize::read_limits {path} {
     set limits [dict create]
     set table {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach {number line} [data_lines $path] {
         if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> name]} {
             dict lappend limits $name [dict create]
             set table $name

@@ -253,11 +253,7 @@ proc taysize::firstcut::constants {path} {
 # device; the sizing loop reads it too.
 proc taysize::firstcut::read_shares {path} {
     set shares [dict create]
-    set number 0
-    foreach line [split [taysize::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach {number line} [taysize::data_lines $path] {
         set fields [regexp -all -inline {\S+} $line]
         set kind [lindex $fields 0]
         if {$kind eq "share" && [llength $fields] == 4} {

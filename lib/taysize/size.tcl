@@ -170,6 +170,12 @@ proc taysize::size::sizing {options} {
         lappend state(log) [dict create kind restart c $state(c)]
         puts "confirmation failed on [dict get $measured worst]: estimate rescaled, c now $state(c), going on from the failed point"
     }
+    # A descent that converged on the estimate, where the last confirmation
+    # failed, has not converged
+    if {$status eq "converged" && ![dict get $measured holds]} {
+        set status stalled
+        set reason "the estimate holds but the last confirmation fails"
+    }
 
     # The best confirmed point is the result, which may be the start
     set values [dict get $best values]
@@ -724,11 +730,7 @@ proc taysize::size::read_groups {path} {
     set groups {}
     set names {}
     set seen [dict create]
-    set number 0
-    foreach line [split [taysize::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach {number line} [taysize::data_lines $path] {
         if {[catch {llength $line} length] || $length != 3} {
             taysize::fail "$path:$number: expected a group, its varied sizes and its instances, got '$line'"
         }

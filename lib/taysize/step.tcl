@@ -25,9 +25,10 @@ namespace eval taysize::step {
 # row holds ends the run there, even if its F is higher.
 #
 # evaluate may instead return a dict with infeasible, the reason why the
-# widths give no figures (they cannot be built, say), and optionally cost. A step to such a point counts
-# as a rise. A forward probe that lands there is taken backward instead, and
-# a width whose probes both land there is held for that step.
+# widths give no figures (they cannot be built, say), and optionally cost.
+# A step to such a point counts as a rise. A forward probe that lands there
+# is taken backward instead, and a width whose probes both land there is
+# held for that step.
 proc taysize::step::descend {evaluate widths args} {
     set options [dict create -lower {} -upper {} -grid 0.01 -c 0.5 -count 20 \
         -target 0.10 -delta 0.05 -progress {} -probe {} -budget {} -onstep {}]

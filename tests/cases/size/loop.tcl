@@ -37,6 +37,19 @@ case unmoved_not_confirmed_again {
     expect {[llength $points] == [llength [lsort -unique $points]]} "a point confirmed twice: $points"
 }
 
+# Descents that converge on the estimate, with every confirmation failing,
+# end stalled and not converged
+case converged_estimate_failed_confirmations {
+    dict set ::model ratios {1.0 1.5 2.25}
+    quietly {set result [taysize::size::sizing [options]]}
+    set holds [lmap record $taysize::size::state(log) {
+        if {[dict get $record kind] ne "confirmation"} continue
+        dict get $record holds
+    }]
+    expect {"1" ni [lrange $holds 1 end]} "a later confirmation held: $holds"
+    expect {[dict get $result status] ne "converged"} "status converged with confirmations $holds"
+}
+
 # When every later confirmation is worse, the start is the result
 case best_confirmation_written {
     dict set ::model ratios {1.0 3.0 6.0}

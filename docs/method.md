@@ -262,7 +262,7 @@ A 40-sample Monte Carlo at every corner is too dear for each evaluation, so the 
 
 Here n is 2 for a pair and 1 for a single device, and s(d, c) is the share at corner c, or at the study's corner of the same process, or at tt.
 
-The shares come from the offset budget study, `bash studies/offset_budget/run.sh`. It extracts the committed layout, plants a 10 mV source in series with the gate of every extracted device of one instance, found by its nets and model, and runs the offset bench's search with nominal devices at tt and at ff_hot, the corner where the offset rows bind. The share is the change of the offset over the planted shift, signed, and the study also writes the offset of the unshifted netlist, the systematic offset. studies/offset_budget/shares.txt holds both, generated, and the first cut reads its latch shares at tt from the same file. The input pair's share is about 1 at both corners, and the latch nmos's rises from 0.52 at tt to 0.72 at ff_hot, which is why the offset rows bind at ff_hot. The spread row takes the nominal offset from the offset bench with no mismatch, plus the mean that the samples added at the last confirmation, b(c).
+The shares come from the offset budget study, `bash studies/offset_budget/run.sh`. It extracts the committed layout, plants a 10 mV source in series with the gate of every extracted device of one instance, found by its nets and model, and runs the offset bench's search with nominal devices at tt and at ff_hot, the corner where the offset rows bind. The share is the change of the offset over the planted shift, signed, and the study also writes the offset of the unshifted netlist, the systematic offset. studies/offset_budget/shares.txt holds both, generated, and the first cut reads its latch shares at tt from the same file. In the study's run on commit 274403c the input pair's share is about 1 at both corners, and the latch nmos's rises from 0.52 at tt to 0.72 at ff_hot, which is why the offset rows bind at ff_hot. The spread row takes the nominal offset from the offset bench with no mismatch, plus the mean that the samples added at the last confirmation, b(c).
 
     spread_est(c) = |offset_nominal(c) + b(c)| + 3 sigma_est(c)
 

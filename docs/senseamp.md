@@ -100,7 +100,7 @@ Every start has the tail as four fingers of 0.23 um, so that the quarter-tail fa
 | held | with | starts/output.sizes | energy, delay | stopped by a DRC error at evaluation 71 | 70 | 1 | 50.3 |
 | final | with | starts/lean.sizes | energy | out of budget | 150 | 2 | 93.0 |
 
-The reset, noreset, aimed and lean runs kept the rules of the time: a failed confirmation after a stalled descent ended the run, the run wrote its last point, and a decision that did not resolve stopped the run, so that the first starts of noreset and lean ended that way before the loop took such a point as infeasible. The trade run confirmed the same point three times, which is how we found that an unmoved descent needs no confirmation. The recovered run took its start from the aimed run's last point, so that the rescaled estimate at that point could go on, which the aimed run's rule did not do. The held run stopped when the layout library drew 4 DRC errors at the sizes of its 71st evaluation, which is a listed miss (taysize:misses:layout_drc), and so it wrote no log. The final run repeats the lean run with the loop as committed. It took the same steps to the same figures, since every run and sample has a fixed seed, and its result is the committed sizes.
+The reset, noreset, aimed and lean runs kept the rules of the time: a failed confirmation after a stalled descent ended the run, the run wrote its last point, and a decision that did not resolve stopped the run, so that the first starts of noreset and lean ended that way before the loop took such a point as infeasible. The trade run confirmed the same point three times, which is how we found that an unmoved descent needs no confirmation. The recovered run took its start from the aimed run's last point, so that the rescaled estimate at that point could go on, which the aimed run's rule did not do. The logs of reset, aimed and trade name cells/senseamp/senseamp.sizes as their start, which then held the sizes of cc42a88 with the four-finger tail, and each log's variables table gives the start's values. The held run stopped when the layout library drew 4 DRC errors at the sizes of its 71st evaluation, which is a listed miss (taysize:misses:layout_drc), and so it wrote no log. The final run repeats the lean run with the loop as committed. It took the same steps to the same figures, since every run and sample has a fixed seed, and its result is the committed sizes.
 
 Each confirmed point, with the worst corner of each row. Delay is the worse of ss_cold and ss_hot, energy is at tt, and the offset rows are at ff_hot, 40 samples.
 
@@ -247,7 +247,7 @@ The generator draws any sizes within the loop's bounds that fit the column pitch
 
 The doubled input pair folds into two rows. The least sizes have a single via point on every contact, and the first drawing finds no route, so the library draws the cell again with every gap of the stack 0.42 um wider, which routes. Rows that fill less than 70% of their room are spread at their diffusion breaks. The latch pmos row of the floorplan names MPRSTX_L and MPRSTX_R as optional items, which the circuit without them leaves out.
 
-The floorplan cannot draw every size within the bounds. A latch nmos pair of three or four fingers folds its row under the latch nets' crossing, and a latch pmos row wider than the column pitch does not fit. The sizing loop takes such sizes as undrawable points. At the sizes of tests/cases/layout/drc_miss.sizes, which the held sizing run reached, the library draws 4 Magic DRC errors, a listed miss of tests/test_layout.py that we have not found the cause of.
+The floorplan cannot draw every size within the bounds. In builds on the working tree before commit 274403c and in the sizing runs' undrawable points, a latch nmos pair of three or four fingers folded its row under the latch nets' crossing, and a latch pmos row grown past the column pitch did not fit. The sizing loop takes such sizes as undrawable points. At the sizes of tests/cases/layout/drc_miss.sizes, which the held sizing run reached, the library draws 4 Magic DRC errors, a listed miss of tests/test_layout.py that we have not found the cause of.
 
 ### Wiring by net
 
