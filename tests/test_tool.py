@@ -19,7 +19,7 @@ def taysize(*arguments):
 def test_help_lists_commands():
     result = taysize("help")
     assert result.returncode == 0, result.stderr
-    for command in ("mismatch", "firstcut", "wiring"):
+    for command in ("mismatch", "firstcut", "wiring", "probes"):
         assert f"  {command}" in result.stdout
 
 

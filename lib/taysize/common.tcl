@@ -111,6 +111,31 @@ proc taysize::data_lines {path} {
     return $lines
 }
 
+# NETLIST
+# Returns a SPICE file's physical lines and its logical lines, each logical
+# line as its first and last line number and its text with the continuations
+# joined. Comments and blank lines are left out.
+proc taysize::spice_lines {path} {
+    set lines [split [read_text $path] \n]
+    set logical {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim $line]
+        if {$text eq "" || [string index $text 0] eq "*"} continue
+        if {[string index $text 0] eq "+"} {
+            if {[llength $logical] == 0} {
+                fail "$path:$number: a continuation line with no line before it"
+            }
+            lassign [lindex $logical end] first last joined
+            lset logical end [list $first $number "$joined [string range $text 1 end]"]
+            continue
+        }
+        lappend logical [list $number $number $text]
+    }
+    return [list $lines $logical]
+}
+
 # LIMITS FILE
 # The locked limits files use a small part of TOML: comments, key = value with
 # strings, numbers, booleans, arrays and inline tables, and [[table]] arrays.

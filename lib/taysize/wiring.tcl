@@ -87,24 +87,7 @@ proc taysize::wiring::parse {arguments} {
 # Returns the netlist's physical lines, its subcircuit's name and its
 # capacitors, each with its name, two nodes, farads and the lines it spans
 proc taysize::wiring::read_netlist {path} {
-    set lines [split [taysize::read_text $path] \n]
-    set logical {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim $line]
-        if {$text eq "" || [string index $text 0] eq "*"} continue
-        if {[string index $text 0] eq "+"} {
-            if {[llength $logical] == 0} {
-                taysize::fail "$path:$number: a continuation line with no line before it"
-            }
-            lassign [lindex $logical end] first last joined
-            lset logical end [list $first $number "$joined [string range $text 1 end]"]
-            continue
-        }
-        lappend logical [list $number $number $text]
-    }
-
+    lassign [taysize::spice_lines $path] lines logical
     set subcircuit ""
     set open 0
     set capacitors {}

@@ -1,0 +1,55 @@
+#!/bin/bash
+# Energy budget: the decide bench at tt on the extracted netlist, with a probe in series with every terminal on VDD and SAE.
+# Run from the project's root: bash studies/energy_budget/run.sh (two signoff runs side by side, one core each)
+set -euo pipefail
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
+study=studies/energy_budget
+out=build/studies/energy_budget
+schematic=build/netlist/senseamp.spice
+extracted=build/extracted/senseamp.spice
+rm -rf $out
+mkdir -p $out/runs
+
+fail() {
+  echo "$1" >&2
+  exit 1
+}
+
+# SOURCE
+# The decks are read as they stand now, and must stand so until the runs end
+commit=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- . || commit="$commit with changes"
+echo "$commit" > $out/commit.txt
+cp benches/senseamp/decide.sp $out/bench.sp
+cp $study/decide.sp $out/study.sp
+
+# VIEWS
+start=$SECONDS
+make views > $out/views.log 2>&1 || { tail -20 $out/views.log; fail "make views failed, see $out/views.log"; }
+cmp -s $schematic cells/senseamp/senseamp.spice || fail "$schematic is not the committed netlist"
+signoff extract signoff/senseamp.toml > $out/extract.log 2>&1 \
+  || { cat $out/extract.log; fail "signoff extract failed, see $out/extract.log"; }
+cp $schematic $out/schematic.spice
+bin/taysize wiring $extracted --out $out/wiring.md
+
+# RUNS
+# The study's bench probes the netlist inside its command, and signoff's own
+# decide bench on the same netlist is the reference. signoff sim exits 1 when
+# a row is missed, so the files that each run writes decide.
+signoff sim -j 1 $study/senseamp.toml budget --corner tt --out $out/runs/budget > $out/runs/budget.txt 2>&1 &
+budget=$!
+signoff sim -j 1 signoff/senseamp.toml decide --corner tt --out $out/runs/decide > $out/runs/decide.txt 2>&1 &
+decide=$!
+wait $budget || true
+wait $decide || true
+printf 'seconds %d\nruns 2\njobs 2\ncores %d\n' $((SECONDS - start)) $(nproc) > $out/timing.txt
+# signoff writes its own comment over a netlist that the configuration names
+[ -f $out/runs/budget/netlists/senseamp.spice ] \
+  && cmp -s <(grep -v '^\*' $extracted) <(grep -v '^\*' $out/runs/budget/netlists/senseamp.spice) \
+  || fail "the study's run simulated another netlist than $extracted, see $out/runs/budget.txt"
+
+cmp -s benches/senseamp/decide.sp $out/bench.sp && cmp -s $study/decide.sp $out/study.sp \
+  || fail "a decide deck changed while the study ran, run it again"
+
+# TABLE
+python3 $study/table.py $out $study

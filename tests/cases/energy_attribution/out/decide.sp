@@ -1,2 +1,0 @@
-* decide bench of the case
-.end

@@ -37,7 +37,7 @@ Case 2 holds for the plan's definition, because an ideal source integrated over 
 | R4, every bench starts from a DC operating point | the decide bench takes two decisions of opposite data, separated by the minimum SAE-low time after a read, and prints delay and kickback of both and the energy of the second cycle. studies/sae_low/ measures the minimum SAE-low time after a read and after a write | tests/test_benches.py: energy, delay and kickback recomputed from the waveforms, stand-ins just past the delay, energy and kickback rows, the larger bitline kick taken in both orders, a cell that never resolves fails. tests/test_studies.py tests the study's table, and tests/test_recovery.py compares the shift after a write with the split still left at the input gates in a plain transient. The array's back-to-back reads and read after a write are not built yet (array) |
 | R5, kickback holds only with the bench's 50 ps enable edge | studies/sae_transition/ sweeps the decide bench's SAE transition at the fast corners, and the datasheet states the largest transition at which the kickback row holds | tests/test_studies.py tests the study's table. The array's SAE driver is not built yet (array) |
 | R6, one Metal4 trunk per net is the main source of wiring | the cell is redrawn in five rows and a VDD rail, 6.84 um by 11.67 um, and routed on Metal2 tracks and Metal3 columns; Metal4 carries the ports and SAE only. Each pair's route is the mirror image of the other's, but for the latch nets' two crossings, which stand in a channel of their own. The input pair stands in one row of 2 um fingers with dummies on shared diffusion, side by side rather than interleaved, for the reason the layout section of the sense amplifier note gives | `signoff run` (DRC, LVS, extraction), the wiring table by net before and after in the note, and the offset rows at no mismatch, which show what is left of the asymmetry |
-| R7, the energy attribution in the note is three times too high | `bin/taysize wiring` sums the extracted capacitance by net pair and by net, and studies/energy_attribution/ removes each group's wiring in turn and scales that of X and Y. The note and the energy row's pending reason follow its table | tests/test_wiring.py: sums, both orders of a pair, ranking in both orders, every value suffix, garbled and missing inputs, and one net's total against an ngspice AC run of the capacitors alone. tests/test_energy_attribution.py tests the study's table, and the study itself checks that the energy moves linearly with the X and Y wiring |
+| R7, the energy attribution in the note is three times too high | `bin/taysize wiring` sums the extracted capacitance by net pair and by net. The attribution study that removed each group's wiring in turn is replaced by the energy budget of R13, studies/energy_budget/. The note and the energy row's pending reason follow the attribution study's last table, on commit 915d9a6 | tests/test_wiring.py: sums, both orders of a pair, ranking in both orders, every value suffix, garbled and missing inputs, and one net's total against an ngspice AC run of the capacitors alone |
 | R8, `make test` fails on a fresh clone | `make test` makes build/venv from requirements.txt when that file has changed, and .ci/run calls it | .ci/run on a clean clone, where no venv exists before `make test` |
 | R9, three parsers read the sizes file by different rules | lib/taysize/sizes.tcl, the one parser, which the xschem script, the Magic scripts, the first cut and the tests source | tests/test_sizes.py: finger width 0.15 and 0.14 um, 4.00 and 4.01 um, length 0.13 and 0.12 um, 2.00 and 2.01 um, 1 and 0 fingers, 12 and 13 fingers, a leading zero, widths and lengths off the grid, a doubled instance, a trailing comment, four fields, a garbled number, an empty and a missing file, each failing case with its line. tests/test_build.py: a kind that disagrees with the schematic fails in xschem |
 | R10, the build is bound to one cell, and a test copies a sign-off check | the Makefile builds the cells of CELLS with pattern rules, and variants of the sizes with VARIANT. lib/taysize/layout/ holds rows, stack, frame, ports and the router, and the cell's script holds only its floorplan and reads its connectivity from the built netlist. tests/test_build.py no longer compares the built and the committed netlists | tests/test_make.py (pattern rules for a second cell, variants), tests/test_layout.py (the netlist reader, a netlist of other sizes fails, no drawing without cells/floorplan.tcl), and three sizes files through Magic's DRC and `signoff run --only drc,lvs` in CI |
@@ -48,6 +48,6 @@ Case 2 holds for the plan's definition, because an ideal source integrated over 
 | --- | --- | --- |
 | R11, no sizing of today's circuit and wiring meets delay, energy and offset together | `bin/taysize size senseamp` varies finger widths, finger counts and lengths of each matched group on extracted netlists, and the circuit without the X and Y reset is a variant with its own schematic, drawn by the same floorplan. The sizing loop section of the sense amplifier note records the runs from both circuits and the trades, and the rows still open stay pending with their best figures | the run logs in docs/sizing/, made by the commands that they name, and the CI run's results table in the sense amplifier note. The short-wiring floorplan is issue 15 |
 | R12, TAIL carries the dummies' diffusion and gates | not built yet | issue 15 redraws the floorplan with the dummies' gates and outer diffusion on VSS |
-| R13, the energy attribution is no budget | not built yet | issue 15 replaces the attribution study with an energy budget by supply path |
+| R13, the energy attribution is no budget | studies/energy_budget/ measures the charge through every terminal on VDD and SAE of the extracted netlist, each with a 0 V probe that `bin/taysize probes` writes, over the decide bench's own windows at tt, and tabulates it by device and by the net that it charges | tests/test_energy_budget.py: a stand-in cell's 100 fF load draws C times V squared from VDD per cycle within 10%, the probe currents add up to the supply current, a device with two terminals on VDD gets two probes, and a missing file, a garbled line and a netlist with nothing on VDD fail. The study writes no table unless its probes add up to the bench's energy of the same run within 1% |
 | R14, the offset spread row sits within the sampling error of 40 samples | the systematic offset, the offset search with no mismatch, is the stretch row offset_systematic of signoff/senseamp.toml, printed at every corner, and the offset budget study gives the shares by device at tt and ff_hot with the committed sizes. The loop judges the spread row with the target margin of 10% of 24 mV, 2.4 mV, and stops at half of it | the CI run's results table. The margin covers about one standard error of the mean (1.1 mV) and of three sigma (about 11% of 21 mV, 2.3 mV), not both together, so a spread within 2.4 mV of its limit can still move past it with fresh seeds. The sizing runs found the same for the sigma: every new drawing of the layout numbers the extracted devices anew and so draws new samples, and a change of the output pmos from 0.60 to 0.58 um moved the sigma at ff_hot from 7.52 to 9.77 mV (sizing loop section of the sense amplifier note). We did not run fresh seeds on the committed sizes |
 
