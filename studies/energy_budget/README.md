@@ -16,7 +16,7 @@ From the project's root:
 
     bash studies/energy_budget/run.sh
 
-It builds the views with `make views`, extracts the layout, and runs the study's bench and the reference side by side, each signoff process on one core. It needs `signoff`, ngspice, xschem, Magic and tclsh. The run that wrote results.md took the time that the table names.
+It builds the views with `make views`, extracts the layout, and runs the study's bench and the reference side by side, each signoff process on one core. It needs `signoff`, ngspice, xschem, Magic and tclsh. The run on commit dce3e14 that wrote results.md took 8 s of wall time and 12.6 s of CPU time by `/usr/bin/time`, pinned to two cores with `taskset -c 0,1`.
 
 The runner writes results.md in this folder, the study's table from table.py. The wiring table, the copies of both decks and each signoff run go under build/studies/energy_budget/, and the probed copy, the list of probes, the deck and the ngspice log of the study's run under runs/budget/spec/budget/tt/ there.
 
@@ -41,3 +41,5 @@ It also fails on a missing or unreadable input, and when decide.sp is no longer 
 ## Reading the table
 
 The energy row judges the larger of the bench's two senses, and the tables give that sense. A negative row is charge that flows back into its source. A capacitor to VDD holds the same voltage at both ends of the cycle, so its charge is near zero, and the charge of a net's wiring shows up in the device that charges the net.
+
+In the run on commit dce3e14 the reset devices of X, Y and RN and the output pmos of QB draw most of the supply's share, and the enable source draws a fifth of the total, most of it into SAE's wiring. MPRST_L returns 8.32 fC to VDD in sense -1, while MPLAT_L delivers 10.01 fC to LN. When we wrote out the waveforms of the same deck, LN rose above VDD during the reset while MPRST_R recharged RN, and MPRST_L let that charge back into the supply.
