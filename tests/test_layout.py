@@ -25,8 +25,11 @@ def test_committed_netlist_reads():
     """)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "ports BL BLB SAE Q QB VDD VSS" in result.stdout
-    assert "devices 19" in result.stdout
-    assert "tail nmos TAIL SAE VSS 920 4" in result.stdout
+    sizes = {line.split()[0]: line.split() for line in (ROOT / "cells/senseamp/senseamp.sizes").read_text().splitlines()
+             if line.strip() and not line.startswith("#")}
+    assert f"devices {len(sizes)}" in result.stdout
+    name, kind, finger, fingers, length = sizes["MNTAIL"]
+    assert f"tail nmos TAIL SAE VSS {round(float(finger) * int(fingers) * 1000)} {fingers}" in result.stdout
 
 
 def test_continuation_line_reads():
@@ -217,7 +220,8 @@ def test_circuit_without_the_drain_reset():
 # LISTED MISS
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss taysize:misses:layout_drc: at the sizes of tests/cases/layout/drc_miss.sizes, "
-    "which the sizing loop reached, the layout library draws 4 Magic DRC errors"
+    "which the sizing loop reached, the layout library drew 4 Magic DRC errors with the floorplan of "
+    "commit 03e6601, whose cause we did not find; the stacked floorplan refuses the sizes, whose stack row does not fit"
 ))
 def test_loop_sizes_draw_clean():
     views = "build/tests/drc_miss"

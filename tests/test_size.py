@@ -12,7 +12,7 @@ CASES = {
     "loop": [
         "converged", "stalled", "unmoved_not_confirmed_again", "converged_estimate_failed_confirmations",
         "best_confirmation_written", "out_of_budget", "failed_confirmation", "undrawable_tail", "aimed_row_from_start", "no_row_given_up",
-        "missing_figure", "missing_sample_figure", "length_off_grid",
+        "missing_figure", "missing_sample_figure", "length_off_grid", "follows_held_in_every_evaluation",
     ],
     "parts": [
         "estimate_by_hand", "measured_above_estimate", "measured_below_estimate",
@@ -21,6 +21,9 @@ CASES = {
         "values_schematic", "values_missing", "values_without_header", "margin_just_past_limit",
         "worst_corner_in_both_orders", "row_without_figure_fails", "group_partly_in_sizes",
         "group_absent_is_left_out", "instance_in_no_group", "group_not_matched", "group_garbled",
+        "follow_copies_width_after_step", "follow_chain", "follow_of_later_or_unknown_group_fails",
+        "follow_of_absent_group_fails", "follow_garbled", "follow_start_disagrees_fails",
+        "follow_only_adds_no_variable", "estimate_takes_followed_sizes",
         "shares_garbled", "binding_row_unknown", "undrawable_marker_read", "undrawable_marker_empty_fails",
         "unresolved_decision", "undrawable_only_for_fit", "aimed_rows_read", "aimed_margin_by_hand",
         "sizes_text_reads_back",

@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 240 2 0 {name=p12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNLAT_L
 l=0.26u
 w=2.00u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -102,7 +102,7 @@ C {lab_pin.sym} 20 810 2 0 {name=p31 lab=VDD}
 C {lab_pin.sym} 20 840 2 0 {name=p32 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNOUT_L
 l=0.13u
-w=0.30u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,8 +113,8 @@ C {lab_pin.sym} -20 960 0 0 {name=p34 lab=LN}
 C {lab_pin.sym} 20 990 2 0 {name=p35 lab=VSS}
 C {lab_pin.sym} 20 960 2 0 {name=p36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNTAIL
-l=0.13u
-w=0.92u
+l=0.18u
+w=2.00u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -163,7 +163,7 @@ C {lab_pin.sym} 620 240 2 0 {name=p52 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MNLAT_R
 l=0.26u
 w=2.00u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -222,7 +222,7 @@ C {lab_pin.sym} 620 810 2 0 {name=p71 lab=VDD}
 C {lab_pin.sym} 620 840 2 0 {name=p72 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MNOUT_R
 l=0.13u
-w=0.30u
+w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -239,3 +239,27 @@ C {opin.sym} -300 180 0 0 {name=p103 lab=Q}
 C {opin.sym} -300 240 0 0 {name=p104 lab=QB}
 C {iopin.sym} -300 300 0 0 {name=p105 lab=VDD}
 C {iopin.sym} -300 360 0 0 {name=p106 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MNDUM_L
+l=0.13u
+w=2.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1050 2 0 {name=p107 lab=LN}
+C {lab_pin.sym} -20 1080 0 0 {name=p108 lab=VSS}
+C {lab_pin.sym} 20 1110 2 0 {name=p109 lab=VSS}
+C {lab_pin.sym} 20 1080 2 0 {name=p110 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1080 0 0 {name=MNDUM_R
+l=0.13u
+w=2.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1050 2 0 {name=p111 lab=RN}
+C {lab_pin.sym} 580 1080 0 0 {name=p112 lab=VSS}
+C {lab_pin.sym} 620 1110 2 0 {name=p113 lab=VSS}
+C {lab_pin.sym} 620 1080 2 0 {name=p114 lab=VSS}

@@ -2,13 +2,12 @@ source lib/taysize/layout/cell.tcl
 
 taysize::layout::draw senseamp {
     # ROWS, from the bottom
-    # Hold capacitors and tail on one diffusion, their rail contacts on the ring
-    row captail nmos up {MNCAP_L MNTAIL MNCAP_R}
-    # The input pair side by side, its dummies sharing the end contacts on
-    # TAIL. The sense amplifier note gives why it is not interleaved, under
-    # Layout, Matching.
-    row input nmos down {{dummy MNIN_L TAIL} MNIN_L MNIN_R {dummy MNIN_R TAIL}}
-    row latchn nmos up {{MNOUT_L prefer VSS} MNLAT_L MNLAT_R {MNOUT_R prefer VSS}}
+    # The devices on VSS share one diffusion: the outputs at the outer ends,
+    # the hold capacitors, and the tail at the centre below TAIL
+    row foot nmos up {{MNOUT_L prefer Q} MNCAP_L MNTAIL MNCAP_R {MNOUT_R prefer QB}}
+    # Each latch nmos and its input device in series on one diffusion, X and
+    # Y between them and TAIL shared at the centre, a dummy on VSS at each end
+    row stack nmos up {MNDUM_L {series MNLAT_L MNIN_L} {series MNIN_R MNLAT_R} MNDUM_R}
     # Each latch pmos gate faces the latch nmos gate of its net, and the two
     # meet in the middle, where the latch nets cross; the well's ntaps stand
     # at the ends of this row. The circuit without the X and Y reset leaves
@@ -17,22 +16,27 @@ taysize::layout::draw senseamp {
     # The outputs at the outer ends, so that VDD stands between each output
     # and its bitline
     row output pmos up {{MPOUT_L prefer Q} MPISO_L MPISO_R {MPOUT_R prefer QB}}
-    stack {ring captail input latchn latchp rail output ring}
+    stack {ring foot stack latchp rail output ring}
+    # Each gap between rows holds a track more than the rules need. Drawn
+    # tight, the router runs INP beside X, and kickback doubles.
+    channel foot stack 840
     # The latch nets cross between the latch rows, on two tracks of their own
-    channel latchn latchp 760
+    channel stack latchp 1180
+    channel latchp rail 420
     # The isolation devices' narrow contacts reach a second track towards the rail
-    channel rail output 330
+    channel rail output 750
 
     # ROUTES, in order
     # The bitlines first, straight to the top edge, since every femtofarad
     # beside them kicks the bitline; then the latch nets, whose crossing
-    # between the latch rows is drawn last; SAE alone climbs on Metal4,
-    # which carries the ports too
+    # between the latch rows is drawn last. SAE reaches Metal4 only for its
+    # port at the top edge, where an enable line can cross the row of
+    # amplifiers.
     route BL edge top
     route BLB edge top
     route LN
     route RN
-    route SAE layers {m2 m3 m4} symmetric 1 trunk 1
+    route SAE layers {m2 m3 m4} symmetric 1
     route X
     route Y
     route INP
@@ -41,8 +45,7 @@ taysize::layout::draw senseamp {
     route Q edge bottom
     route QB edge bottom
     mirror {INP INN X Y LN RN Q QB BL BLB}
-    # The latch nets cross between the latch rows
-    cross LN latchn latchp
+    cross LN stack latchp
 
     # The floating inputs and the bitlines keep away from the nets that
     # switch during a decision, and each pair's halves from each other

@@ -46,6 +46,7 @@ namespace eval taysize::firstcut {
         MPRSTX_L reset_x    MPRSTX_R reset_x
         MPOUT_L output_pmos MPOUT_R output_pmos
         MNOUT_L output_nmos MNOUT_R output_nmos
+        MNDUM_L dummy       MNDUM_R dummy
     }
 
     # Figures of each corner run, in SI units per um of width where the unit says so
@@ -825,6 +826,9 @@ proc taysize::firstcut::senseamp {options} {
         reset_x [drawn pmos $width_reset_x 0 $length "reset time of X"] \
         output_pmos [drawn pmos $width_out_p 0 $length "output stage delay"] \
         output_nmos [drawn nmos $width_out_n 0 $length "half the output pmos"]]
+    # a dummy is one finger of the latch nmos beside it, at the least length
+    dict set sized dummy [list nmos [list [lindex [dict get $sized latch_nmos] 1 0] 1] $length \
+        "one finger of the latch nmos beside it"]
     set instances {}
     dict for {instance sizes} $committed {
         lassign [dict get $sized [dict get $senseamp_roles $instance]] kind fingers size equation

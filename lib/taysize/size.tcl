@@ -21,7 +21,7 @@ namespace eval taysize::size {
     # The layout library's messages for sizes that the floorplan cannot draw.
     # Such a point is a rise of the step or a probe taken the other way, and
     # any other failed build ends the run.
-    variable undrawable {does not fit in|which it does not place whole|leaves no room for its ntaps|no route in any of the attempts}
+    variable undrawable {does not fit in|which it does not place whole|leaves no room for its ntaps|no route in any of the attempts|in series share no diffusion contact}
 
     variable state
 }
@@ -110,7 +110,9 @@ proc taysize::size::sizing {options} {
     set state(constants) [taysize::mismatch::read_constants [dict get $options constants]]
     set state(shares) [read_shares [dict get $options shares]]
     set state(base) [read_sizes [dict get $options start]]
-    set state(variables) [variables [read_groups [dict get $options groups]] $state(base)]
+    set state(groups) [read_groups [dict get $options groups]]
+    set state(variables) [variables $state(groups) $state(base)]
+    set state(follows) [follows $state(groups) $state(base)]
     set state(scale) [dict create]
     set state(bias) [dict create]
     set state(plan) [survey_plan]
@@ -556,11 +558,13 @@ proc taysize::size::shares_at {corner} {
     taysize::fail "the offset shares have no corner for $corner"
 }
 
+# From the groups and not the variables, since a group may vary nothing
 proc taysize::size::paired {key} {
     variable state
-    foreach variable $state(variables) {
-        if {$key in [dict get $variable keys]} {
-            return [expr {[llength [dict get $variable keys]] == 2}]
+    foreach group $state(groups) {
+        set instances [lindex $group 2]
+        if {$key in [lmap instance $instances {taysize::sizes::key $instance}]} {
+            return [expr {[llength $instances] == 2}]
         }
     }
     return 0
@@ -641,7 +645,9 @@ proc taysize::size::onstep {record} {
 }
 
 # VARIABLES
-# One variable for each size that a group varies, in the order of the groups
+# One variable for each size that a group varies, in the order of the
+# groups. A followed size makes no variable, and the start must already
+# give it the followed group's value.
 proc taysize::size::variables {groups sizes} {
     variable grid
     variable lowest
@@ -651,12 +657,8 @@ proc taysize::size::variables {groups sizes} {
     set variables {}
     foreach group $groups {
         lassign $group name varied instances
-        set keys [lmap instance $instances {taysize::sizes::key $instance}]
-        set present [lmap key $keys {expr {[dict exists $sizes $key] ? $key : [continue]}}]
-        if {[llength $present] == 0} continue
-        if {[llength $present] != [llength $keys]} {
-            taysize::fail "group $name is only partly in the sizes file: [join $present {, }] of [join $keys {, }]"
-        }
+        set keys [present $group $sizes]
+        if {[llength $keys] == 0} continue
         set first [dict get $sizes [lindex $keys 0]]
         foreach key $keys {
             set size [dict get $sizes $key]
@@ -679,29 +681,87 @@ proc taysize::size::variables {groups sizes} {
             taysize::fail "instance [dict get $sizes $key name] of the sizes file is in no group"
         }
     }
+    foreach follow [follows $groups $sizes] {
+        set part [dict get $field [dict get $follow kind]]
+        set own [dict get $sizes [lindex [dict get $follow keys] 0] $part]
+        set other [dict get $sizes [dict get $follow source] $part]
+        if {$own != $other} {
+            taysize::fail "group [dict get $follow group] follows the [size_name [dict get $follow kind]] of group [dict get $follow from], but the start gives [dict get $follow group] $own and [dict get $follow from] $other"
+        }
+    }
     if {[llength $variables] == 0} {
         taysize::fail "the groups vary no size"
     }
     return $variables
 }
 
-# The base sizes with the variables' values, lengths and widths on the 10 nm grid
+# The followed sizes of the groups in the sizes file, in the order of the
+# groups, each with the keys that take the value and the key of the
+# followed group's first instance that gives it
+proc taysize::size::follows {groups sizes} {
+    set firsts [dict create]
+    set follows {}
+    foreach group $groups {
+        lassign $group name varied instances followed
+        set keys [present $group $sizes]
+        if {[llength $keys] == 0} continue
+        dict set firsts $name [lindex $keys 0]
+        dict for {kind from} $followed {
+            if {![dict exists $firsts $from]} {
+                taysize::fail "group $name follows the [size_name $kind] of group $from, which is not in the sizes file"
+            }
+            lappend follows [dict create group $name kind $kind from $from keys $keys \
+                source [dict get $firsts $from]]
+        }
+    }
+    return $follows
+}
+
+# The keys of a group's instances, none when all are missing from the sizes
+proc taysize::size::present {group sizes} {
+    lassign $group name varied instances
+    set keys [lmap instance $instances {taysize::sizes::key $instance}]
+    set present [lmap key $keys {expr {[dict exists $sizes $key] ? $key : [continue]}}]
+    if {[llength $present] > 0 && [llength $present] != [llength $keys]} {
+        taysize::fail "group $name is only partly in the sizes file: [join $present {, }] of [join $keys {, }]"
+    }
+    return $present
+}
+
+proc taysize::size::size_name {kind} {
+    return [dict get {width "finger width" fingers "finger count" length length} $kind]
+}
+
+# The base sizes with the variables' values, then each followed size copied
+# in the order of the groups, so that a size may follow a followed size
 proc taysize::size::apply {values} {
     variable state
     variable field
     set sizes $state(base)
     foreach variable $state(variables) value $values {
         set kind [dict get $variable kind]
-        if {$kind eq "fingers"} {
-            set text [expr {int(round($value))}]
-        } else {
-            set text [format %.2f [expr {round($value * 100.0) / 100.0}]]
-        }
+        set text [on_grid $kind $value]
         foreach key [dict get $variable keys] {
             dict set sizes $key [dict get $field $kind] $text
         }
     }
+    foreach follow $state(follows) {
+        set kind [dict get $follow kind]
+        set part [dict get $field $kind]
+        set text [on_grid $kind [dict get $sizes [dict get $follow source] $part]]
+        foreach key [dict get $follow keys] {
+            dict set sizes $key $part $text
+        }
+    }
     return $sizes
+}
+
+# Finger widths and lengths on the 10 nm grid, finger counts whole
+proc taysize::size::on_grid {kind value} {
+    if {$kind eq "fingers"} {
+        return [expr {int(round($value))}]
+    }
+    return [format %.2f [expr {round($value * 100.0) / 100.0}]]
 }
 
 proc taysize::size::sizes_text {sizes header} {
@@ -725,22 +785,46 @@ proc taysize::size::read_sizes {path} {
     return $sizes
 }
 
-# Lines of group name, varied sizes and instances, each a Tcl list
+# Lines of group name, sizes and instances, each a Tcl list. A size is
+# varied as KIND, or follows a group of an earlier line as KIND=GROUP. A
+# group is a list of its name, varied kinds, instances and follows, the
+# follows a dict of kind and followed group.
 proc taysize::size::read_groups {path} {
     set groups {}
     set names {}
     set seen [dict create]
     foreach {number line} [taysize::data_lines $path] {
         if {[catch {llength $line} length] || $length != 3} {
-            taysize::fail "$path:$number: expected a group, its varied sizes and its instances, got '$line'"
+            taysize::fail "$path:$number: expected a group, its sizes and its instances, got '$line'"
         }
-        lassign $line name varied instances
+        lassign $line name entries instances
         if {![regexp {^[a-z][a-z_]*$} $name] || $name in $names} {
             taysize::fail "$path:$number: group name '$name' is not a new lower-case word"
         }
-        foreach kind $varied {
-            if {$kind ni {width fingers length} || [llength [lsearch -all -exact $varied $kind]] > 1} {
-                taysize::fail "$path:$number: '$kind' is not a size a group varies (width, fingers, length, each once)"
+        set varied {}
+        set follows [dict create]
+        set named {}
+        foreach entry $entries {
+            set kind $entry
+            set from ""
+            if {[string first = $entry] >= 0} {
+                if {![regexp {^([^=]+)=([a-z][a-z_]*)$} $entry -> kind from]} {
+                    taysize::fail "$path:$number: '$entry' of group $name is neither a size nor KIND=GROUP"
+                }
+            }
+            if {$kind ni {width fingers length}} {
+                taysize::fail "$path:$number: '$kind' is not a size a group varies or follows (width, fingers, length)"
+            }
+            if {$kind in $named} {
+                taysize::fail "$path:$number: group $name names its $kind twice"
+            }
+            lappend named $kind
+            if {$from eq ""} {
+                lappend varied $kind
+            } elseif {$from ni $names} {
+                taysize::fail "$path:$number: group $name follows the $kind of '$from', which is not a group on an earlier line"
+            } else {
+                dict set follows $kind $from
             }
         }
         if {[llength $instances] == 0 || [llength $instances] > 2} {
@@ -754,7 +838,7 @@ proc taysize::size::read_groups {path} {
             dict set seen $key $name
         }
         lappend names $name
-        lappend groups [list $name $varied $instances]
+        lappend groups [list $name $varied $instances $follows]
     }
     if {[llength $groups] == 0} {
         taysize::fail "$path holds no group"
@@ -1047,6 +1131,14 @@ proc taysize::size::report_text {status reason values measured} {
     foreach variable $state(variables) value $values {
         lappend lines [format "| %s | %s | %s |" [dict get $variable name] \
             [number [dict get $variable value] [dict get $variable kind]] [number $value [dict get $variable kind]]]
+    }
+    if {[llength $state(follows)] > 0} {
+        lappend lines "" "The sizes below are not variables. Each takes the value of the group that it follows after every step." "" \
+            "| group | size | follows |" "| --- | --- | --- |"
+        foreach follow $state(follows) {
+            lappend lines [format "| %s | %s | %s |" [dict get $follow group] \
+                [size_name [dict get $follow kind]] [dict get $follow from]]
+        }
     }
     lappend lines "" "## Steps" "" \
         "Each step's figures are nominal on the extracted netlist at the corners that the last survey found worst. The offset rows are the scaled Pelgrom estimate with the nominal search." "" \

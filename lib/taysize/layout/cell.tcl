@@ -97,6 +97,13 @@ proc taysize::layout::words::width {value} {
 
 # BUILD
 
+# the items of the stack that a row of the floorplan became: the row, or
+# the parts of a folded row from the bottom
+proc taysize::layout::row_parts {stack name} {
+    if {$name in $stack} {return [list $name]}
+    return [lmap item $stack {expr {[regexp "^$name\\d+\$" $item] ? $item : [continue]}}]
+}
+
 proc taysize::layout::setting {name default} {
     global env
     if {[info exists env($name)] && $env($name) ne ""} {
@@ -321,6 +328,9 @@ proc taysize::layout::build {cell floorplan gds} {
             set taysize::layout::crossings [dict create]
             dict for {net rows} [dict get $plan crossings] {
                 lassign $rows below above
+                # a folded row meets the channel with its top or bottom part
+                set below [lindex [row_parts $stack $below] end]
+                set above [lindex [row_parts $stack $above] 0]
                 foreach row [list $below $above] {
                     if {![dict exists $placed $row]} {error "the floorplan crosses $net at row $row, which it does not place whole"}
                 }

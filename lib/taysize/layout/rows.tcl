@@ -231,7 +231,9 @@ proc taysize::layout::device_slot {devices sizes instance args} {
 # The slots of a row's items from left to right.  {optional INSTANCE ...}
 # stands for the item {INSTANCE ...} when the netlist or the sizes file has
 # the instance, and for nothing when neither has it, so that one floorplan
-# draws a circuit with and without that device.
+# draws a circuit with and without that device.  {series A B} places two
+# devices in series on one diffusion, B beside A sharing the contact of
+# their common net, and the row fails when the sizes do not allow it.
 proc taysize::layout::row_slots {items devices sizes} {
     set slots {}
     foreach item $items {
@@ -239,6 +241,14 @@ proc taysize::layout::row_slots {items devices sizes} {
             dummy {
                 lassign $item word like net
                 lappend slots [dummy_slot [device_slot $devices $sizes $like] $net]
+            }
+            series {
+                if {[llength $item] != 3} {
+                    error "the floorplan item {$item} is not {series INSTANCE INSTANCE}"
+                }
+                lassign $item word first second
+                lappend slots [device_slot $devices $sizes $first]
+                lappend slots [device_slot $devices $sizes $second joins $first]
             }
             optional {
                 set instance [lindex $item 1]
@@ -353,21 +363,38 @@ proc taysize::layout::solve_row {slots side mirror} {
                 if {$outer ne [dict get $left prefer]} {incr miss}
             }
         }
-        set cost [list $width $asym $miss]
+        set cost [list [unshared $placed] $width $asym $miss]
         if {$bestcost eq "" || [cost_less $cost $bestcost]} {
             set bestcost $cost
             set best $placed
         }
     }
     # centre the row on x = 0
-    set width [lindex $bestcost 0]
+    set width [lindex $bestcost 1]
     set shift [expr {-[snap [expr {$width / 2.0}]]}]
     set result {}
     foreach slot $best {
         dict set slot x [expr {[dict get $slot x] + $shift}]
         lappend result $slot
     }
-    return [dict create slots $result width $width]
+    return [dict create slots $result width $width unshared [lindex $bestcost 0]]
+}
+
+# the series pairs of a placed row that do not share their contact
+proc taysize::layout::unshared {placed} {
+    set count 0
+    set previous ""
+    foreach slot $placed {
+        if {[dict exists $slot joins]} {
+            if {$previous eq "" || [dict get $previous name] ne [dict get $slot joins]
+                    || [lindex [dict get $previous contact_nets] end] ne [lindex [dict get $slot contact_nets] 0]
+                    || [dict get $previous fw] != [dict get $slot fw]} {
+                incr count
+            }
+        }
+        set previous $slot
+    }
+    return $count
 }
 
 proc taysize::layout::cost_less {a b} {
@@ -384,7 +411,8 @@ proc taysize::layout::mirror_net {mirror net} {
 }
 
 # Splits every device of a row into k rows of fingers (first rows get the
-# remainder); dummies repeat in every row.
+# remainder); dummies repeat in every row, and a series pair is kept only
+# where both devices have fingers.
 proc taysize::layout::fold {slots k} {
     set rows {}
     for {set r 0} {$r < $k} {incr r} {
@@ -401,6 +429,11 @@ proc taysize::layout::fold {slots k} {
                 lappend row $slot
             }
         }
+        set names [lmap slot $row {dict get $slot name}]
+        set row [lmap slot $row {
+            if {[dict exists $slot joins] && [dict get $slot joins] ni $names} {dict unset slot joins}
+            set slot
+        }]
         lappend rows $row
     }
     return $rows
@@ -430,7 +463,15 @@ proc taysize::layout::fit_row {name slots side mirror available} {
                 if {[dict get $solution width] > $available} {set fits 0}
                 lappend solved $solution
             }
-            if {$fits} {return $solved}
+            if {!$fits} continue
+            foreach solution $solved {
+                foreach slot [dict get $solution slots] {
+                    if {[dict exists $slot joins] && [unshared [dict get $solution slots]] > 0} {
+                        error "row $name: [dict get $slot joins] and [dict get $slot name] in series share no diffusion contact at these sizes"
+                    }
+                }
+            }
+            return $solved
         }
     }
     error "row $name does not fit in [um $available] um (widths tried: [lmap w $tried {um $w}])"
@@ -642,9 +683,26 @@ proc taysize::layout::finish_row {row rails rail_y ring {gate_rail_y ""}} {
             }
             lappend pins [dict create net $net x $cx ys $ys layer m1 kind contact out $out]
         }
+        set net [dict get $slot gate]
+        # A device at the row's end whose gate sits on the net of its outer
+        # contact, such as a dummy on VSS beside a shared contact, ties its
+        # gate to that contact on Metal1 outside the diffusion
+        set first [expr {$slot eq [lindex $slots 0]}]
+        set last [expr {$slot eq [lindex $slots end]}]
+        set outer [expr {$first ? [lindex $contacts 0] : [lindex $contacts end]}]
+        if {($first || $last) && $net eq [lindex $outer 4] && [llength $pads] == 1} {
+            lassign [lindex $pads 0] px0 py0 px1 py1
+            lassign $outer ox0 oy0 ox1 oy1
+            if {$first} {
+                shape m1 [expr {$ox0 - 50}] $py0 [expr {$px1 + 50}] $py1 $net raw
+            } else {
+                shape m1 [expr {$px0 - 50}] $py0 [expr {$ox1 + 50}] $py1 $net raw
+            }
+            shape m1 [expr {$ox0 - 50}] [expr {min($py0, $oy0)}] [expr {$ox1 + 50}] [expr {max($py1, $oy1)}] $net raw
+            continue
+        }
         # gate: a bar over the pads, whose Metal1 the generator draws 50 nm
         # wider than the contact; pins at every pad
-        set net [dict get $slot gate]
         set px0 [expr {[lindex $pads 0 0] - 50}]
         set px1 [expr {[lindex $pads end 2] + 50}]
         lassign [lindex $pads 0] a py0 b py1

@@ -171,4 +171,29 @@ case length_off_grid {
     expect {[llength [lsort -unique $lengths]] > 1} "the run never stepped the input length: $lengths"
 }
 
+# FOLLOWED SIZES
+# Every evaluation and the result keep the latch nmos and the dummies at
+# the input's finger width and the dummies at the latch nmos length, and the
+# report names the follows
+case follows_held_in_every_evaluation {
+    quietly {set result [taysize::size::sizing [options start [file join $::here follow.sizes] groups [file join $::here follow.groups]]]}
+    set widths {}
+    set sizes [lmap request [dict get $::model requests] {dict get $request sizes}]
+    lappend sizes [taysize::sizes::read [dict get $result sizes]]
+    foreach size $sizes {
+        set width [dict get $size MNIN_L fw]
+        lappend widths $width
+        foreach instance {MNLAT_L MNLAT_R MNDUM_L MNDUM_R} {
+            expect {[dict get $size $instance fw] == $width} "$instance finger width [dict get $size $instance fw], input $width"
+        }
+        foreach instance {MNDUM_L MNDUM_R} {
+            expect {[dict get $size $instance l] == [dict get $size MNLAT_L l]} "$instance length [dict get $size $instance l], latch [dict get $size MNLAT_L l]"
+        }
+    }
+    expect {[llength [lsort -unique $widths]] > 1} "the run never stepped the input finger width: $widths"
+    set report [taysize::read_text [file join $::scratch report.md]]
+    expect {[string match "*| latch_nmos | finger width | input |*| dummy | finger width | input |*| dummy | length | latch_nmos |*" $report]} "the report names no follows"
+    expect {![string match "*| dummy.*" $report]} "the report lists a variable of the dummies"
+}
+
 run

@@ -1,8 +1,9 @@
 source [file join [file dirname [info script]] support.tcl]
 
-# A run's state without simulating: limits, constants, shares and variables
-proc prepare {} {
-    set options [options]
+# A run's state without simulating: limits, constants, shares, groups and
+# variables, with options as for a run
+proc prepare {args} {
+    set options [options {*}$args]
     array unset taysize::size::state
     array set taysize::size::state {evaluations 0 confirmations 0 counter 0 log {} cache {} c 0.5 scale {} bias {} aims {}}
     set taysize::size::state(options) $options
@@ -10,8 +11,11 @@ proc prepare {} {
     set taysize::size::state(constants) [taysize::mismatch::read_constants [dict get $options constants]]
     set taysize::size::state(shares) [taysize::size::read_shares [dict get $options shares]]
     set taysize::size::state(base) [taysize::size::read_sizes [dict get $options start]]
+    set taysize::size::state(groups) [taysize::size::read_groups [dict get $options groups]]
     set taysize::size::state(variables) [taysize::size::variables \
-        [taysize::size::read_groups [dict get $options groups]] $taysize::size::state(base)]
+        $taysize::size::state(groups) $taysize::size::state(base)]
+    set taysize::size::state(follows) [taysize::size::follows \
+        $taysize::size::state(groups) $taysize::size::state(base)]
     return [lmap variable $taysize::size::state(variables) {dict get $variable value}]
 }
 
@@ -180,6 +184,127 @@ case group_garbled {
     fails {taysize::size::read_groups [written garbled.groups "input {width depth} {MNIN_L MNIN_R}\n"]} "*'depth' is not a size*"
     fails {taysize::size::read_groups [written twice.groups "input {width} {MNIN_L}\ntail {width} {mnin_l}\n"]} "*already in group input*"
     fails {taysize::size::read_groups [written short.groups "input {width}\n"]} "*expected a group*"
+}
+
+# FOLLOWED SIZES
+proc names {} {
+    lmap variable $taysize::size::state(variables) {dict get $variable name}
+}
+
+# The values with the named variables set
+proc stepped {values changes} {
+    foreach {name value} $changes {
+        set index [lsearch -exact [names] $name]
+        if {$index < 0} {
+            error "no variable $name among [names]"
+        }
+        lset values $index $value
+    }
+    return $values
+}
+
+# The follower's entries in both orders, and the tail's line before and
+# after it, which moves the variables' indices
+case follow_copies_width_after_step {
+    set text [taysize::read_text [file join $::here follow.groups]]
+    set reordered [string map [list "{width=input fingers length}" "{fingers length width=input}"] $text]
+    regsub -line {^tail .*\n} $reordered {} reordered
+    append reordered "tail {width length} {MNTAIL}\n"
+    foreach groups [list [file join $::here follow.groups] [written reordered.groups $reordered]] {
+        set values [prepare start [file join $::here follow.sizes] groups $groups]
+        set sizes [taysize::size::apply [stepped $values {input.width 2.537 latch_nmos.fingers 3 latch_nmos.length 0.52}]]
+        foreach instance {MNIN_L MNIN_R MNLAT_L MNLAT_R MNDUM_L MNDUM_R} {
+            expect {[dict get $sizes $instance fw] eq "2.54"} "$instance finger width [dict get $sizes $instance fw] in [file tail $groups]"
+        }
+        expect {[dict get $sizes MNLAT_L nf] == 3 && [dict get $sizes MNLAT_R nf] == 3} "latch fingers [dict get $sizes MNLAT_L nf]"
+        expect {[dict get $sizes MNDUM_L nf] == 1 && [dict get $sizes MNDUM_R nf] == 1} "dummy fingers [dict get $sizes MNDUM_L nf]"
+        expect {[dict get $sizes MNDUM_L l] eq "0.52" && [dict get $sizes MNDUM_R l] eq "0.52"} "dummy length [dict get $sizes MNDUM_L l]"
+        expect {[dict get $sizes MNIN_L l] eq "0.13"} "input length [dict get $sizes MNIN_L l]"
+    }
+}
+
+# The dummy follows the latch nmos, which follows the input
+case follow_chain {
+    set groups [written chain.groups "input {width fingers length} {MNIN_L MNIN_R}\nlatch_nmos {width=input fingers=input length} {MNLAT_L MNLAT_R}\ndummy {width=latch_nmos fingers=latch_nmos length=latch_nmos} {MNDUM_L MNDUM_R}\ntail {width length} {MNTAIL}\nisolation {width} {MPISO_L MPISO_R}\n"]
+    set start [written chain.sizes [join {
+        "MNIN_L  nmos 2.00 4 0.13" "MNIN_R  nmos 2.00 4 0.13" "MNTAIL  nmos 0.30 1 0.13"
+        "MPISO_L pmos 0.15 1 0.13" "MPISO_R pmos 0.15 1 0.13"
+        "MNLAT_L nmos 2.00 4 0.26" "MNLAT_R nmos 2.00 4 0.26"
+        "MNDUM_L nmos 2.00 4 0.26" "MNDUM_R nmos 2.00 4 0.26" ""} \n]]
+    set values [prepare start $start groups $groups]
+    expect {[names] eq {input.width input.fingers input.length latch_nmos.length tail.width tail.length isolation.width}} "variables [names]"
+    set sizes [taysize::size::apply [stepped $values {input.width 3.1 input.fingers 6 latch_nmos.length 0.3}]]
+    foreach instance {MNDUM_L MNDUM_R} {
+        expect {[dict get $sizes $instance fw] eq "3.10"} "$instance finger width [dict get $sizes $instance fw]"
+        expect {[dict get $sizes $instance nf] == 6} "$instance fingers [dict get $sizes $instance nf]"
+        expect {[dict get $sizes $instance l] eq "0.30"} "$instance length [dict get $sizes $instance l]"
+    }
+}
+
+case follow_of_later_or_unknown_group_fails {
+    fails {taysize::size::read_groups [written later.groups "latch_nmos {width=input fingers} {MNLAT_L MNLAT_R}\ninput {width} {MNIN_L MNIN_R}\n"]} \
+        "*later.groups:1: group latch_nmos follows the width of 'input', which is not a group on an earlier line"
+    fails {taysize::size::read_groups [written unknown.groups "input {width} {MNIN_L MNIN_R}\nlatch_nmos {width=inputs} {MNLAT_L MNLAT_R}\n"]} \
+        "*unknown.groups:2: group latch_nmos follows the width of 'inputs', which is not a group on an earlier line"
+    fails {taysize::size::read_groups [written itself.groups "input {width length=input} {MNIN_L MNIN_R}\n"]} \
+        "*itself.groups:1: group input follows the length of 'input', which is not a group on an earlier line"
+}
+
+case follow_of_absent_group_fails {
+    prepare start [file join $::here follow.sizes] groups [file join $::here follow.groups]
+    set groups [taysize::size::read_groups [written absent.groups "reset_drains {width} {MPRSTX_L MPRSTX_R}\ninput {width fingers length} {MNIN_L MNIN_R}\ntail {width length} {MNTAIL}\nisolation {width} {MPISO_L MPISO_R}\nlatch_nmos {width=reset_drains fingers length} {MNLAT_L MNLAT_R}\ndummy {width=input length=latch_nmos} {MNDUM_L MNDUM_R}\n"]]
+    fails {taysize::size::follows $groups $taysize::size::state(base)} "*group latch_nmos follows the finger width of group reset_drains, which is not in the sizes file"
+}
+
+case follow_garbled {
+    foreach {entries pattern} {
+        {width= fingers} "*'width=' of group latch_nmos is neither a size nor KIND=GROUP"
+        {=input fingers} "*'=input' of group latch_nmos is neither a size nor KIND=GROUP"
+        {width=input=tail} "*'width=input=tail' of group latch_nmos is neither a size nor KIND=GROUP"
+        {width=Input} "*'width=Input' of group latch_nmos is neither a size nor KIND=GROUP"
+        {depth=input} "*'depth' is not a size*"
+        {width width=input} "*group latch_nmos names its width twice"
+        {length=input fingers length} "*group latch_nmos names its length twice"
+    } {
+        set path [written garbled.groups "input {width fingers length} {MNIN_L MNIN_R}\nlatch_nmos {$entries} {MNLAT_L MNLAT_R}\n"]
+        fails {taysize::size::read_groups $path} "*garbled.groups:2: $pattern"
+    }
+}
+
+# A start whose latch nmos finger width is not the input's fails before
+# any evaluation, and the start is not changed to fit
+case follow_start_disagrees_fails {
+    set text [taysize::read_text [file join $::here follow.sizes]]
+    set start [written disagrees.sizes [string map {"MNLAT_L     nmos   2.00" "MNLAT_L     nmos   1.00" "MNLAT_R     nmos   2.00" "MNLAT_R     nmos   1.00"} $text]]
+    set failed [catch {quietly {taysize::size::sizing [options start $start groups [file join $::here follow.groups]]}} message]
+    expect {$failed} "the run went on"
+    expect {[string match "group latch_nmos follows the finger width of group input, but the start gives latch_nmos 1.00 and input 2.00" $message]} "message '$message'"
+    expect {[llength [dict get $::model requests]] == 0} "[llength [dict get $::model requests]] evaluations before the failure"
+    set start [written disagrees.sizes [string map {"MNDUM_L     nmos   2.00   1  0.26" "MNDUM_L     nmos   2.00   1  0.13" "MNDUM_R     nmos   2.00   1  0.26" "MNDUM_R     nmos   2.00   1  0.13"} $text]]
+    fails {prepare start $start groups [file join $::here follow.groups]} \
+        "group dummy follows the length of group latch_nmos, but the start gives dummy 0.13 and latch_nmos 0.26"
+}
+
+# A group with only follows, or with no size at all, adds no variable
+case follow_only_adds_no_variable {
+    prepare start [file join $::here follow.sizes] groups [file join $::here follow.groups]
+    expect {[names] eq {isolation.width input.width input.fingers input.length tail.width tail.length latch_nmos.fingers latch_nmos.length}} "variables [names]"
+    set groups [written fixed.groups "input {width fingers length} {MNIN_L MNIN_R}\ntail {} {MNTAIL}\nisolation {} {MPISO_L MPISO_R}\nlatch_nmos {width=input} {MNLAT_L MNLAT_R}\ndummy {width=input length=latch_nmos} {MNDUM_L MNDUM_R}\n"]
+    prepare start [file join $::here follow.sizes] groups $groups
+    expect {[names] eq {input.width input.fingers input.length}} "variables [names]"
+    set groups [written none.groups "input {} {MNIN_L MNIN_R}\ntail {} {MNTAIL}\nisolation {} {MPISO_L MPISO_R}\nlatch_nmos {width=input} {MNLAT_L MNLAT_R}\ndummy {width=input length=latch_nmos} {MNDUM_L MNDUM_R}\n"]
+    fails {prepare start [file join $::here follow.sizes] groups $groups} "the groups vary no size"
+}
+
+# The dummy pair, share 0.5 at tt, takes the input's finger width and the
+# latch nmos length and counts both halves. At an input finger width of
+# 2.50 um, by hand
+# 3.818 * sqrt(2 / (4 * 2.50 * 0.13) + 2 * 0.5^2 / (2.50 * 0.26)) = 5.8000 mV
+case estimate_takes_followed_sizes {
+    set shares [written follow_shares.txt "share MNIN_L tt 1.00\nshare MNDUM_L tt 0.50\nsystematic tt 0.00\n"]
+    set values [prepare start [file join $::here follow.sizes] groups [file join $::here follow.groups] shares $shares]
+    set sigma [taysize::size::estimate [stepped $values {input.width 2.50}] tt]
+    expect {abs($sigma - 5.8000) < 0.001} "estimate $sigma mV"
 }
 
 case shares_garbled {

@@ -215,3 +215,27 @@ C {opin.sym} -300 180 0 0 {name=p103 lab=Q}
 C {opin.sym} -300 240 0 0 {name=p104 lab=QB}
 C {iopin.sym} -300 300 0 0 {name=p105 lab=VDD}
 C {iopin.sym} -300 360 0 0 {name=p106 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MNDUM_L
+l=0.26u
+w=2.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1050 2 0 {name=p107 lab=LN}
+C {lab_pin.sym} -20 1080 0 0 {name=p108 lab=VSS}
+C {lab_pin.sym} 20 1110 2 0 {name=p109 lab=VSS}
+C {lab_pin.sym} 20 1080 2 0 {name=p110 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1080 0 0 {name=MNDUM_R
+l=0.26u
+w=2.00u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 1050 2 0 {name=p111 lab=RN}
+C {lab_pin.sym} 580 1080 0 0 {name=p112 lab=VSS}
+C {lab_pin.sym} 620 1110 2 0 {name=p113 lab=VSS}
+C {lab_pin.sym} 620 1080 2 0 {name=p114 lab=VSS}

@@ -42,13 +42,13 @@ A cell's Magic script, cells/CELL/CELL_layout.tcl, holds only its floorplan, wri
 | --- | --- |
 | cell.tcl | the floorplan words and the build from sizes and netlist to GDS |
 | netlist.tcl | reads the devices and ports of the built netlist and checks them against the sizes |
-| rows.tcl | device cells from the kit's generator, rows of devices on shared diffusion with dummies, folding and spreading, and the Metal1 of each row |
+| rows.tcl | device cells from the kit's generator, rows of devices on shared diffusion with dummies and series stacks, folding and spreading, and the Metal1 of each row, where a device at a row's end whose gate sits on its outer contact's net is tied to that contact |
 | stack.tcl | stacks rows, rails and rings from the kit's spacing rules, and draws the guard ring, the NWell, the VDD rails and the ntaps |
 | router.tcl | routes the nets on a grid of Metal2 tracks and Metal3 columns, with Metal4 for the ports and the nets that the floorplan gives a trunk, mirrored for each pair of nets |
 
 | word | meaning |
 | --- | --- |
-| `row NAME KIND SIDE ITEMS ?taps 1?` | a row of devices from left to right, its gates up or down; a dummy is `{dummy INSTANCE NET}`, a wanted outer net `{INSTANCE prefer NET}`, and `{optional INSTANCE ...}` a device that only some circuits of the cell have |
+| `row NAME KIND SIDE ITEMS ?taps 1?` | a row of devices from left to right, its gates up or down; a dummy is `{dummy INSTANCE NET}`, a wanted outer net `{INSTANCE prefer NET}`, `{optional INSTANCE ...}` a device that only some circuits of the cell have, and `{series A B}` two devices in series on one diffusion, B beside A on the contact of their common net, which fails when the sizes do not allow that |
 | `stack ITEMS` | rows, `rail`, `tap` and `ring` from the bottom |
 | `channel BELOW ABOVE NM` | room added between two items |
 | `route NET ...` | the nets in the order of routing, with their layers, port edge, symmetry and trunk |

@@ -241,6 +241,8 @@ cells/senseamp/senseamp.groups lists the matched groups and the sizes that each 
 
 Finger widths and lengths step on the 10 nm grid and finger counts on a grid of one, each within the bounds of the sizes file. The tail keeps four fingers, so that a quarter of its width is one finger.
 
+A size may also follow another group's, written KIND=GROUP in place of the kind, such as `width=input`. The group then takes that size from the first instance of GROUP, which must stand on an earlier line, after every step and in the order of the file, so that a size may follow one that follows. A followed size is not a variable, and a group may follow all its sizes or vary none. The start must already give both groups the same value, or the run stops. We use this where devices share a diffusion contact, which needs fingers of equal width.
+
 ### Evaluation
 
 Each evaluation has a folder of its own, eNNN, with the sizes file and a script. The script builds the netlist and the layout there with `make views VIEWS=... SIZES=... SCHEMATIC=...`, takes the area from signoff's lvs check, which must pass, and runs the benches with `signoff sim` on the extracted netlist at each row's worst corner. The probes of a gradient run side by side, as many as JOBS allows. A figure that an evaluation does not give, an lvs check that does not pass, or a failed build stops the run with an error, and then no sizes file is written.
@@ -280,4 +282,4 @@ A run has at most three confirmations, the start's among them. It ends converged
 
     step STEP  F VALUE  worst ROW margin VALUE at CORNER  evaluations COUNT  develop DELAY ps at CORNER
 
-The loop's tests are in tests/test_size.py, on stand-in benches that give figures from a model of the sizes: the three stop reasons, a failed confirmation that rescales and goes on from the failed point with c halved, a stalled descent that goes on after its failed confirmation, the start written as the result when every later confirmation is worse, a point of lower F that breaks a row the start met losing to the start, an aimed row, the scale with the measured sigma above and below the estimate, a missing figure that ends the run with no sizes file, a length stepped off the grid, a tail that cannot be drawn past a width, an undrawable build told apart from a failed one, a decision that does not resolve, and the Pelgrom estimate against a hand calculation.
+The loop's tests are in tests/test_size.py, on stand-in benches that give figures from a model of the sizes: the three stop reasons, a failed confirmation that rescales and goes on from the failed point with c halved, a stalled descent that goes on after its failed confirmation, the start written as the result when every later confirmation is worse, a point of lower F that breaks a row the start met losing to the start, an aimed row, the scale with the measured sigma above and below the estimate, a missing figure that ends the run with no sizes file, a length stepped off the grid, followed sizes held through a run and a start that does not hold them, a tail that cannot be drawn past a width, an undrawable build told apart from a failed one, a decision that does not resolve, and the Pelgrom estimate against a hand calculation.
