@@ -141,6 +141,36 @@ proc taysize::spice_lines {path} {
 # strings, numbers, booleans, arrays and inline tables, and [[table]] arrays.
 # Anything else is an error, so that a row is never silently lost.
 
+# The lines of a netlist with each changed element, from its first line to
+# its last, replaced by the lines that command gives for it, and a comment
+# among an element's lines kept. changed maps the number of an element's
+# first line to a dict that holds its last line's number as last.
+proc taysize::replace_elements {lines changed command} {
+    set text {}
+    set skip 0
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$number <= $skip} {
+            if {[regexp {^\s*(\*.*)?\r?$} $line]} {
+                lappend text $line
+            }
+            continue
+        }
+        if {![dict exists $changed $number]} {
+            lappend text $line
+            continue
+        }
+        set element [dict get $changed $number]
+        set skip [dict get $element last]
+        set ending [expr {[string index [lindex $lines $skip-1] end] eq "\r" ? "\r" : ""}]
+        foreach new [{*}$command $element] {
+            lappend text $new$ending
+        }
+    }
+    return [join $text \n]
+}
+
 proc taysize::read_limits {path} {
     set limits [dict create]
     set table {}

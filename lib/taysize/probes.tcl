@@ -251,8 +251,8 @@ proc taysize::probes::probed {netlist nets} {
                 charged [charged $element $terminal $node] nodes [dict get $element nodes]]
         }
         if {[llength $inserted] > 0} {
-            dict set changed [dict get $element first] \
-                [list [dict get $element last] $inserted "$name [join $nodes] [join [dict get $element after]]"]
+            dict set changed [dict get $element first] [dict create last [dict get $element last] \
+                inserted $inserted rewritten "$name [join $nodes] [join [dict get $element after]]"]
         }
     }
     set found [lsort -unique [lmap probe $probes {string tolower [dict get $probe net]}]]
@@ -264,31 +264,10 @@ proc taysize::probes::probed {netlist nets} {
         taysize::fail "no terminal of .subckt [dict get $netlist subcircuit] lies on [join $missing {, }]"
     }
 
-    set lines [dict get $netlist lines]
-    set text {}
-    set skip 0
-    set number 0
-    foreach line $lines {
-        incr number
-        if {$number <= $skip} {
-            # a comment among a probed element's lines stays
-            if {[regexp {^\s*(\*.*)?\r?$} $line]} {
-                lappend text $line
-            }
-            continue
-        }
-        if {![dict exists $changed $number]} {
-            lappend text $line
-            continue
-        }
-        lassign [dict get $changed $number] skip inserted rewritten
-        set ending [expr {[string index [lindex $lines $skip-1] end] eq "\r" ? "\r" : ""}]
-        foreach probe $inserted {
-            lappend text $probe$ending
-        }
-        lappend text [string trimright $rewritten]$ending
-    }
-    return [list [join $text \n] $probes]
+    set text [taysize::replace_elements [dict get $netlist lines] $changed {apply {{element} {
+        return [concat [dict get $element inserted] [list [string trimright [dict get $element rewritten]]]]
+    }}}]
+    return [list $text $probes]
 }
 
 # The probes as a table of whitespace-separated fields, one probe a line

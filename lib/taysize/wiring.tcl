@@ -286,29 +286,10 @@ proc taysize::wiring::scaled {netlist nets factor} {
     if {[llength $missing] > 0} {
         taysize::fail "no capacitor on [join $missing {, }]"
     }
-    set lines [dict get $netlist lines]
-    set text {}
-    set skip 0
-    set number 0
-    foreach line $lines {
-        incr number
-        if {$number <= $skip} {
-            # a comment among a scaled capacitor's lines stays
-            if {[regexp {^\s*(\*.*)?\r?$} $line]} {
-                lappend text $line
-            }
-            continue
-        }
-        if {![dict exists $changed $number]} {
-            lappend text $line
-            continue
-        }
-        set capacitor [dict get $changed $number]
-        set skip [dict get $capacitor last]
-        if {$factor == 0} continue
+    set text [taysize::replace_elements [dict get $netlist lines] $changed [list apply {{factor capacitor} {
+        if {$factor == 0} {return {}}
         set value [format %.6g [expr {[dict get $capacitor farads] * $factor}]]
-        set ending [expr {[string index [lindex $lines [dict get $capacitor last]-1] end] eq "\r" ? "\r" : ""}]
-        lappend text "[dict get $capacitor name] [join [dict get $capacitor nodes]] $value$ending"
-    }
-    return [list [join $text \n] [dict size $changed]]
+        return [list "[dict get $capacitor name] [join [dict get $capacitor nodes]] $value"]
+    }} $factor]]
+    return [list $text [dict size $changed]]
 }

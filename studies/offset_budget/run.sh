@@ -14,20 +14,13 @@ extracted=build/extracted/senseamp.spice
 rm -rf $out
 mkdir -p $out/runs
 
-fail() {
-  echo "$1" >&2
-  exit 1
-}
+source studies/views.sh
 
 # SOURCE
-commit=$(git rev-parse --short HEAD)
-git diff --quiet HEAD -- . || commit="$commit with changes"
+commit=$(source_commit)
 
 # VIEWS
-make views > $out/views.log 2>&1 || { tail -20 $out/views.log; fail "make views failed, see $out/views.log"; }
-cmp -s $schematic cells/senseamp/senseamp.spice || fail "$schematic is not the committed netlist"
-signoff extract signoff/senseamp.toml > $out/extract.log 2>&1 \
-  || { cat $out/extract.log; fail "signoff extract failed, see $out/extract.log"; }
+extracted_views $out
 
 # CORNER DECKS
 # signoff writes each corner's deck with the kit's corner models, supply and
