@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 
@@ -215,6 +216,254 @@ def test_circuit_without_the_drain_reset():
     assert "MPRSTX" not in text
     sizes = (ROOT / "cells/senseamp/variants/noreset.sizes").read_text()
     assert "MPRSTX" not in sizes
+
+
+# SERIES ITEMS
+# The latch nmos in series with the input device on X, and a dummy that
+# could share LN with the latch nmos instead
+SERIES = """
+    MNDUM_L nmos 1.00 1 0.13 LN VSS VSS
+    MNLAT_L nmos {first} {first_fingers} 0.13 LN RN X
+    MNIN_L  nmos {second} {second_fingers} 0.13 X INP TAIL
+"""
+
+
+def series_circuit(first="1.00", second="1.00", first_fingers=2, second_fingers=1):
+    text = SERIES.format(first=first, second=second, first_fingers=first_fingers, second_fingers=second_fingers)
+    return "circuit {" + text + "}\n"
+
+
+def rows_tcl(body):
+    """Runs body in tclsh after tests/cases/layout/rows.tcl."""
+    return run_tcl(require_tool("tclsh"), [], f"source {CASES}/rows.tcl\n{body}", timeout=30)
+
+
+def rows_magic(pdk_root, tmp_path, body):
+    """Runs body in Magic after tests/cases/layout/rows.tcl, the kit's
+    generator drawing the device cells under tmp_path; an error prints
+    'error: ...' and exits 1."""
+    magic = require_tool("magic")
+    script = tmp_path / "body.tcl"
+    script.write_text(
+        f"source {CASES}/rows.tcl\n"
+        f"set taysize::layout::magdir {tmp_path}/mag\n"
+        "file mkdir $taysize::layout::magdir\n"
+        "if {[catch {\n" + body + "\n} message]} {puts \"error: $message\"; exit 1}\n"
+        "quit -noprompt\n"
+    )
+    return subprocess.run(
+        [magic, "-dnull", "-noconsole", "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"),
+         str(script)],
+        cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60,
+    )
+
+
+def shown(stdout):
+    """The parts of a fitted row as rows.tcl's show prints them: a list of
+    (unshared, {name: slot}) with the slots in their order."""
+    parts = []
+    for line in stdout.splitlines():
+        if not line.startswith("row "):
+            continue
+        part = re.fullmatch(r"row part (\d+) unshared (\d+)", line)
+        slot = re.fullmatch(r"row slot (\S+) nf (\d+) contacts (.+) joins (\S+) from (-?\d+) to (-?\d+)", line)
+        if part:
+            assert int(part.group(1)) == len(parts), line
+            parts.append((int(part.group(2)), {}))
+        elif slot and parts:
+            name, fingers, contacts, joins, start, end = slot.groups()
+            parts[-1][1][name] = dict(nf=int(fingers), contacts=contacts.split(), joins=joins,
+                                      start=int(start), end=int(end))
+        else:
+            pytest.fail(f"unread line of show: {line}")
+    assert parts, stdout
+    return parts
+
+
+def test_series_item_places_the_second_beside_the_first():
+    result = rows_tcl(series_circuit() + """
+        foreach slot [slots {MNDUM_L {series MNLAT_L MNIN_L}}] {
+            puts "[dict get $slot name] [joins $slot] [dict get $slot nets]"
+        }
+    """)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == ["MNDUM_L - LN VSS", "MNLAT_L - LN X", "MNIN_L MNLAT_L X TAIL"]
+
+
+@pytest.mark.parametrize(
+    "item, says",
+    [
+        ("{series MNIN_L}", "the floorplan item {series MNIN_L} is not {series INSTANCE INSTANCE}"),
+        ("{series}", "the floorplan item {series} is not {series INSTANCE INSTANCE}"),
+        ("{series MNLAT_L MNIN_L MNDUM_L}",
+         "the floorplan item {series MNLAT_L MNIN_L MNDUM_L} is not {series INSTANCE INSTANCE}"),
+        ("{series MNLAT_L MNIN_X}", "the floorplan places MNIN_X, which the sizes file does not size"),
+    ],
+)
+def test_garbled_series_item_fails(item, says):
+    result = rows_tcl(series_circuit() + f"slots {{MNDUM_L {item}}}")
+    assert result.returncode == 1, result.stdout
+    assert result.stdout.strip() == f"error: {says}", result.stdout
+
+
+@pytest.mark.parametrize(
+    "items, pair",
+    [
+        ("{series MNLAT_L MNIN_L}", ("MNLAT_L", "MNIN_L")),
+        ("MNDUM_L {series MNLAT_L MNIN_L}", ("MNLAT_L", "MNIN_L")),
+        ("{series MNIN_L MNLAT_L} MNDUM_L", ("MNIN_L", "MNLAT_L")),
+    ],
+)
+def test_series_pair_shares_its_contact(tmp_path, pdk_root, items, pair):
+    """The latch nmos of two fingers has X or LN at both ends. A dummy
+    beside it could share LN, but the solver shares X with the input device."""
+    result = rows_magic(pdk_root, tmp_path, series_circuit() + f"""
+        show [taysize::layout::fit_row stack [slots {{{items}}}] up {{}} 20000]
+    """)
+    assert result.returncode == 0, result.stdout + result.stderr
+    [(unshared, slots)] = shown(result.stdout)
+    first, second = (slots[name] for name in pair)
+    assert unshared == 0, result.stdout
+    assert second["joins"] == pair[0], result.stdout
+    assert first["contacts"][-1] == second["contacts"][0] == "X", result.stdout
+    assert first["end"] == second["start"], result.stdout
+
+
+def undrawable_pattern():
+    """The sizing loop's pattern for a build log line of sizes that the floorplan cannot draw."""
+    result = run_tcl(require_tool("tclsh"), ["size"], "puts $taysize::size::undrawable", timeout=30)
+    assert result.returncode == 0 and result.stdout.strip(), result.stdout + result.stderr
+    return f"senseamp layout: .*({result.stdout.strip()})"
+
+
+@pytest.mark.parametrize("first, second", [("2.00", "1.00"), ("1.00", "2.00")])
+def test_series_pair_of_unequal_finger_widths_fails(tmp_path, pdk_root, first, second):
+    result = rows_magic(pdk_root, tmp_path, series_circuit(first, second) + """
+        show [taysize::layout::fit_row stack [slots {MNDUM_L {series MNLAT_L MNIN_L}}] up {} 20000]
+    """)
+    message = "row stack: MNLAT_L and MNIN_L in series share no diffusion contact at these sizes"
+    assert result.returncode == 1, result.stdout
+    assert result.stdout.splitlines()[-1] == f"error: {message}", result.stdout
+    # the sizing loop reads the failed build's line as undrawable sizes
+    grep = subprocess.run([require_tool("grep"), "-E", "-c", undrawable_pattern()],
+                          input=f"senseamp layout: {message}\n", capture_output=True, text=True)
+    assert grep.stdout.strip() == "1", grep.stdout + grep.stderr
+
+
+@pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
+def test_folded_series_pair_joins_only_where_both_have_fingers(tmp_path, pdk_root, first, second):
+    """A row too wide by 5 nm folds in two. The device of one finger has
+    none in the upper part, where the other stands alone."""
+    result = rows_magic(pdk_root, tmp_path, series_circuit(first_fingers=first, second_fingers=second) + """
+        set row [slots {{series MNLAT_L MNIN_L}}]
+        set whole [dict get [taysize::layout::solve_row $row up {}] width]
+        show [taysize::layout::fit_row stack $row up {} [expr {$whole - 5}]]
+    """)
+    assert result.returncode == 0, result.stdout + result.stderr
+    [(lower_unshared, lower), (upper_unshared, upper)] = shown(result.stdout)
+    assert (lower_unshared, upper_unshared) == (0, 0), result.stdout
+    assert list(lower) == ["MNLAT_L", "MNIN_L"] and lower["MNIN_L"]["joins"] == "MNLAT_L", result.stdout
+    assert lower["MNLAT_L"]["end"] == lower["MNIN_L"]["start"], result.stdout
+    alone = "MNIN_L" if first == 1 else "MNLAT_L"
+    assert list(upper) == [alone] and upper[alone]["joins"] == "-", result.stdout
+
+
+# FOLDED ROWS IN THE STACK
+@pytest.mark.parametrize(
+    "stack, name, parts",
+    [
+        ("ring foot stack latchp rail output ring", "latchp", "latchp"),
+        ("ring foot stack0 stack1 latchp rail output ring", "stack", "stack0 stack1"),
+        ("ring foot stack latchp rail output ring", "latch", ""),
+        ("ring foot stack latchp0 latchp1 rail output ring", "latch", ""),
+    ],
+)
+def test_row_parts(stack, name, parts):
+    result = word(f"puts <[taysize::layout::row_parts {{{stack}}} {name}]>")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip() == f"<{parts}>"
+
+
+# GATE TIES
+def drawn_row(pdk_root, tmp_path, items, length="0.13"):
+    """Draws a row of the stack's devices in Magic with rows.tcl's draw_row:
+    the output, and the drain, gate and source of each extracted transistor."""
+    result = rows_magic(pdk_root, tmp_path, f"""
+        circuit {{
+            MNDUM_L nmos 1.00 1 {length} LN VSS VSS
+            MNLAT_L nmos 1.00 1 0.13 LN RN X
+            MNIN_L  nmos 1.00 2 0.13 X INP TAIL
+            MNIN_R  nmos 1.00 2 0.13 Y INN TAIL
+            MNLAT_R nmos 1.00 1 0.13 RN LN Y
+            MNDUM_R nmos 1.00 1 {length} RN VSS VSS
+        }}
+        draw_row {{{items}}} {tmp_path}/extracted
+    """)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert "drc 0" in lines, result.stdout
+    devices = [line.split()[1:4] for line in (tmp_path / "extracted/row.spice").read_text().splitlines()
+               if line.startswith("X") and "sg13_lv_nmos" in line]
+    return lines, devices
+
+
+def gate_pins(lines):
+    return sorted(line.split()[2] for line in lines if line.startswith("pin gate "))
+
+
+@pytest.mark.parametrize("length", ["0.13", "0.50"])
+def test_end_device_gate_ties_to_its_outer_contact(tmp_path, pdk_root, length):
+    """The stack row of the floorplan, whose dummies on VSS at the ends tie
+    their gates to their outer contacts and leave the router no gate pin.
+    Magic's DRC finds no error in the row, and the extracted row has each
+    dummy's gate on the node of its outer contact alone. At the least
+    length the pad's own Metal1 reaches the contact's, and a longer dummy
+    needs the tie's bar."""
+    stack = "MNDUM_L {series MNLAT_L MNIN_L} {series MNIN_R MNLAT_R} MNDUM_R"
+    lines, devices = drawn_row(pdk_root, tmp_path, stack, length)
+    contacts = [line for line in lines if line.startswith("contacts ")]
+    assert [contacts[0], contacts[-1]] == ["contacts MNDUM_L VSS LN", "contacts MNDUM_R RN VSS"], lines
+    assert gate_pins(lines) == ["INN", "INP", "LN", "RN"], lines
+    assert len(devices) == 8, devices
+    tied = [device for device in devices if device[1] in (device[0], device[2])]
+    assert len(tied) == 2, devices
+    for device in tied:
+        others = [node for other in devices if other is not device for node in other]
+        assert device[1] not in others, f"{device} ties its gate to a shared contact"
+
+
+@pytest.mark.parametrize(
+    "items, placed, gates",
+    [
+        ("{series MNLAT_L MNIN_L} {series MNIN_R MNLAT_R}", "contacts MNLAT_L LN X", ["INN", "INP", "LN", "RN"]),
+        ("MNLAT_L MNDUM_L MNLAT_R", "contacts MNDUM_L LN VSS", ["LN", "RN", "VSS"]),
+    ],
+)
+def test_gate_off_the_outer_contact_keeps_its_pin(tmp_path, pdk_root, items, placed, gates):
+    """The latch nmos at the ends of a row without dummies have their gates
+    on another net than their outer contacts, and a dummy inside a row is at
+    no end: each keeps its gate pin, and no gate meets a contact."""
+    lines, devices = drawn_row(pdk_root, tmp_path, items)
+    assert placed in lines, lines
+    assert gate_pins(lines) == gates, lines
+    assert devices and all(device[1] not in (device[0], device[2]) for device in devices), devices
+
+
+def test_committed_cell_draws_clean(tmp_path, pdk_root):
+    """The committed sizes draw with the dummies' gates tied at the ends of
+    the stack row, and Magic's DRC finds no error."""
+    magic = require_tool("magic")
+    for part in ("cells", "lib"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    gds = tmp_path / "build/gds/senseamp.gds"
+    result = draw(magic, pdk_root, tmp_path, "cells/senseamp/senseamp.sizes", "cells/senseamp/senseamp.spice",
+                  gds.relative_to(tmp_path), 300)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "magic drc: 0" in output, output
+    assert re.search(r"^    MNDUM_L .* contacts VSS \S+$", output, re.M), output
+    assert re.search(r"^    MNDUM_R .* contacts \S+ VSS$", output, re.M), output
+    assert gds.stat().st_size > 0
 
 
 # LISTED MISS

@@ -60,14 +60,36 @@ def test_groups_of_the_cell_cover_its_sizes(tclsh):
         "set groups [taysize::size::read_groups cells/senseamp/senseamp.groups]\n"
         "puts [lmap v [taysize::size::variables $groups $sizes] {dict get $v name}]\n"
         "set sizes [taysize::size::read_sizes cells/senseamp/variants/noreset.sizes]\n"
+        "set groups [taysize::size::read_groups cells/senseamp/variants/noreset/senseamp.groups]\n"
         "puts [lmap v [taysize::size::variables $groups $sizes] {dict get $v name}]\n"
     )
     result = subprocess.run([tclsh], input=script, capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     committed, noreset = result.stdout.splitlines()
-    assert "reset_drains.width" in committed.split()
-    assert "reset_drains.width" not in noreset.split()
-    assert set(committed.split()) - set(noreset.split()) == {"reset_drains.width"}
+    # the reset devices follow the latch pmos with the X and Y reset, and vary without it
+    assert "reset_latch.width" not in committed.split()
+    assert "reset_latch.width" in noreset.split()
+    assert set(noreset.split()) - set(committed.split()) == {"reset_latch.width"}
+    assert set(committed.split()) - set(noreset.split()) == set()
+
+
+def test_groups_come_from_beside_the_circuit(tclsh, tmp_path):
+    elsewhere = tmp_path / "senseamp.sch"
+    elsewhere.write_text("")
+    script = (
+        f"foreach part {{common step mismatch firstcut size}} {{source {LIBRARY}/$part.tcl}}\n"
+        "foreach schematic [list {} cells/senseamp/variants/noreset/senseamp.sch "
+        f"{elsewhere}] {{\n"
+        "    set arguments [expr {$schematic eq {} ? {senseamp} : [list senseamp --schematic $schematic]}]\n"
+        "    puts [dict get [taysize::size::parse $arguments] groups]\n"
+        "}\n"
+    )
+    result = subprocess.run([tclsh], input=script, capture_output=True, text=True, timeout=60, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    own, noreset, other = result.stdout.splitlines()
+    assert own.endswith("cells/senseamp/senseamp.groups")
+    assert noreset.endswith("cells/senseamp/variants/noreset/senseamp.groups")
+    assert other.endswith("cells/senseamp/senseamp.groups")
 
 
 def test_unknown_cell_fails():

@@ -17,8 +17,8 @@ C {lab_pin.sym} -20 0 0 0 {name=p2 lab=SAE}
 C {lab_pin.sym} 20 -30 2 0 {name=p3 lab=BL}
 C {lab_pin.sym} 20 0 2 0 {name=p4 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNCAP_L
-l=0.50u
-w=0.50u
+l=0.51u
+w=0.54u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -29,8 +29,8 @@ C {lab_pin.sym} -20 120 0 0 {name=p6 lab=INP}
 C {lab_pin.sym} 20 150 2 0 {name=p7 lab=VSS}
 C {lab_pin.sym} 20 120 2 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNIN_L
-l=0.13u
-w=6.00u
+l=0.14u
+w=5.91u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -41,8 +41,8 @@ C {lab_pin.sym} -20 240 0 0 {name=p10 lab=INP}
 C {lab_pin.sym} 20 270 2 0 {name=p11 lab=TAIL}
 C {lab_pin.sym} 20 240 2 0 {name=p12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNLAT_L
-l=0.26u
-w=2.00u
+l=0.27u
+w=1.97u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -90,7 +90,7 @@ C {lab_pin.sym} 20 690 2 0 {name=p27 lab=VDD}
 C {lab_pin.sym} 20 720 2 0 {name=p28 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MPOUT_L
 l=0.13u
-w=0.60u
+w=0.61u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -102,7 +102,7 @@ C {lab_pin.sym} 20 810 2 0 {name=p31 lab=VDD}
 C {lab_pin.sym} 20 840 2 0 {name=p32 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MNOUT_L
 l=0.13u
-w=0.50u
+w=0.54u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 990 2 0 {name=p35 lab=VSS}
 C {lab_pin.sym} 20 960 2 0 {name=p36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNTAIL
 l=0.18u
-w=2.00u
+w=2.16u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -137,8 +137,8 @@ C {lab_pin.sym} 580 0 0 0 {name=p42 lab=SAE}
 C {lab_pin.sym} 620 -30 2 0 {name=p43 lab=BLB}
 C {lab_pin.sym} 620 0 2 0 {name=p44 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MNCAP_R
-l=0.50u
-w=0.50u
+l=0.51u
+w=0.54u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -149,8 +149,8 @@ C {lab_pin.sym} 580 120 0 0 {name=p46 lab=INN}
 C {lab_pin.sym} 620 150 2 0 {name=p47 lab=VSS}
 C {lab_pin.sym} 620 120 2 0 {name=p48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MNIN_R
-l=0.13u
-w=6.00u
+l=0.14u
+w=5.91u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -161,8 +161,8 @@ C {lab_pin.sym} 580 240 0 0 {name=p50 lab=INN}
 C {lab_pin.sym} 620 270 2 0 {name=p51 lab=TAIL}
 C {lab_pin.sym} 620 240 2 0 {name=p52 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MNLAT_R
-l=0.26u
-w=2.00u
+l=0.27u
+w=1.97u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -210,7 +210,7 @@ C {lab_pin.sym} 620 690 2 0 {name=p67 lab=VDD}
 C {lab_pin.sym} 620 720 2 0 {name=p68 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 840 0 0 {name=MPOUT_R
 l=0.13u
-w=0.60u
+w=0.61u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -222,7 +222,7 @@ C {lab_pin.sym} 620 810 2 0 {name=p71 lab=VDD}
 C {lab_pin.sym} 620 840 2 0 {name=p72 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=MNOUT_R
 l=0.13u
-w=0.50u
+w=0.54u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -241,7 +241,7 @@ C {iopin.sym} -300 300 0 0 {name=p105 lab=VDD}
 C {iopin.sym} -300 360 0 0 {name=p106 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MNDUM_L
 l=0.13u
-w=2.00u
+w=1.97u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -253,7 +253,7 @@ C {lab_pin.sym} 20 1110 2 0 {name=p109 lab=VSS}
 C {lab_pin.sym} 20 1080 2 0 {name=p110 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1080 0 0 {name=MNDUM_R
 l=0.13u
-w=2.00u
+w=1.97u
 ng=1
 m=1
 model=sg13_lv_nmos

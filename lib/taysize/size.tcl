@@ -64,6 +64,11 @@ proc taysize::size::parse {arguments} {
             dict set options $key [dict get $given $option]
         }
     }
+    # a circuit of its own may bring its own groups
+    set beside [file join [file dirname [dict get $options schematic]] $cell.groups]
+    if {[dict exists $given --schematic] && [file exists $beside]} {
+        dict set options groups $beside
+    }
     set budget [dict get $options budget]
     if {![string is integer -strict $budget] || $budget < 1} {
         taysize::fail "--budget '$budget' is not a positive whole number of evaluations"
