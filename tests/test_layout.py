@@ -479,3 +479,29 @@ def test_loop_sizes_draw_clean():
         cwd=ROOT, capture_output=True, text=True, timeout=300,
     )
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+
+
+# GAPS BETWEEN PIECES OF ONE NET
+def close_gaps(pieces):
+    result = run_tcl(require_tool("tclsh"), ["layout/rows", "layout/router"],
+                     f"puts [taysize::layout::close_gaps {{{pieces}}}]", timeout=30)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout.split("\n")[0]
+
+
+@pytest.mark.parametrize("pieces, joined", [
+    # the two mirrored halves of a symmetric net at the centre, in both orders
+    ("{m2 3 3215 3415} {m2 3 3425 3625} {via1 3315 2245}", "{m2 3 3215 3625} {via1 3315 2245}"),
+    ("{m2 3 3425 3625} {m2 3 3215 3415} {via1 3315 2245}", "{m2 3 3215 3625} {via1 3315 2245}"),
+    ("{m3 7 1000 2000} {m3 7 2100 2500}", "{m3 7 1000 2500}"),
+])
+def test_pieces_closer_than_the_space_join(pieces, joined):
+    assert close_gaps(pieces) == joined
+
+
+@pytest.mark.parametrize("pieces", [
+    "{m2 3 3000 3200} {m2 3 3410 3600}",
+    "{m2 3 3000 3200} {m2 4 3205 3600}",
+])
+def test_pieces_at_the_space_or_on_two_tracks_stay(pieces):
+    assert close_gaps(pieces) == pieces

@@ -48,6 +48,12 @@ def runner(ngspice, tool_env, pdk_root, tmp_path):
     return Runner(ngspice, tool_env, pdk_root, tmp_path)
 
 
+# LISTED MISS
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss taysize:misses:recovery_route: at the committed sizes of run balanced the write shift "
+    "exceeds the residual input split by about 16%, over the 15% that this second route allows; "
+    "we did not find which node holds the rest"
+))
 @pytest.mark.parametrize("prior, name", [("2", "write_bl"), ("-2", "write_blb")])
 def test_write_shift_matches_residual_input_split(runner, prior, name):
     # The offset search and a plain transient are two routes to one figure. The

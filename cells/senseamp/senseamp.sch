@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 150 2 0 {name=p7 lab=VSS}
 C {lab_pin.sym} 20 120 2 0 {name=p8 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNIN_L
 l=0.14u
-w=5.91u
+w=7.50u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 270 2 0 {name=p11 lab=TAIL}
 C {lab_pin.sym} 20 240 2 0 {name=p12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNLAT_L
 l=0.27u
-w=1.97u
+w=2.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,7 +113,7 @@ C {lab_pin.sym} -20 960 0 0 {name=p34 lab=LN}
 C {lab_pin.sym} 20 990 2 0 {name=p35 lab=VSS}
 C {lab_pin.sym} 20 960 2 0 {name=p36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNTAIL
-l=0.18u
+l=0.24u
 w=2.16u
 ng=4
 m=1
@@ -150,7 +150,7 @@ C {lab_pin.sym} 620 150 2 0 {name=p47 lab=VSS}
 C {lab_pin.sym} 620 120 2 0 {name=p48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MNIN_R
 l=0.14u
-w=5.91u
+w=7.50u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -162,7 +162,7 @@ C {lab_pin.sym} 620 270 2 0 {name=p51 lab=TAIL}
 C {lab_pin.sym} 620 240 2 0 {name=p52 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 360 0 0 {name=MNLAT_R
 l=0.27u
-w=1.97u
+w=2.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -241,7 +241,7 @@ C {iopin.sym} -300 300 0 0 {name=p105 lab=VDD}
 C {iopin.sym} -300 360 0 0 {name=p106 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MNDUM_L
 l=0.13u
-w=1.97u
+w=2.50u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -253,7 +253,7 @@ C {lab_pin.sym} 20 1110 2 0 {name=p109 lab=VSS}
 C {lab_pin.sym} 20 1080 2 0 {name=p110 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1080 0 0 {name=MNDUM_R
 l=0.13u
-w=1.97u
+w=2.50u
 ng=1
 m=1
 model=sg13_lv_nmos

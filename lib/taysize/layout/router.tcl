@@ -1460,12 +1460,47 @@ proc taysize::layout::route_grid {nets pins height {tries 12}} {
     return [port_places $nets $height]
 }
 
+# Pieces of one net on one track or column that stand closer than the
+# metal space are joined. The two mirrored halves of a symmetric net can
+# leave such a gap at the centre, which Magic's DRC counts as a spacing.
+proc taysize::layout::close_gaps {list} {
+    variable rule
+    set spans [dict create]
+    set others {}
+    foreach e $list {
+        if {[lindex $e 0] in {m2 m3 m4}} {
+            lassign $e layer index a b
+            dict lappend spans [list $layer $index] [list $a $b]
+        } else {
+            lappend others $e
+        }
+    }
+    set result {}
+    dict for {key pieces} $spans {
+        lassign $key layer index
+        set space [dict get $rule ${layer}_space]
+        set merged {}
+        foreach piece [lsort -integer -index 0 $pieces] {
+            lassign $piece a b
+            if {[llength $merged] > 0 && $a - [lindex $merged end 1] < $space} {
+                lset merged end 1 [expr {max([lindex $merged end 1], $b)}]
+            } else {
+                lappend merged [list $a $b]
+            }
+        }
+        foreach piece $merged {
+            lappend result [list $layer $index {*}$piece]
+        }
+    }
+    return [concat $result $others]
+}
+
 proc taysize::layout::draw_routes {} {
     variable elements
     variable tracks
     variable columns
     dict for {net list} $elements {
-        foreach e $list {
+        foreach e [close_gaps $list] {
             switch [lindex $e 0] {
                 m2 {
                     lassign $e layer r a b
