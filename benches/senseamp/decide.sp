@@ -1,6 +1,7 @@
 * senseamp decide bench: delay, energy and kickback of two decisions of opposite data
 .param vdd=1.2 split=0.05
-* tlow is the datasheet's minimum SAE-low time after a read
+* tlow, the SAE-low time after a read, lies below the datasheet's minimum at
+* ss_cold, so the second decision there carries some memory of the first
 .param tedge=50p thigh=1.5n tlow=1.1n
 .param ten='200p + 2*tedge'
 .param tfall='ten + thigh'

@@ -1,6 +1,7 @@
 * senseamp develop bench: delay and input split of reads whose bitline split is still developing
 .param vdd=1.2 sense=1 current=5u
-* tlow is the datasheet's minimum SAE-low time after a read
+* tlow, the SAE-low time after a read, lies below the datasheet's minimum at
+* ss_cold, so the second decision there carries some memory of the first
 .param tedge=50p thigh=1.5n tlow=1.1n tdevelop=300p
 .param ten='200p + tdevelop + 2*tedge'
 .param tfall='ten + thigh'

@@ -18,7 +18,7 @@ taysize::layout::draw senseamp {
     row output pmos up {{MPOUT_L prefer Q} MPISO_L MPISO_R {MPOUT_R prefer QB}}
     stack {ring foot stack latchp rail output ring}
     # Each gap between rows holds a track more than the rules need. Drawn
-    # tight, the router runs INP beside X, and kickback doubles.
+    # tight, the router ran INP beside X, and kickback rose past its row.
     channel foot stack 840
     # The latch nets cross between the latch rows, on two tracks of their own
     channel stack latchp 1180
@@ -29,9 +29,8 @@ taysize::layout::draw senseamp {
     # ROUTES, in order
     # The bitlines first, straight to the top edge, since every femtofarad
     # beside them kicks the bitline; then the latch nets, whose crossing
-    # between the latch rows is drawn last. SAE reaches Metal4 only for its
-    # port at the top edge, where an enable line can cross the row of
-    # amplifiers.
+    # between the latch rows is drawn last; SAE climbs on Metal4 at the
+    # centre, which carries the ports too
     route BL edge top
     route BLB edge top
     route LN

@@ -363,7 +363,7 @@ proc taysize::layout::solve_row {slots side mirror} {
                 if {$outer ne [dict get $left prefer]} {incr miss}
             }
         }
-        set cost [list [unshared $placed] $width $asym $miss]
+        set cost [list [llength [unshared $placed]] $width $asym $miss]
         if {$bestcost eq "" || [cost_less $cost $bestcost]} {
             set bestcost $cost
             set best $placed
@@ -382,19 +382,19 @@ proc taysize::layout::solve_row {slots side mirror} {
 
 # the series pairs of a placed row that do not share their contact
 proc taysize::layout::unshared {placed} {
-    set count 0
+    set pairs {}
     set previous ""
     foreach slot $placed {
         if {[dict exists $slot joins]} {
             if {$previous eq "" || [dict get $previous name] ne [dict get $slot joins]
                     || [lindex [dict get $previous contact_nets] end] ne [lindex [dict get $slot contact_nets] 0]
                     || [dict get $previous fw] != [dict get $slot fw]} {
-                incr count
+                lappend pairs [list [dict get $slot joins] [dict get $slot name]]
             }
         }
         set previous $slot
     }
-    return $count
+    return $pairs
 }
 
 proc taysize::layout::cost_less {a b} {
@@ -465,10 +465,8 @@ proc taysize::layout::fit_row {name slots side mirror available} {
             }
             if {!$fits} continue
             foreach solution $solved {
-                foreach slot [dict get $solution slots] {
-                    if {[dict exists $slot joins] && [unshared [dict get $solution slots]] > 0} {
-                        error "row $name: [dict get $slot joins] and [dict get $slot name] in series share no diffusion contact at these sizes"
-                    }
+                foreach pair [unshared [dict get $solution slots]] {
+                    error "row $name: [join $pair { and }] in series share no diffusion contact at these sizes"
                 }
             }
             return $solved

@@ -21,14 +21,14 @@ proc joins {slot} {
     return [expr {[dict exists $slot joins] ? [dict get $slot joins] : "-"}]
 }
 
-# Each part of a fitted row: its unshared series pairs, and for every slot
+# Each part of a fitted row: its count of unshared series pairs, and for every slot
 # its fingers, contact nets, the device it joins, and the centres of its
 # first and last contacts
 proc show {rows} {
     set index 0
     foreach row $rows {
         set slots [dict get $row slots]
-        puts "row part $index unshared [taysize::layout::unshared $slots]"
+        puts "row part $index unshared [llength [taysize::layout::unshared $slots]]"
         foreach slot $slots {
             set contacts [dict get $slot geometry contacts]
             set from [expr {[dict get $slot x] + ([lindex $contacts 0 0] + [lindex $contacts 0 2]) / 2}]

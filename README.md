@@ -73,7 +73,7 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 
 ## Commands
 
-`make size` runs the sizing loop of the sense amplifier, `bin/taysize size senseamp --run latest`, from the committed sizes. START names another sizes file to start from and SCHEMATIC another circuit, such as `make size START=cells/senseamp/variants/noreset.sizes SCHEMATIC=cells/senseamp/variants/noreset/senseamp.sch RUN=noreset`. It writes the best confirmed point to build/runs/size/RUN/senseamp.sizes and the run log to docs/sizing/RUN.md. A run takes at most 150 nominal evaluations and three Monte Carlo confirmations, and it ends converged, stalled or out of budget. The full runs recorded in the sense amplifier note took 80 to 117 core-minutes of CPU time each, so a run takes about 40 to 60 minutes on two cores (JOBS=2). We measured CPU time with JOBS=2 to 4 on a machine shared with other runs, and we did not time a run pinned to two cores. The committed sizes come from `make size START=cells/senseamp/starts/lean.sizes AIM=energy RUN=final`.
+`make size` runs the sizing loop of the sense amplifier, `bin/taysize size senseamp --run latest`, from the committed sizes. START names another sizes file to start from and SCHEMATIC another circuit, such as `make size START=cells/senseamp/variants/noreset.sizes SCHEMATIC=cells/senseamp/variants/noreset/senseamp.sch RUN=noreset`, which then reads the groups file beside that schematic. It writes the best confirmed point to build/runs/size/RUN/senseamp.sizes and the run log to docs/sizing/RUN.md. A run takes at most 150 nominal evaluations and three Monte Carlo confirmations, and it ends converged, stalled or out of budget. On the stacked floorplan the five runs recorded in the sense amplifier note took 3 to 9 minutes of wall time with JOBS=7 on eight cores and stalled after 10 to 34 evaluations; on the previous floorplan the full runs took 80 to 117 core-minutes of CPU time. We did not time a run pinned to two cores. From those figures we expect a run of about 35 evaluations to take half an hour to an hour on two cores (JOBS=2), and a run of the whole budget up to an hour. The committed sizes come from `make size START=cells/senseamp/starts/balanced.sizes AIM=energy RUN=balanced`.
 
 AIM, `--aim ROWS` of the command, names binding rows, such as energy, that the run aims at their start values in place of their limits, for a row that no sizing on the present floorplan can bring to its limit. The limit stays the row's limit in sign-off, and the run log says which rows were aimed.
 

@@ -224,24 +224,25 @@ The routine's acceptance is in tests/test_step.py and `make test-step`: the exac
 
 ### Variables
 
-cells/senseamp/senseamp.groups lists the matched groups and the sizes that each group varies. The instances of a group share every size, and a pair is one variable. A group whose instances are all missing from the sizes file, the X and Y reset of the circuit without it, is left out, and an instance in no group stops the run.
+cells/senseamp/senseamp.groups lists the matched groups and the sizes that each group varies or takes from another group. The instances of a group share every size, and a pair is one variable. A group whose instances are all missing from the sizes file is left out, and an instance in no group stops the run. A circuit of its own may bring a groups file beside its schematic, which the loop then reads in place of the cell's, as variants/noreset/senseamp.groups does for the circuit without the X and Y reset.
 
-| group | instances | varied |
-| --- | --- | --- |
-| isolation | MPISO_L, MPISO_R | finger width |
-| hold | MNCAP_L, MNCAP_R | finger width, length |
-| input | MNIN_L, MNIN_R | finger width, fingers, length |
-| tail | MNTAIL | finger width, length |
-| latch_nmos | MNLAT_L, MNLAT_R | finger width, fingers, length |
-| latch_pmos | MPLAT_L, MPLAT_R | finger width, length |
-| reset_latch | MPRST_L, MPRST_R | finger width |
-| reset_drains | MPRSTX_L, MPRSTX_R | finger width |
-| output_pmos | MPOUT_L, MPOUT_R | finger width |
-| output_nmos | MNOUT_L, MNOUT_R | finger width |
+| group | instances | varied | taken from another group |
+| --- | --- | --- | --- |
+| isolation | MPISO_L, MPISO_R | finger width | |
+| tail | MNTAIL | finger width, length | |
+| hold | MNCAP_L, MNCAP_R | length | finger width, from tail |
+| input | MNIN_L, MNIN_R | finger width, length | |
+| latch_nmos | MNLAT_L, MNLAT_R | length | finger width, from input |
+| latch_pmos | MPLAT_L, MPLAT_R | finger width, length | |
+| reset_latch | MPRST_L, MPRST_R | | finger width, from latch_pmos |
+| reset_drains | MPRSTX_L, MPRSTX_R | | finger width, from latch_pmos |
+| output_pmos | MPOUT_L, MPOUT_R | finger width | |
+| output_nmos | MNOUT_L, MNOUT_R | | finger width, from tail |
+| dummy | MNDUM_L, MNDUM_R | | finger width, from input |
 
-Finger widths and lengths step on the 10 nm grid and finger counts on a grid of one, each within the bounds of the sizes file. The tail keeps four fingers, so that a quarter of its width is one finger.
+Finger widths and lengths step on the 10 nm grid, each within the bounds of the sizes file. The finger counts stay as the start gives them: the tail keeps four fingers, so that a quarter of its width is one finger, and the input and latch nmos keep theirs, because one finger more or less changes the order of the stack row's contacts and folds the row. Without the X and Y reset, reset_latch varies its finger width.
 
-A size may also follow another group's, written KIND=GROUP in place of the kind, such as `width=input`. The group then takes that size from the first instance of GROUP, which must stand on an earlier line, after every step and in the order of the file, so that a size may follow one that follows. A followed size is not a variable, and a group may follow all its sizes or vary none. The start must already give both groups the same value, or the run stops. We use this where devices share a diffusion contact, which needs fingers of equal width.
+A size follows another group's when the groups file writes KIND=GROUP in place of the kind, such as `width=input`. The group then takes that size from the first instance of GROUP, which must stand on an earlier line, after every step and in the order of the file, so that a size may follow one that follows. A followed size is not a variable, and a group may follow all its sizes or vary none. The start must already give both groups the same value, or the run stops. We use this where devices share a diffusion contact, which needs fingers of equal width: the stack row, the bottom row on VSS and the latch pmos row.
 
 ### Evaluation
 
@@ -249,7 +250,7 @@ Each evaluation has a folder of its own, eNNN, with the sizes file and a script.
 
 Two kinds of missing figures belong to the design and not to the tools, and they make a point infeasible, which the step routine treats as above.
 
-- Undrawable sizes. The floorplan has a fixed width, the column pitch, and a row that grows past it, or a latch nmos pair of more than two fingers, whose row then folds under the latch nets' crossing, cannot be drawn. The layout library says so in a few fixed messages (a row that does not fit, a crossing at a row not placed whole, no room for the ntaps, no route in any attempt), and the script keeps such a build as undrawable.
+- Undrawable sizes. The floorplan has a fixed width, the column pitch, and a row that grows past it cannot be drawn, nor a series pair of the stack row whose sizes do not let it share its contact. The layout library says so in a few fixed messages (a row that does not fit, a crossing at a row not placed whole, no room for the ntaps, no route in any attempt, a series pair that shares no contact), and the script keeps such a build as undrawable.
 - A decision that never resolves. signoff says that a measure of the decide or the develop bench found nothing when no output crosses, as when the circuit without the X and Y reset keeps the first decision's state at ff_hot.
 
 Any other failed build or missing figure, a DRC error or an offset search that does not bracket among them, still stops the run. Each infeasible point is a row of the run log with its reason.

@@ -46,7 +46,7 @@ Case 2 holds for the plan's definition, because an ideal source integrated over 
 
 | finding | handled in | covered by |
 | --- | --- | --- |
-| R11, no sizing of today's circuit and wiring meets delay, energy and offset together | `bin/taysize size senseamp` varies finger widths, finger counts and lengths of each matched group on extracted netlists, and the circuit without the X and Y reset is a variant with its own schematic, drawn by the same floorplan. The sizing loop section of the sense amplifier note records the runs from both circuits and the trades, and the rows still open stay pending with their best figures | the run logs in docs/sizing/, made by the commands that they name, and the CI run's results table in the sense amplifier note. The short-wiring floorplan is issue 15 |
+| R11, no sizing of today's circuit and wiring meets delay, energy and offset together | `bin/taysize size senseamp` varies finger widths, finger counts and lengths of each matched group on extracted netlists, and the circuit without the X and Y reset is a variant with its own schematic, drawn by the same floorplan. The stacked floorplan puts each input device and its latch nmos on one diffusion, and the groups file ties the sizes that share a contact. The sizing loop section of the sense amplifier note records the runs on both floorplans and the trades, and the energy budget section where the energy goes; the delay and energy rows stay pending with their best figures | the run logs in docs/sizing/, made by the commands that they name, studies/energy_budget/results.md, and the CI run's results table in the sense amplifier note. The wiring stays at 32.8 fF against the budget of 12 fF, for the reason that the wiring section of the note gives |
 | R12, TAIL carries the dummies' diffusion and gates | the stacked floorplan puts a dummy device, MNDUM_L and MNDUM_R of the schematic, at each end of the stack row, its inner diffusion on the latch net's contact and its gate and outer diffusion on VSS, so that TAIL carries no dummy. The dummies take the input's finger width through the groups file | `signoff run signoff/senseamp.toml` passes drc and lvs with the dummies in the schematic, in CI; the wiring table of the sense amplifier note gives TAIL's capacitance before and after |
 | R13, the energy attribution is no budget | studies/energy_budget/ measures the charge through every terminal on VDD and SAE of the extracted netlist, each with a 0 V probe that `bin/taysize probes` writes, over the decide bench's own windows at tt, and tabulates it by device and by the net that it charges | tests/test_energy_budget.py: a stand-in cell's 100 fF load draws C times V squared from VDD per cycle within 10%, the probe currents add up to the supply current, a device with two terminals on VDD gets two probes, and a missing file, a garbled line and a netlist with nothing on VDD fail. The study writes no table unless its probes add up to the bench's energy of the same run within 1% |
 | R14, the offset spread row sits within the sampling error of 40 samples | the systematic offset, the offset search with no mismatch, is the stretch row offset_systematic of signoff/senseamp.toml, printed at every corner, and the offset budget study gives the shares by device at tt and ff_hot with the committed sizes. The loop judges the spread row with the target margin of 10% of 24 mV, 2.4 mV, and stops at half of it | the CI run's results table. The margin covers about one standard error of the mean (1.1 mV) and of three sigma (about 11% of 21 mV, 2.3 mV), not both together, so a spread within 2.4 mV of its limit can still move past it with fresh seeds. The sizing runs found the same for the sigma: every new drawing of the layout numbers the extracted devices anew and so draws new samples, and a change of the output pmos from 0.60 to 0.58 um moved the sigma at ff_hot from 7.52 to 9.77 mV (sizing loop section of the sense amplifier note). We did not run fresh seeds on the committed sizes |
