@@ -141,6 +141,58 @@ proc taysize::spice_lines {path} {
 # strings, numbers, booleans, arrays and inline tables, and [[table]] arrays.
 # Anything else is an error, so that a row is never silently lost.
 
+# The one flat subcircuit of a netlist: its physical lines, its name and
+# ports, and each logical line other than .subckt and .ends with its first
+# and last line numbers, its fields and where it stands, before, inside or
+# after the subcircuit. A second .subckt, one with no name and an .ends with
+# none open fail here, and subcircuit_closed fails on a netlist with no
+# .subckt or no .ends once the caller has judged its lines.
+proc taysize::flat_subcircuit {path verb} {
+    lassign [spice_lines $path] lines logical
+    set subcircuit ""
+    set ports {}
+    set place before
+    set entries {}
+    foreach entry $logical {
+        lassign $entry first last text
+        set fields [regexp -all -inline {\S+} $text]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt"} {
+            if {$subcircuit ne ""} {
+                fail "$path:$first: a second .subckt, and only one flat subcircuit can be $verb"
+            }
+            if {[llength $fields] < 2} {
+                fail "$path:$first: a .subckt with no name"
+            }
+            set subcircuit [lindex $fields 1]
+            set ports [lrange $fields 2 end]
+            set place inside
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            if {$place ne "inside"} {
+                fail "$path:$first: .ends with no .subckt open"
+            }
+            set place after
+            continue
+        }
+        lappend entries [dict create first $first last $last text $text fields $fields \
+            keyword $keyword place $place]
+    }
+    return [dict create path $path lines $lines subcircuit $subcircuit ports $ports \
+        entries $entries open [expr {$place eq "inside"}]]
+}
+
+proc taysize::subcircuit_closed {netlist} {
+    set path [dict get $netlist path]
+    if {[dict get $netlist subcircuit] eq ""} {
+        fail "$path: no .subckt"
+    }
+    if {[dict get $netlist open]} {
+        fail "$path: .subckt [dict get $netlist subcircuit] has no .ends"
+    }
+}
+
 # The lines of a netlist with each changed element, from its first line to
 # its last, replaced by the lines that command gives for it, and a comment
 # among an element's lines kept. changed maps the number of an element's

@@ -80,57 +80,30 @@ proc taysize::probes::parse {arguments} {
 # name and its elements, each with its name, kind, terminal names, nodes,
 # the fields after its nodes and the lines it spans
 proc taysize::probes::read_netlist {path} {
-    lassign [taysize::spice_lines $path] lines logical
-    set subcircuit ""
-    set open 0
-    set closed 0
+    set netlist [taysize::flat_subcircuit $path probed]
     set elements {}
     set nodes [dict create]
-    foreach entry $logical {
-        lassign $entry first last text
-        set fields [regexp -all -inline {\S+} $text]
-        set keyword [string tolower [lindex $fields 0]]
-        if {$keyword eq ".subckt"} {
-            if {$subcircuit ne ""} {
-                taysize::fail "$path:$first: a second .subckt, and only one flat subcircuit can be probed"
-            }
-            if {[llength $fields] < 2} {
-                taysize::fail "$path:$first: a .subckt with no name"
-            }
-            set subcircuit [lindex $fields 1]
-            foreach port [lrange $fields 2 end] {
-                dict set nodes [string tolower $port] $port
-            }
-            set open 1
-            continue
+    foreach port [dict get $netlist ports] {
+        dict set nodes [string tolower $port] $port
+    }
+    foreach entry [dict get $netlist entries] {
+        set place [dict get $entry place]
+        if {[dict get $entry keyword] eq ".end" && $place eq "after"} continue
+        set first [dict get $entry first]
+        if {$place ne "inside"} {
+            taysize::fail "$path:$first: '[dict get $entry text]' lies outside the subcircuit"
         }
-        if {$keyword eq ".ends"} {
-            if {!$open} {
-                taysize::fail "$path:$first: .ends with no .subckt open"
-            }
-            set open 0
-            set closed 1
-            continue
-        }
-        if {$keyword eq ".end" && $closed && !$open} continue
-        if {!$open} {
-            taysize::fail "$path:$first: '$text' lies outside the subcircuit"
-        }
-        set element [element $path $first $fields]
+        set element [element $path $first [dict get $entry fields]]
         dict set element first $first
-        dict set element last $last
+        dict set element last [dict get $entry last]
         foreach node [dict get $element nodes] {
             dict set nodes [string tolower $node] $node
         }
         lappend elements $element
     }
-    if {$subcircuit eq ""} {
-        taysize::fail "$path: no .subckt"
-    }
-    if {$open} {
-        taysize::fail "$path: .subckt $subcircuit has no .ends"
-    }
-    return [dict create lines $lines subcircuit $subcircuit nodes $nodes elements $elements]
+    taysize::subcircuit_closed $netlist
+    return [dict create lines [dict get $netlist lines] subcircuit [dict get $netlist subcircuit] \
+        nodes $nodes elements $elements]
 }
 
 # One element's line as its name, kind, terminals, nodes and the fields

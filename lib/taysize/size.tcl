@@ -65,9 +65,11 @@ proc taysize::size::parse {arguments} {
         }
     }
     # a circuit of its own may bring its own groups
-    set beside [file join [file dirname [dict get $options schematic]] $cell.groups]
-    if {[dict exists $given --schematic] && [file exists $beside]} {
-        dict set options groups $beside
+    if {[dict exists $given --schematic]} {
+        set beside [file join [file dirname [dict get $given --schematic]] $cell.groups]
+        if {[file exists $beside]} {
+            dict set options groups $beside
+        }
     }
     set budget [dict get $options budget]
     if {![string is integer -strict $budget] || $budget < 1} {
@@ -651,8 +653,7 @@ proc taysize::size::onstep {record} {
 
 # VARIABLES
 # One variable for each size that a group varies, in the order of the
-# groups. A followed size makes no variable, and the start must already
-# give it the followed group's value.
+# groups. A followed size makes no variable.
 proc taysize::size::variables {groups sizes} {
     variable grid
     variable lowest
@@ -686,14 +687,6 @@ proc taysize::size::variables {groups sizes} {
             taysize::fail "instance [dict get $sizes $key name] of the sizes file is in no group"
         }
     }
-    foreach follow [follows $groups $sizes] {
-        set part [dict get $field [dict get $follow kind]]
-        set own [dict get $sizes [lindex [dict get $follow keys] 0] $part]
-        set other [dict get $sizes [dict get $follow source] $part]
-        if {$own != $other} {
-            taysize::fail "group [dict get $follow group] follows the [size_name [dict get $follow kind]] of group [dict get $follow from], but the start gives [dict get $follow group] $own and [dict get $follow from] $other"
-        }
-    }
     if {[llength $variables] == 0} {
         taysize::fail "the groups vary no size"
     }
@@ -702,8 +695,10 @@ proc taysize::size::variables {groups sizes} {
 
 # The followed sizes of the groups in the sizes file, in the order of the
 # groups, each with the keys that take the value and the key of the
-# followed group's first instance that gives it
+# followed group's first instance that gives it. The start must already
+# give each the followed group's value.
 proc taysize::size::follows {groups sizes} {
+    variable field
     set firsts [dict create]
     set follows {}
     foreach group $groups {
@@ -714,6 +709,12 @@ proc taysize::size::follows {groups sizes} {
         dict for {kind from} $followed {
             if {![dict exists $firsts $from]} {
                 taysize::fail "group $name follows the [size_name $kind] of group $from, which is not in the sizes file"
+            }
+            set part [dict get $field $kind]
+            set own [dict get $sizes [lindex $keys 0] $part]
+            set other [dict get $sizes [dict get $firsts $from] $part]
+            if {$own != $other} {
+                taysize::fail "group $name follows the [size_name $kind] of group $from, but the start gives $name $own and $from $other"
             }
             lappend follows [dict create group $name kind $kind from $from keys $keys \
                 source [dict get $firsts $from]]

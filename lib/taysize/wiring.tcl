@@ -87,38 +87,15 @@ proc taysize::wiring::parse {arguments} {
 # Returns the netlist's physical lines, its subcircuit's name and its
 # capacitors, each with its name, two nodes, farads and the lines it spans
 proc taysize::wiring::read_netlist {path} {
-    lassign [taysize::spice_lines $path] lines logical
-    set subcircuit ""
-    set open 0
+    set netlist [taysize::flat_subcircuit $path read]
     set capacitors {}
-    foreach entry $logical {
-        lassign $entry first last text
-        set fields [regexp -all -inline {\S+} $text]
-        set keyword [string tolower [lindex $fields 0]]
-        if {$keyword eq ".subckt"} {
-            if {$subcircuit ne ""} {
-                taysize::fail "$path:$first: a second .subckt, and only one flat subcircuit can be read"
-            }
-            if {[llength $fields] < 2} {
-                taysize::fail "$path:$first: a .subckt with no name"
-            }
-            set subcircuit [lindex $fields 1]
-            set open 1
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            if {!$open} {
-                taysize::fail "$path:$first: .ends with no .subckt open"
-            }
-            set open 0
-            continue
-        }
-        if {[string index $keyword 0] ne "c"} continue
-        if {$subcircuit eq ""} {
-            taysize::fail "$path:$first: capacitor [lindex $fields 0] comes before any .subckt"
-        }
-        if {!$open} {
-            taysize::fail "$path:$first: capacitor [lindex $fields 0] lies after .ends"
+    foreach entry [dict get $netlist entries] {
+        if {[string index [dict get $entry keyword] 0] ne "c"} continue
+        set first [dict get $entry first]
+        set fields [dict get $entry fields]
+        switch [dict get $entry place] {
+            before {taysize::fail "$path:$first: capacitor [lindex $fields 0] comes before any .subckt"}
+            after {taysize::fail "$path:$first: capacitor [lindex $fields 0] lies after .ends"}
         }
         if {[llength $fields] != 4} {
             taysize::fail "$path:$first: capacitor [lindex $fields 0] has [llength $fields] fields,\
@@ -128,18 +105,15 @@ proc taysize::wiring::read_netlist {path} {
         if {[catch {farads $value} farads]} {
             taysize::fail "$path:$first: cannot read the value '$value' of capacitor $name"
         }
-        lappend capacitors [dict create name $name nodes [list $a $b] farads $farads first $first last $last]
+        lappend capacitors [dict create name $name nodes [list $a $b] farads $farads \
+            first $first last [dict get $entry last]]
     }
-    if {$subcircuit eq ""} {
-        taysize::fail "$path: no .subckt"
-    }
-    if {$open} {
-        taysize::fail "$path: .subckt $subcircuit has no .ends"
-    }
+    taysize::subcircuit_closed $netlist
+    set subcircuit [dict get $netlist subcircuit]
     if {[llength $capacitors] == 0} {
         taysize::fail "$path: no capacitor in .subckt $subcircuit"
     }
-    return [dict create lines $lines subcircuit $subcircuit capacitors $capacitors]
+    return [dict create lines [dict get $netlist lines] subcircuit $subcircuit capacitors $capacitors]
 }
 
 # A capacitance in SPICE notation, in farads

@@ -297,8 +297,8 @@ case follow_only_adds_no_variable {
 }
 
 # The dummy pair, share 0.5 at tt, takes the input's finger width and the
-# latch nmos length and counts both halves. At an input finger width of
-# 2.50 um, by hand
+# latch nmos length and counts both halves. The Pelgrom sum at an input
+# finger width of 2.50 um:
 # 3.818 * sqrt(2 / (4 * 2.50 * 0.13) + 2 * 0.5^2 / (2.50 * 0.26)) = 5.8000 mV
 case estimate_takes_followed_sizes {
     set shares [written follow_shares.txt "share MNIN_L tt 1.00\nshare MNDUM_L tt 0.50\nsystematic tt 0.00\n"]

@@ -140,7 +140,7 @@ The stacked floorplan of the layout section below came after the eight runs abov
 | wide | starts/wide.sizes, stacked3's result with the stack's finger width at 3.00 um and the tail 0.22 um long | as committed | stalled | 34 | 2 | 9 |
 | balanced | starts/balanced.sizes, candidate C8 below | as committed | stalled at its start | 10 | 1 | 3 |
 
-The wall times are from the times of the files that each run wrote. We did not take CPU time.
+The wall times are from the times of the files that each run wrote. We did not take CPU time. The logs of stacked2 and stacked3 name cells/senseamp/senseamp.sizes as their start, which then held the redrawn sizes, and each log's variables table gives the start's values.
 
 - **stacked** let the tail, hold and output nmos widths vary on their own. Its first step moved the tail to 0.48 um and the hold capacitors to 0.49 um, the bottom row lost its shared contacts and folded, and the cell grew past the area row, so the step was a rise and the next stalled. Its log was not kept. The groups file now gives the hold capacitors and the output nmos the tail's finger width.
 - **stacked2** still varied the finger counts and the reset widths. One input or latch finger more changes the order of the stack's contacts and folds the row, 118.88 um2, and a reset or latch pmos width 10 to 20 nm off the others breaks the latch pmos row's shared contacts, so it does not fit. Those probes gave gradients that no step of the others could follow, and the run stalled at its start. The groups file now holds the finger counts and gives the reset devices the latch pmos width, and the circuit without the X and Y reset, whose row has room, keeps its own groups beside its schematic.
@@ -161,7 +161,7 @@ Each confirmed point of the five runs, at the worst corner of each row. Delay is
 
 The two sides of the trade are measured on one floorplan. With the stack at 2 um the cell fits and decides in 415 ps, and the offset at ff_hot misses by 37%. With the stack at 3 um the offset holds, and the delay misses by 62% and the area by 4%. The offset budget study on the redrawn sizes (`bash studies/offset_budget/run.sh` on commit 4b6665c), whose shares the runs used, gives the latch nmos a share of 1.02 of the input's at ff_hot, against 0.72 on the previous floorplan, because the stack's tail is stronger and the integration shorter. The stack row has about 40 nm of room for longer latch devices, so the latch's share can only fall with a wider stack, which costs height and delay, or with a weaker tail.
 
-Neither result could be committed. The locked pending list holds rows for the delay, energy and offset spread, but none for the offset sigma or the area, so the committed sizes must hold both, and stacked3's result misses the sigma while wide's misses the area. Between the two we ran candidates by hand, each stacked3's result with the stack's finger width, the tail's length or the input's length changed, built in a copy of the working tree and run through `signoff run --only drc,lvs` and `signoff sim` on its extracted netlist: the offset bench with 40 samples at ff_hot, ff_cold and tt, and the decide and standby benches at ss_cold, ss_hot, ff_cold and tt. The copies and their scripts were not committed. The offset columns are at ff_hot, the delay at ss_cold.
+Neither result could be committed. The locked pending list holds rows for the delay, energy and offset spread, but none for the offset sigma or the area, so the committed sizes must hold both, and stacked3's result misses the sigma while wide's misses the area. Between the two we ran candidates outside the loop, each stacked3's result with the stack's finger width, the tail's length or the input's length changed, built in a copy of the working tree and run through `signoff run --only drc,lvs` and `signoff sim` on its extracted netlist: the offset bench with 40 samples at ff_hot, ff_cold and tt, and the decide and standby benches at ss_cold, ss_hot, ff_cold and tt. The copies and their scripts were not committed. The offset columns are at ff_hot, the delay at ss_cold.
 
 | candidate | stack finger width (um) | tail length (um) | input length (um) | area (um2) | offset sigma (mV) | offset spread (mV) | offset, no mismatch (mV) | delay (ps) | kickback (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -188,7 +188,7 @@ C8 and C11 hold every row that the pending list does not hold, with C8 the faste
 
 ### The committed sizes
 
-The committed sizes are the result of run balanced: stacked3's result with the stack's input, latch and dummy devices at a finger width of 2.50 um and the tail 0.24 um long. They hold the offset sigma, offset spread, kickback, standby and area rows and miss the delay and energy rows, which stay on the pending list with their figures from the results below. Against the previous floorplan's committed sizes, in the CI run of commit 274403c, the delay at ss_cold falls from 627.3 to 529.1 ps, the energy at tt from 105.1 to 101.6 fJ, the offset spread at ff_hot from 24.3 to 22.9 mV, and the area rises from 76.68 to 79.62 um2, with kickback from 12.9 to 16.7 mV and standby at 27 C from 2.81 to 5.45 nA.
+The committed sizes are the result of run balanced: stacked3's result with the stack's input, latch and dummy devices at a finger width of 2.50 um and the tail 0.24 um long. They hold the offset sigma, offset spread, kickback, standby and area rows and miss the delay and energy rows, which stay on the pending list with their figures from the results below. Against the previous floorplan's committed sizes, from the CI run of commit 274403c to the CI run of commit c207029, the delay at ss_cold falls from 627.3 to 529.1 ps, the energy at tt from 105.1 to 101.6 fJ, the offset spread at ff_hot from 24.3 to 22.9 mV, and the area rises from 76.68 to 79.62 um2, with kickback from 12.9 to 16.7 mV and standby at 27 C from 2.81 to 5.45 nA.
 
 The offset budget study on the committed sizes (`bash studies/offset_budget/run.sh` on commit 66dc459) gives the input pair a share of 1.01 at tt and at ff_hot, the latch nmos 0.65 at tt and 0.92 at ff_hot and the latch pmos 0.08 and 0.15, and an offset with no mismatch of -0.82 mV at tt and -1.13 mV at ff_hot. On the previous floorplan the latch nmos had 0.52 and 0.72 (the study on commit 274403c). The stretch row offset_systematic prints the offset with no mismatch at every corner in the results below.
 
@@ -357,7 +357,7 @@ The energy row asks 60 fJ for a whole decision cycle at tt. The energy budget st
 
 In this sense BL sits below BLB, so RN falls, LN holds, and QB rises. Each net's energy is about its whole capacitance times VDD squared, 1.44 fJ for each femtofarad, so RN, which falls and is recharged, takes about 16 fF of charge, of which 7.9 fF is wiring and the rest the devices on RN. X and Y together take 36.5 fJ, about 25 fF, of which 8.6 fF is wiring and the rest the stack's contacts on X and Y and the devices that meet there. LN takes charge from MPLAT_L and gives most of it back through MPRST_L, because LN rises above VDD by coupling while RN is recharged. Against stacked3's sizes, on the same study at commit 4e46b08 with 93.80 fJ, the stack at 2.50 um adds 4.2 fJ on X and Y and 1.9 fJ on RN, and the longer tail's gates 1.7 fJ on SAE.
 
-The wiring of the nets that are charged each cycle, SAE, RN, X, Y and QB, adds up to 26.0 fF in the wiring table, or 37 fJ at VDD squared by hand, so without any wiring the cycle would still take about 64 fJ, above the row's limit. The energy row thus needs less device capacitance on X, Y, the latch nets and SAE as well as less wiring. The largest device share is the recharge of X and Y through their reset devices, which the circuit without the X and Y reset would save, but the previous issue rejected that circuit for the memory that a write leaves at ff_hot.
+The wiring of the nets that are charged each cycle, SAE, RN, X, Y and QB, adds up to 26.0 fF in the wiring table, which at VDD squared is 37 fJ, so without any wiring the cycle would still take about 64 fJ, above the row's limit. The energy row thus needs less device capacitance on X, Y, the latch nets and SAE as well as less wiring. The largest device share is the recharge of X and Y through their reset devices, which the circuit without the X and Y reset would save, but the previous issue rejected that circuit for the memory that a write leaves at ff_hot.
 
 ## Results
 
