@@ -2,15 +2,11 @@
 # Energy budget: the decide bench at tt on the extracted netlist, with a probe in series with every terminal on VDD and SAE.
 # Run from the project's root: bash studies/energy_budget/run.sh (two signoff runs side by side, one core each)
 set -euo pipefail
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
 study=studies/energy_budget
 out=build/studies/energy_budget
-schematic=build/netlist/senseamp.spice
-extracted=build/extracted/senseamp.spice
+source studies/views.sh
 rm -rf $out
 mkdir -p $out/runs
-
-source studies/views.sh
 
 # SOURCE
 # The decks are read as they stand now, and must stand so until the runs end

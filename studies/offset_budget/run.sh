@@ -2,19 +2,15 @@
 # Offset budget: a 10 mV gate shift on each device of the left half and the tail, offset bench at tt and ff_hot on the extracted netlist.
 # Run from the project's root: bash studies/offset_budget/run.sh (JOBS sets the runs side by side, default 3)
 set -euo pipefail
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
 jobs=${JOBS:-3}
 study=studies/offset_budget
 out=build/studies/offset_budget
 corners="tt ff_hot"
 devices="MNIN_L MNLAT_L MPLAT_L MPRST_L MPRSTX_L MPISO_L MNCAP_L MNOUT_L MPOUT_L MNTAIL"
 shift_mv=10
-schematic=build/netlist/senseamp.spice
-extracted=build/extracted/senseamp.spice
+source studies/views.sh
 rm -rf $out
 mkdir -p $out/runs
-
-source studies/views.sh
 
 # SOURCE
 commit=$(source_commit)
