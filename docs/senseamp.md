@@ -192,6 +192,29 @@ The committed sizes are the result of run balanced: stacked3's result with the s
 
 The offset budget study on the committed sizes (`bash studies/offset_budget/run.sh` on commit 66dc459) gives the input pair a share of 1.01 at tt and at ff_hot, the latch nmos 0.65 at tt and 0.92 at ff_hot and the latch pmos 0.08 and 0.15, and an offset with no mismatch of -0.82 mV at tt and -1.13 mV at ff_hot. On the previous floorplan the latch nmos had 0.52 and 0.72 (the study on commit 274403c). The stretch row offset_systematic prints the offset with no mismatch at every corner in the results below.
 
+### The hold capacitor trade
+
+In the runs above the hold capacitors' length stayed between 0.50 and 0.57 um, by the variables tables of their logs. On the stacked floorplan their width follows the tail's finger width of 0.54 um, about half the width of the previous floorplan, so that the bottom row shares one diffusion, and a longer gate widens that row past the cell's width. We therefore measured the trade of the hand sizing section at schematic level, where the layout does not bind. The study `bash studies/hold_trade/run.sh` changes some devices of the committed netlist and runs the decide bench at ss_cold and tt and the offset bench at ff_hot over 40 samples. Its generated results.md holds 18 points. These are the ones that show the trade.
+
+| point | delay at ss_cold (ps) | energy at tt (fJ) | offset sigma at ff_hot (mV) |
+| --- | --- | --- | --- |
+| limit | 400 | 60 | 8 |
+| committed sizes | 781.7 | 71.0 | 8.01 |
+| hold capacitors 0.75 um long | 487.1 | 73.3 | 8.61 |
+| hold capacitors 1.00 um long | 370.4 | 75.2 | 9.31 |
+| hold capacitors 2.00 um long | 294.3 | 80.3 | 11.66 |
+| 1.00 um hold, three tail fingers | 395.4 | 72.1 | 8.89 |
+| 1.00 um hold, two latch nmos fingers | 418.4 | 91.7 | 8.01 |
+| 1.00 um hold, two latch nmos fingers of 2.00 by 0.20 um | 398.1 | 78.3 | 8.21 |
+
+- At schematic level the first decision from the DC point is the slow one, 781.7 ps against 408.9 ps for the second. On the extracted netlist the same sizes give 529.1 ps, because the wiring on INP and INN adds to the hold capacitance.
+- The hold capacitor is the strongest handle on the delay that we found. Twice its length cuts the schematic delay by half.
+- Every point that keeps more overdrive on the input pair raises the offset sigma at ff_hot. The input pair integrates for a shorter time, and the latch nmos takes a larger share, as the runs on the stacked floorplan found for a stronger tail. A longer latch nmos, which should match better, made this worse (10.79 mV at 0.40 um), because it slows the latch against the input pair.
+- No point holds both rows. The nearest, two latch nmos fingers with the 1.00 um hold capacitors, reaches 398 to 418 ps at 8.01 to 8.21 mV and 78 to 92 fJ, before the wiring adds to all three.
+- The 1.00 um hold capacitors alone draw the committed floorplan at 6.84 by 12.12 um, 82.90 um2, over the area row (`make views` on a sizes file of the working tree at commit 46cc9cd, not committed). We did not extract any point of the study.
+
+This is the fourth recorded attempt at the delay row, after the two circuits and the stacked floorplan. The delay row stays on the pending list with its best figure, and it is not called out of reach.
+
 ### The circuit without the X and Y reset
 
 The schematic variants/noreset/senseamp.sch leaves out MPRSTX_L and MPRSTX_R, and the same floorplan draws it with the optional items of its latch pmos row. Without them, X and Y are reset only through the latch nmos from LN and RN, so the LN and RN reset devices must be wide enough that a read leaves no memory. The recovery study, `VARIANT=NAME TIMES=1n bash studies/sae_low/run.sh`, and for 0.60 um also at 0.8 and 1.3 ns, gives the shift of the next decision's offset 1.0 ns after a read, the datasheet's SAE-low time when we ran it, and after a write. The sizes of commit 274403c lowered the datasheet's time to 0.8 ns, at which we did not run the variant at 1.20 um. The widths of 0.60 and 0.90 um are sizes files that were not committed, run on the working tree before commit 274403c, and 1.20 um is variants/noreset.sizes, run on the same tree. The other sizes of the variant are those of cc42a88 with the four-finger tail. The last line is the circuit with the X and Y reset and the sizes of commit 274403c, whose hold capacitor and input pair are smaller, from the datasheet's run on that commit.
