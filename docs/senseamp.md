@@ -415,6 +415,8 @@ Two binding rows are unmet, and each stands on the pending list with its figure.
 
 Two stretch rows miss as well, standby at 85 C with 35.7 nA at the fast corners and the develop delay with 613.7 ps at ss_cold. `signoff run` prints both as missed, and neither gates the verdict. The locked pending list has no key for a stretch row, so they are not on signoff/pending.
 
+**Corner crossings.** The corner crossings study (`JOBS=3 bash studies/crossings/run.sh` on commit d2a25be) ran the decide, standby and input benches and the offset bench's nominal search at all 27 crossings of the locked corners' processes, supplies and temperatures. Delay, energy, standby, the input figures and the offset with no mismatch are worst at one of the five locked corners. Kickback is worse at 8 crossings, most at ss with 1.32 V and 85 C, 18.58 mV against 16.74 mV at ff_hot, still within the 20 mV row. Those crossings stand on the pending list under taysize:crossings.
+
 **Against the previous floorplan.** The CI run of commit 274403c gave the figures of the previous version of this note, on the previous floorplan with the sizes of the final run. The stack and the sizes of run balanced cut the delay at ss_cold from 627.3 ps to 529.1 ps and the energy at tt from 105.1 to 101.6 fJ, and the offset spread at ff_hot from -24.3 mV to -22.9 mV, which brings the spread row within its limit. The offset sigma at ff_hot rose from 6.63 to 7.39 mV, within its row, and the area from 76.68 to 79.62 um2. Kickback rose from 12.9 to 16.7 mV, the input capacitance from 13.2 to 16.5 fF and standby at 27 C from 2.81 to 5.45 nA, all with the wider tail and the wider input pair and latch of the 2.50 um stack. Standby at 85 C rose from 10.3 to 35.7 nA at the fast corners.
 
 ## Datasheet
