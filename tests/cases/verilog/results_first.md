@@ -1,0 +1,5 @@
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| delay, first decision (ps) | at most 400 | 250.0 | 300.0 | 410.5 | 160.0 | 170.0 |
+| delay, second decision (ps) | at most 400 | 240.0 | 290.0 | 410.4 | 150.0 | 160.0 |
+| energy (fJ) | at most 60 | 101.6 |  |  |  |  |
