@@ -64,18 +64,21 @@ endif
 NETLISTS := $(BUILT:%=$(VIEWS)/netlist/%.spice)
 LAYOUTS := $(BUILT:%=$(VIEWS)/gds/%.gds)
 PLACEMENTS := $(BUILT:%=$(VIEWS)/placement/%.gds)
+LEFS := $(BUILT:%=$(VIEWS)/lef/%.lef)
 
 # save also writes the sized schematic back to cells/CELL/CELL.sch
 SCHEMATIC_MODE ?= netlist
 
-.PHONY: views netlist schematic layout placement test test-step figures size lock signoff FORCE
+.PHONY: views netlist schematic layout lef abstract placement test test-step figures size lock signoff FORCE
 .DELETE_ON_ERROR:
 
-views: netlist layout
+views: netlist layout lef
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
+
+lef: $(LEFS)
 
 # Placement only, signal nets unrouted, for looking at
 placement: $(PLACEMENTS)
@@ -116,13 +119,34 @@ define draw
 		|| { cat $(@:.gds=.log); echo "make: magic wrote no $@"; exit 1; }
 endef
 
+# The routed drawing also saves the cell in $(VIEWS)/mag, which the LEF reads
 $(VIEWS)/gds/%.gds: $(VIEWS)/netlist/%.spice FORCE
+	@rm -f $(VIEWS)/mag/$*.mag
 	$(call draw,1)
 
 $(VIEWS)/placement/%.gds: $(VIEWS)/netlist/%.spice FORCE
 	$(call draw,0)
 
+# The abstract of the layout that the layout script saved in $(VIEWS)/mag
+# beside the GDS. Magic exits 0 after script errors, hence the checks after it.
+$(VIEWS)/lef/%.lef: $(VIEWS)/gds/%.gds FORCE
+	@mkdir -p $(@D)
+	@rm -f $@
+	TAYSIZE_CELL=$* TAYSIZE_MAG=$(VIEWS)/mag TAYSIZE_NETLIST=$(VIEWS)/netlist/$*.spice TAYSIZE_LEF=$@ \
+		$(MAGIC) lib/taysize/layout/lef.tcl < /dev/null > $(@:.lef=.log) 2>&1 \
+		|| { cat $(@:.lef=.log); echo "make: magic failed on the LEF of $*"; exit 1; }
+	@if grep -n 'Error parsing' $(@:.lef=.log); then \
+		echo "make: the LEF script of $* stopped on an error"; exit 1; fi
+	@test -s $@ \
+		|| { cat $(@:.lef=.log); echo "make: magic wrote no $@"; exit 1; }
+
 FORCE:
+
+# The committed abstracts, which the rebuilt check holds equal to the built ones
+abstract: lef
+	$(if $(VARIANT),$(error make abstract writes the committed views, so it takes no VARIANT))
+	for cell in $(BUILT); do \
+		cp $(VIEWS)/lef/$$cell.lef cells/$$cell/$$cell.lef || exit 1; done
 
 # TESTS
 # pytest exits 5 when it collected no test, and make fails on that too

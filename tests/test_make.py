@@ -38,6 +38,17 @@ def test_layout_follows_its_netlist():
     assert xschem < magic
 
 
+def test_lef_follows_its_layout():
+    lines = dry_run("views").stdout.splitlines()
+    layout = next(number for number, line in enumerate(lines) if "senseamp_layout.tcl" in line)
+    lef = next(number for number, line in enumerate(lines) if line.startswith("TAYSIZE_CELL=senseamp "))
+    assert layout < lef
+    assert lines[lef].startswith(
+        "TAYSIZE_CELL=senseamp TAYSIZE_MAG=build/mag TAYSIZE_NETLIST=build/netlist/senseamp.spice "
+        "TAYSIZE_LEF=build/lef/senseamp.lef"
+    ), lines[lef]
+
+
 def test_placement_unrouted():
     result = dry_run("placement")
     assert result.returncode == 0, result.stderr
@@ -53,7 +64,10 @@ def test_variant_views():
         "TAYSIZE_SIZES=cells/senseamp/variants/least.sizes TAYSIZE_NETLIST=build/variants/least/netlist/senseamp.spice "
         "TAYSIZE_GDS=build/variants/least/gds/senseamp.gds"
     ) in result.stdout
+    assert "TAYSIZE_MAG=build/variants/least/mag TAYSIZE_NETLIST=build/variants/least/netlist/senseamp.spice " \
+        "TAYSIZE_LEF=build/variants/least/lef/senseamp.lef" in result.stdout
     assert "build/gds/" not in result.stdout
+    assert "build/lef/" not in result.stdout
 
 
 def test_unknown_variant_fails():
@@ -66,6 +80,12 @@ def test_schematic_takes_no_variant():
     result = dry_run("schematic", "VARIANT=least")
     assert result.returncode != 0
     assert "takes no VARIANT" in result.stderr
+
+
+def test_abstract_takes_no_variant():
+    result = dry_run("abstract", "VARIANT=least")
+    assert result.returncode != 0
+    assert "make abstract writes the committed views, so it takes no VARIANT" in result.stderr
 
 
 def test_least_at_lower_bounds():
