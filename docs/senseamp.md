@@ -443,6 +443,23 @@ A read train also moves the offset by 0.2 to 0.3 mV whatever the data, because i
 
 **Developing read.** The figures of this paragraph are from the CI run of commit c207029. The develop bench sets its constant current so that the bitline split is 50 mV at the second read's enable edge, 300 ps after the current starts, for 20 fF of bitline and the amplifier's 16.5 fF. The input gates lag the bitline through the isolation time constant, so they see 20 to 35 mV of the 50 mV at the enable edge. At ss_cold the first read takes 614 ps and the read in a train 523 ps, against 529 ps and 416 ps for the same split held steady in the decide bench. The array's rule counts a read as an error when the split at the input gates is below 50 mV, so with these sizes the array has to develop 1.4 to 2.5 times that on its bitlines by the enable edge. Widening the isolation device shortens the time constant and raises kickback, and a smaller input node raises offset, so the isolation width, the hold capacitor and the input area are one trade.
 
+## Behavioural model
+
+cells/senseamp/senseamp.v is a Verilog model of the amplifier for digital simulation. Its ports are those of the circuit, with VDD and VSS only when USE_POWER_PINS is defined.
+
+| port | direction | meaning |
+| --- | --- | --- |
+| BL, BLB | in | logic levels of the bitlines, 1 the higher line |
+| SAE | in | sense enable, high to decide |
+| Q, QB | out | decision, Q high when BL is above BLB |
+| VDD, VSS | inout | supplies, with USE_POWER_PINS only |
+
+While SAE is low both outputs are low. On SAE rising the model samples BL and BLB, and after the enable-to-output delay the decision appears on Q or QB and holds until SAE falls. The delay is the worst entry of the delay row in the results above, 529.1 ps in the first decision at ss_cold, held in the parameter DELAY_PS. Faster corners decide sooner, so a design must not rely on the outputs staying low until then.
+
+Equal or unknown bitlines at the edge give X on both outputs, as does an unknown SAE, or with USE_POWER_PINS a supply other than VDD at 1 and VSS at 0. An SAE pulse shorter than the delay leaves both outputs low, and a read that starts soon after it waits its own full delay. The outputs fall with SAE, whereas the transistors hold them about 270 ps longer at tt, which the model does not credit.
+
+tests/test_verilog.py lints the model with Verilator and checks each behaviour in Icarus. It also runs one read sequence on the extracted netlist at tt in ngspice and in Icarus, two reads of opposite data 1.4 ns apart and then a read after 10 ns of idle, and Q and QB must agree at fixed times after each SAE edge. Two planted model bugs, swapped outputs and a swapped sense, each make three of the twelve samples differ. The 270 ps is from that ngspice run, on the extracted netlist of commit 08d0900. signoff has no check of a Verilog model for an analog block, so the configuration does not name the model.
+
 ## CI time
 
 We ran `.ci/run` on a clean clone of commit c207029 with CI=true and HOME empty, pinned with `taskset -c 0,1`, while studies ran on other cores. It took 29 minutes 13 seconds of wall time and 36.8 core-minutes of CPU time by `/usr/bin/time`, and it ended with SIGNOFF OPEN, every open item on the pending list.
