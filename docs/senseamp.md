@@ -194,7 +194,7 @@ The offset budget study on the committed sizes (`bash studies/offset_budget/run.
 
 ### The hold capacitor trade
 
-In the runs above the hold capacitors' length stayed between 0.50 and 0.57 um, by the variables tables of their logs. On the stacked floorplan their width follows the tail's finger width of 0.54 um, about half the width of the previous floorplan, so that the bottom row shares one diffusion, and a longer gate widens that row past the cell's width. We therefore measured the trade of the hand sizing section at schematic level, where the layout does not bind. The study `bash studies/hold_trade/run.sh` changes some devices of the committed netlist and runs the decide bench at ss_cold and tt and the offset bench at ff_hot over 40 samples. Its generated results.md holds 18 points. These are the ones that show the trade.
+In the runs above the hold capacitors' length stayed between 0.50 and 0.57 um, by the variables tables of their logs. On the stacked floorplan their width follows the tail's finger width of 0.54 um, about half the width of the previous floorplan, so that the bottom row shares one diffusion, and a longer gate widens that row past the cell's width. We therefore measured the trade of the hand sizing section at schematic level, where the layout does not bind. The study, `bash studies/hold_trade/run.sh` on commit 621c971 with JOBS=1, changes some devices of the committed netlist and runs the decide bench at ss_cold and tt and the offset bench at ff_hot over 40 samples. Its generated results.md holds 18 points. These are the ones that show the trade.
 
 | point | delay at ss_cold (ps) | energy at tt (fJ) | offset sigma at ff_hot (mV) |
 | --- | --- | --- | --- |
