@@ -505,3 +505,139 @@ def test_pieces_closer_than_the_space_join(pieces, joined):
 ])
 def test_pieces_at_the_space_or_on_two_tracks_stay(pieces):
     assert close_gaps(pieces) == pieces
+
+
+# SUPPLY ACCESS
+CENTRE = 3420
+
+
+def reach(pdk_root, tmp_path, blocks):
+    """Runs tests/cases/layout/access.tcl's stand-in in Magic, another net's
+    Metal3 on the blocks {COLUMN FROM TO ...}: (pads, nets, drc, the access
+    line), or the error last."""
+    script = tmp_path / "reach.tcl"
+    script.write_text(
+        f"source {CASES}/access.tcl\n"
+        f"if {{[catch {{reach {{{blocks}}}}} message]}} {{puts \"error: $message\"; exit 1}}\n"
+        "quit -noprompt\n"
+    )
+    result = subprocess.run(
+        [require_tool("magic"), "-dnull", "-noconsole",
+         "-rcfile", str(pdk_root / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"), str(script)],
+        cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60,
+    )
+    if result.returncode != 0:
+        return None, None, None, result.stdout.splitlines()[-1]
+    pads, nets, drc, said = [], [], None, None
+    for line in result.stdout.splitlines():
+        if match := re.fullmatch(r"pad (\d+) (\d+) (\d+) (\d+) net (\d+) (\d+) (\d+) (\d+)", line):
+            numbers = [int(value) for value in match.groups()]
+            pads.append(tuple(numbers[:4]))
+            nets.append(tuple(numbers[4:]))
+        elif match := re.fullmatch(r"drc (\d+)", line):
+            drc = int(match.group(1))
+        elif line.startswith("access: "):
+            said = line
+    assert pads and drc is not None and said, result.stdout + result.stderr
+    return pads, nets, drc, said
+
+
+def centres(pads):
+    return sorted((x0 + x1) // 2 for x0, y0, x1, y1 in pads)
+
+
+def test_stacks_land_on_the_rail_mirrored(pdk_root, tmp_path):
+    """With a net on the centre column, as SAE is in the cell, the pair next
+    to it takes the stacks. Each Metal4 pad's net, as Magic selects it,
+    spans the whole rail, and Magic's DRC finds no error."""
+    pads, nets, drc, said = reach(pdk_root, tmp_path, "7 0 3000")
+    assert centres(pads) == [3000, 3840]
+    assert said.endswith("pads mirrored on every layer"), said
+    left, right = sorted(pads)
+    assert (left[0] + right[2], left[1], left[3]) == (2 * CENTRE, right[1], right[3])
+    for x0, y0, x1, y1 in nets:
+        assert x0 <= 510 and x1 >= 6330 and y0 <= 1000 and y1 >= 1240, nets
+    assert drc == 0
+
+
+@pytest.mark.parametrize("blocks", ["6 0 3000", "8 0 3000"], ids=["left", "right"])
+def test_one_side_blocked_moves_the_pair_out(pdk_root, tmp_path, blocks):
+    """A column taken on either side of the centre leaves its mirror image
+    free, and the stacks go to the next pair out, never one alone."""
+    pads, nets, drc, said = reach(pdk_root, tmp_path, blocks)
+    assert centres(pads) == [2580, 4260]
+    assert drc == 0
+
+
+@pytest.mark.parametrize("start, placed", [(1355, [3000, 3840]), (1350, [2580, 4260])])
+def test_metal3_above_the_rail_at_the_space(pdk_root, tmp_path, start, placed):
+    """Another net's Metal3 on the pair's columns from 1.355 um leaves the
+    space of 0.21 um above a Metal3 landing whose cut sits on the rail's
+    lower edge at 1.00 um; from 1.350 um the pair moves out."""
+    pads, nets, drc, said = reach(pdk_root, tmp_path, f"6 {start} 3000 8 {start} 3000")
+    assert centres(pads) == placed
+    assert drc == 0
+
+
+@pytest.mark.parametrize("blocks", ["6 0 720 8 1500 3000", "8 0 720 6 1500 3000"], ids=["left", "right"])
+def test_unmirrored_routes_give_each_landing_its_own_pad(pdk_root, tmp_path, blocks):
+    """Metal3 of another net below the rail on one column of the pair and
+    above it on the other leaves no Metal3 landing whose mirror image is
+    free. Each half takes its own, and the cuts and the Metal4 pads stay
+    mirrored, in both orders."""
+    pads, nets, drc, said = reach(pdk_root, tmp_path, blocks)
+    assert centres(pads) == [3000, 3840]
+    left, right = sorted(pads)
+    assert (left[0] + right[2], left[1], left[3]) == (2 * CENTRE, right[1], right[3])
+    assert said.endswith("pads mirrored but on m3"), said
+    assert drc == 0
+
+
+def test_rail_without_a_free_place_fails(pdk_root, tmp_path):
+    blocks = " ".join(f"{column} 1300 3000" for column in range(15))
+    pads, nets, drc, message = reach(pdk_root, tmp_path, blocks)
+    assert pads is None
+    assert message == ("error: access: no free place over the VDD rail at x 0.510 to 6.330 um, "
+                       "y 1.000 to 1.240 um for a via stack to Metal4, mirrored about the centre")
+
+
+@pytest.mark.parametrize(
+    "call, says",
+    [
+        ("access VDD tap", "access: 'tap' is no supply item, not rail or ring"),
+        ("access VSS ring", "access: the ring's side is bottom or top, not ''"),
+        ("access VSS ring left", "access: the ring's side is bottom or top, not 'left'"),
+        ("access VDD rail top", "access: the rail has no side, and 'top' was given"),
+    ],
+)
+def test_garbled_access_word_fails(call, says):
+    result = word(f"namespace eval taysize::layout::words {{{call}}}")
+    assert result.returncode == 1, result.stdout
+    assert result.stdout.strip() == f"error: {says}", result.stdout
+
+
+@pytest.mark.parametrize(
+    "access, ports, rails, says",
+    [
+        ("VSS rail {}", "VDD VSS", "{510 8770 6330 9010}", "access: the rail carries VDD, not VSS"),
+        ("VDD ring bottom", "VDD VSS", "{510 8770 6330 9010}", "access: the ring carries VSS, not VDD"),
+        ("VDD rail {}", "VSS", "{510 8770 6330 9010}", "access: VDD is no port of the cell"),
+        ("VDD rail {}", "VDD VSS", "{510 4770 6330 5010} {510 8770 6330 9010}",
+         "access: the stack has 2 rails, and the word reaches one"),
+    ],
+)
+def test_access_to_another_net_or_rail_fails(access, ports, rails, says):
+    result = word(f"taysize::layout::access_rail {{{access}}} {{{ports}}} {{{rails}}} 6840 11640")
+    assert result.returncode == 1, result.stdout
+    assert result.stdout.strip() == f"error: {says}", result.stdout
+
+
+@pytest.mark.parametrize("access, rail", [
+    ("VDD rail {}", "510 8770 6330 9010"),
+    ("VSS ring bottom", "330 0 6510 330"),
+    ("VSS ring top", "330 11310 6510 11640"),
+])
+def test_access_reaches_its_item(access, rail):
+    result = word(f"puts [taysize::layout::access_rail {{{access}}} {{VDD VSS}} {{{{510 8770 6330 9010}}}} 6840 11640]")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip() == rail

@@ -45,6 +45,10 @@ taysize::layout::draw senseamp {
     route QB edge bottom
     mirror {INP INN X Y LN RN Q QB BL BLB}
     cross LN stack latchp
+    # VDD reached from above on Metal4 pads over its rail, where the routes
+    # leave room; VSS on the ring's bottom side as well
+    access VDD rail
+    access VSS ring bottom
 
     # The floating inputs and the bitlines keep away from the nets that
     # switch during a decision, and each pair's halves from each other

@@ -89,6 +89,24 @@ proc taysize::layout::words::cross {net below above} {
     dict set plan crossings $net [list $below $above]
 }
 
+# access NET ITEM ?SIDE?: via stacks from the Metal1 of a supply up to
+# Metal4 pads labelled as ports of NET, mirrored about the centre; ITEM is
+# "rail", the stack's VDD rail, or "ring" with SIDE bottom or top, a side
+# of the VSS ring
+proc taysize::layout::words::access {net item {side ""}} {
+    upvar #0 taysize::layout::plan plan
+    if {$item ni {rail ring}} {
+        error "access: '$item' is no supply item, not rail or ring"
+    }
+    if {$item eq "rail" && $side ne ""} {
+        error "access: the rail has no side, and '$side' was given"
+    }
+    if {$item eq "ring" && $side ni {bottom top}} {
+        error "access: the ring's side is bottom or top, not '$side'"
+    }
+    dict lappend plan access [list $net $item $side]
+}
+
 # width NM: the cell's width
 proc taysize::layout::words::width {value} {
     upvar #0 taysize::layout::plan plan
@@ -102,6 +120,28 @@ proc taysize::layout::words::width {value} {
 proc taysize::layout::row_parts {stack name} {
     if {$name in $stack} {return [list $name]}
     return [lmap item $stack {expr {[regexp "^$name\\d+\$" $item] ? $item : [continue]}}]
+}
+
+# the Metal1 that an access word reaches: {x0 y0 x1 y1}
+proc taysize::layout::access_rail {access ports rails width height} {
+    variable frame
+    lassign $access net item side
+    if {$net ni $ports} {
+        error "access: $net is no port of the cell"
+    }
+    set owner [rail_net $item]
+    if {$net ne $owner} {
+        error "access: the $item carries $owner, not $net"
+    }
+    set ring [dict get $frame ring]
+    if {$item eq "ring"} {
+        set y0 [expr {$side eq "bottom" ? 0 : $height - $ring}]
+        return [list $ring $y0 [expr {$width - $ring}] [expr {$y0 + $ring}]]
+    }
+    if {[llength $rails] != 1} {
+        error "access: the stack has [llength $rails] rails, and the word reaches one"
+    }
+    return [lindex $rails 0]
 }
 
 proc taysize::layout::setting {name default} {
@@ -147,7 +187,7 @@ proc taysize::layout::build {cell floorplan gds} {
     set devices [dict get $netlist devices]
     set ports [dict get $netlist ports]
 
-    set plan [dict create rows {} stack {} channels {} nets {} enemies {} mirror {} crossings {} \
+    set plan [dict create rows {} stack {} channels {} nets {} enemies {} mirror {} crossings {} access {} \
         width [expr {2 * [nm $column_pitch_um]}]]
     namespace eval words $floorplan
     set width [dict get $plan width]
@@ -362,7 +402,18 @@ proc taysize::layout::build {cell floorplan gds} {
                 set tap [lindex [concat [dict get $frame_shapes rails] [dict get $frame_shapes taps]] 0]
                 dict set places VSS [list m1 $ring 0 [expr {$width - $ring}] $ring]
                 dict set places VDD [concat m1 $tap]
+                set pads {}
+                foreach access [dict get $plan access] {
+                    set net [lindex $access 0]
+                    set rail [access_rail $access $ports [dict get $frame_shapes rails] $width $height]
+                    foreach pad [supply_access $net $rail] {
+                        lappend pads $net $pad
+                    }
+                }
                 label_ports $ports $places
+                foreach {net pad} $pads {
+                    label_port $net m4 {*}$pad
+                }
             }
         } message]} {
             if {![string match "router:*" $message]} {error $message $::errorInfo}

@@ -1,5 +1,5 @@
 namespace eval taysize::layout {
-    namespace export shape shapes_reset spots spot_xs clear_raw route_grid
+    namespace export shape shapes_reset spots spot_xs clear_raw route_grid supply_access
     # drawn Metal1 and other shapes with their nets: {layer x0 y0 x1 y1 net}
     variable shapes {}
     variable bylayer [dict create]
@@ -38,6 +38,8 @@ namespace eval taysize::layout {
     variable stub_reach 700
     # coupling weights of nets that must not run side by side: "NET,OTHER" -> cost
     variable enemies [dict create]
+    # the via stacks dropped on supply rails: {layer x0 y0 x1 y1 net}
+    variable stacks {}
 }
 
 # SHAPES
@@ -56,8 +58,10 @@ proc taysize::layout::spot_xs {pin} {
 proc taysize::layout::shapes_reset {} {
     variable shapes
     variable bylayer
+    variable stacks
     set shapes {}
     set bylayer [dict create]
+    set stacks {}
 }
 
 # records a shape that the router must keep clear of, and paints it as it
@@ -1656,4 +1660,272 @@ proc taysize::layout::port_places {nets height} {
         dict set places $net [list m4 [expr {$x - 100}] $y0 [expr {$x + 100}] $y1]
     }
     return $places
+}
+
+# SUPPLY ACCESS
+#
+# A supply's Metal1 rail is reached from above by via stacks to Metal4,
+# dropped after routing where the routes leave room.  A stack is a Via1,
+# Via2 and Via3 on one spot over the rail, on a column, so that its Metal3
+# and Metal4 keep the columns' pitch, with pads of the minimum area on
+# Metal2 to Metal4.  Its cut may sit off the tracks, so every pad is
+# checked against the drawn shapes rather than a track's occupancy.  The
+# stacks come as a pair mirrored about the centre, or one on the centre
+# column, never alone off the centre, which would unbalance a pair's nets.
+
+# every drawn shape with its net, by layer: layer -> {{x0 y0 x1 y1 net} ...}
+proc taysize::layout::drawn_shapes {} {
+    variable elements
+    variable tracks
+    variable columns
+    variable bylayer
+    variable stacks
+    set drawn [dict create]
+    dict for {net list} $elements {
+        foreach e [close_gaps $list] {
+            switch [lindex $e 0] {
+                m2 {
+                    lassign $e layer r a b
+                    set y [lindex $tracks $r]
+                    dict lappend drawn m2 [list $a [expr {$y - 100}] $b [expr {$y + 100}] $net]
+                }
+                m3 - m4 {
+                    lassign $e layer c a b
+                    set x [lindex $columns $c]
+                    dict lappend drawn $layer [list [expr {$x - 100}] $a [expr {$x + 100}] $b $net]
+                }
+                via1 - via2 - via3 {
+                    lassign $e layer x y
+                    dict lappend drawn $layer [list [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}] $net]
+                }
+            }
+        }
+    }
+    # the Metal1 of rows, rails and vias, which the router's own shapes hold
+    if {[dict exists $bylayer m1]} {
+        foreach s [dict get $bylayer m1] {
+            dict lappend drawn m1 [lrange $s 1 5]
+        }
+    }
+    foreach s $stacks {
+        dict lappend drawn [lindex $s 0] [lrange $s 1 5]
+    }
+    return $drawn
+}
+
+proc taysize::layout::touching {a b} {
+    lassign $a x0 y0 x1 y1
+    lassign $b u0 v0 u1 v1
+    return [expr {max($x0, $u0) <= min($x1, $u1) && max($y0, $v0) <= min($y1, $v1)}]
+}
+
+# the box between two rectangles that do not touch: the gap beside them
+# where they overlap along one axis, or the corner between them
+proc taysize::layout::gap_box {a b} {
+    lassign $a x0 y0 x1 y1
+    lassign $b u0 v0 u1 v1
+    set xs [lsort -integer [list [expr {max($x0, $u0)}] [expr {min($x1, $u1)}]]]
+    set ys [lsort -integer [list [expr {max($y0, $v0)}] [expr {min($y1, $v1)}]]]
+    return [list [lindex $xs 0] [lindex $ys 0] [lindex $xs 1] [lindex $ys 1]]
+}
+
+# A shape of net lies in the cell and keeps its layer's space from every
+# drawn shape there.  A metal may come closer to a shape of its own net
+# that it touches, or where a third shape of the net fills the gap between
+# them, as the rail fills it between a pad and a strip on its far side.
+proc taysize::layout::place_clear {drawn layer rect net} {
+    variable spacing
+    variable bounds
+    lassign $bounds width height
+    lassign $rect x0 y0 x1 y1
+    if {$x0 < 0 || $y0 < 0 || $x1 > $width || $y1 > $height} {return 0}
+    if {![dict exists $drawn $layer]} {return 1}
+    set space [dict get $spacing $layer]
+    set cut [string match via* $layer]
+    set own [lmap s [dict get $drawn $layer] {
+        if {[lindex $s 4] ne $net} continue
+        lrange $s 0 3
+    }]
+    foreach s [dict get $drawn $layer] {
+        set other [lrange $s 0 3]
+        if {![too_close $rect $other $space]} continue
+        if {$cut || [lindex $s 4] ne $net} {return 0}
+        if {[touching $rect $other]} continue
+        lassign [gap_box $rect $other] g0 h0 g1 h1
+        set filled 0
+        foreach o $own {
+            lassign $o o0 p0 o1 p1
+            if {$o0 <= $g0 && $o1 >= $g1 && $p0 <= $h0 && $p1 >= $h1} {set filled 1; break}
+        }
+        if {!$filled} {return 0}
+    }
+    return 1
+}
+
+# the length that a pad runs beside other nets' shapes of its layer on the
+# next track or column
+proc taysize::layout::beside_length {drawn layer rect net} {
+    if {![dict exists $drawn $layer]} {return 0}
+    lassign $rect x0 y0 x1 y1
+    set along [expr {$x1 - $x0 >= $y1 - $y0}]
+    set total 0
+    foreach s [dict get $drawn $layer] {
+        lassign $s u0 v0 u1 v1 owner
+        if {$owner eq $net} continue
+        if {$along} {
+            set gap [expr {max($v0 - $y1, $y0 - $v1)}]
+            set run [expr {min($x1, $u1) - max($x0, $u0)}]
+        } else {
+            set gap [expr {max($u0 - $x1, $x0 - $u1)}]
+            set run [expr {min($y1, $v1) - max($y0, $v0)}]
+        }
+        if {$gap >= 0 && $gap < 420 && $run > 0} {incr total $run}
+    }
+    return $total
+}
+
+proc taysize::layout::mirror_rect {rect xs2} {
+    lassign $rect x0 y0 x1 y1
+    return [list [expr {$xs2 - $x1}] $y0 [expr {$xs2 - $x0}] $y1]
+}
+
+# The shapes of a via stack with its cut at x y and of its mirror image:
+# {layer x0 y0 x1 y1} each, or "" when a layer has no free choice.  Each
+# cut keeps the endcaps of the metals around it (Via1 to Via3 of the kit's
+# rules, 0.05 um on two sides).  A pad of several choices takes the one
+# beside the least of other nets.  The image keeps clear of the stack, and
+# on the centre column the stack is its own image.  The cuts and the
+# Metal4 pads are always mirrored; a landing pad below Metal4 is mirrored
+# too where both halves are free, and otherwise each half takes its own,
+# since routes that are not mirrored may leave room on each side
+# differently.
+proc taysize::layout::stack_at {drawn net x y xs2} {
+    variable rule
+    set long [expr {[dict get $rule m2_area] / [dict get $rule m2_width]}]
+    set choices [dict create \
+        m1 [list [list [expr {$x - 145}] [expr {$y - 105}] [expr {$x + 145}] [expr {$y + 105}]] \
+            [list [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]] \
+        via1 [list [list [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]]] \
+        m2 [list [list [expr {$x + 145 - $long}] [expr {$y - 100}] [expr {$x + 145}] [expr {$y + 100}]] \
+            [list [expr {$x - $long / 2}] [expr {$y - 100}] [expr {$x + $long / 2}] [expr {$y + 100}]] \
+            [list [expr {$x - 145}] [expr {$y - 100}] [expr {$x - 145 + $long}] [expr {$y + 100}]]] \
+        via2 [list [list [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]]]]
+    foreach layer {m3 m4} {
+        dict set choices $layer [list \
+            [list [expr {$x - 100}] [expr {$y - $long / 2}] [expr {$x + 100}] [expr {$y + $long / 2}]] \
+            [list [expr {$x - 100}] [expr {$y + 145 - $long}] [expr {$x + 100}] [expr {$y + 145}]] \
+            [list [expr {$x - 100}] [expr {$y - 145}] [expr {$x + 100}] [expr {$y - 145 + $long}]]]
+    }
+    dict set choices via3 [dict get $choices via2]
+    set centred [expr {2 * $x == $xs2}]
+    set shapes {}
+    foreach layer {m1 via1 m2 via2 m3 via3 m4} {
+        set best ""
+        foreach rect [dict get $choices $layer] {
+            set image [mirror_rect $rect $xs2]
+            if {$centred && $image ne $rect} continue
+            if {![place_clear $drawn $layer $rect $net]} continue
+            set length [beside_length $drawn $layer $rect $net]
+            set pair [list $rect]
+            if {!$centred} {
+                set with $drawn
+                dict lappend with $layer [concat $rect [list $net]]
+                if {![place_clear $with $layer $image $net]} continue
+                incr length [beside_length $drawn $layer $image $net]
+                lappend pair $image
+            }
+            if {$best eq "" || $length < [lindex $best 0]} {
+                set best [list $length $pair]
+            }
+        }
+        if {$best eq "" && !$centred && $layer in {m1 m2 m3}} {
+            set best [halves $drawn $layer $net [dict get $choices $layer] $xs2]
+        }
+        if {$best eq ""} {return ""}
+        foreach rect [lindex $best 1] {
+            lappend shapes [list $layer {*}$rect]
+        }
+    }
+    return $shapes
+}
+
+# the least coupled free choice of a stack and then of its image, each on
+# its own: {length {rect image}}, or ""
+proc taysize::layout::halves {drawn layer net choices xs2} {
+    set pair {}
+    set total 0
+    foreach side {stack image} {
+        set best ""
+        foreach rect $choices {
+            if {$side eq "image"} {set rect [mirror_rect $rect $xs2]}
+            if {![place_clear $drawn $layer $rect $net]} continue
+            set length [beside_length $drawn $layer $rect $net]
+            if {$best eq "" || $length < [lindex $best 0]} {
+                set best [list $length $rect]
+            }
+        }
+        if {$best eq ""} {return ""}
+        lappend pair [lindex $best 1]
+        incr total [lindex $best 0]
+        dict lappend drawn $layer [concat [lindex $best 1] [list $net]]
+    }
+    return [list $total $pair]
+}
+
+# Drops the via stacks of net on its Metal1 rail {x0 y0 x1 y1}: a pair
+# mirrored about the centre, nearest the centre first, then one on the
+# centre column; along a column the cut goes from the rail's middle out to
+# its edges.  Draws them and returns their Metal4 pads, which the caller
+# labels as ports of net.
+proc taysize::layout::supply_access {net rail} {
+    variable columns
+    variable stacks
+    lassign $rail rx0 ry0 rx1 ry1
+    set ncol [llength $columns]
+    if {$ncol == 0} {
+        error "access: $net has no columns to reach its rail on, since nothing was routed"
+    }
+    set centre [expr {$ncol / 2}]
+    set xs2 [expr {[lindex $columns 0] + [lindex $columns end]}]
+    # only shapes near the rail can come close to a stack
+    set drawn [dict create]
+    dict for {layer list} [drawn_shapes] {
+        dict set drawn $layer [lmap s $list {
+            if {[lindex $s 3] < $ry0 - 1500 || [lindex $s 1] > $ry1 + 1500} continue
+            set s
+        }]
+    }
+    set middle [expr {($ry0 + $ry1) / 2 / 5 * 5}]
+    set ys [list $middle]
+    for {set d 5} {$middle - $d >= $ry0 || $middle + $d <= $ry1} {incr d 5} {
+        foreach y [list [expr {$middle - $d}] [expr {$middle + $d}]] {
+            if {$y >= $ry0 && $y <= $ry1} {lappend ys $y}
+        }
+    }
+    set order {}
+    for {set c [expr {$centre - 1}]} {$c >= 0} {incr c -1} {lappend order $c}
+    if {2 * [lindex $columns $centre] == $xs2} {lappend order $centre}
+    foreach c $order {
+        set x [lindex $columns $c]
+        if {$x - 145 < $rx0 || $x + 145 > $rx1} continue
+        foreach y $ys {
+            set shapes [stack_at $drawn $net $x $y $xs2]
+            if {$shapes eq ""} continue
+            set pads {}
+            foreach s $shapes {
+                rect {*}$s
+                lappend stacks [concat $s [list $net]]
+                if {[lindex $s 0] eq "m4"} {lappend pads [lrange $s 1 4]}
+            }
+            # the layers whose pads the image does not mirror
+            set unmirrored {}
+            foreach s $shapes {
+                set image [list [lindex $s 0] {*}[mirror_rect [lrange $s 1 4] $xs2]]
+                if {$image ni $shapes && [lindex $s 0] ni $unmirrored} {lappend unmirrored [lindex $s 0]}
+            }
+            puts "access: $net reaches its rail at x [join [lmap p $pads {um [expr {([lindex $p 0] + [lindex $p 2]) / 2}]}] {, }] um, y [um $y] um, pads mirrored [expr {[llength $unmirrored] ? "but on $unmirrored" : "on every layer"}]"
+            return $pads
+        }
+    }
+    error "access: no free place over the $net rail at x [um $rx0] to [um $rx1] um, y [um $ry0] to [um $ry1] um for a via stack to Metal4, mirrored about the centre"
 }

@@ -113,9 +113,11 @@ proc taysize::layout::via {level x y {dir v}} {
     rect $cut [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# The label is sticky: Magic otherwise shrinks a label over Metal1 that
+# holds both the ring's contacts and a Via1 to the part without them.
 proc taysize::layout::label_port {name layer x0 y0 x1 y1} {
     box_nm $x0 $y0 $x1 $y1
-    label $name c $layer
+    label $name c -$layer
     select area label
     port make
     select clear
