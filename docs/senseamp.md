@@ -311,8 +311,27 @@ Metal4 carries SAE and the ports only. The router gives SAE one Metal4 trunk at 
 | BL, BLB | Metal4 | top edge |
 | Q, QB | Metal4 | bottom edge |
 | SAE | Metal4 | top end of the centre trunk, where an enable line on a higher metal can cross the row of amplifiers |
-| VSS | Metal1 | bottom of the guard ring |
-| VDD | Metal1 | the VDD rail |
+| VSS | Metal1 and Metal4 | bottom of the guard ring, and two Metal4 pads over it |
+| VDD | Metal1 and Metal4 | the VDD rail, and two Metal4 pads over it |
+
+### Supplies from above
+
+An array reaches the signal ports on Metal4, and it needs VDD and VSS from above as well. With the rail alone, VDD was a pin on Metal1 inside the guard ring and under the routes on Metal2 to Metal4, which no wire from outside the cell could reach. The floorplan's words `access VDD rail` and `access VSS ring bottom` give each supply two Metal4 pads.
+
+Once every net is routed, the library drops a via stack from the supply's Metal1 to Metal4 where the routes leave room. A stack is a Via1, a Via2 and a Via3 on one spot of a column, with pads of the minimum area on Metal2 to Metal4 and the kit's via endcaps. Each pad keeps the metal space from every drawn shape of another net, and of its choices a pad takes the one that runs beside the least of other nets. The stacks come as a pair mirrored about the centre, the pair nearest the centre first, or as one stack on the centre column, never as one stack off the centre. The cuts and the Metal4 pads are always mirrored. Where the routes of the two halves differ, a landing pad below Metal4 whose mirror image is not free takes its own choice on each side, and the build log says on which layer. When no place is free the build fails with a message, and the cell does not grow.
+
+The Metal4 pads carry port labels of their supply, so the abstract lists them as pins of the supply beside its Metal1. The figures below are from `make views` on commit 5ea4fdc.
+
+| supply | Metal1 (um) | Metal4 pads (um) |
+| --- | --- | --- |
+| VDD | the rail, y 8.77 to 9.01 | x 2.90 to 3.10 and 3.74 to 3.94, y 8.715 to 9.435 |
+| VSS | the ring's bottom side, y 0 to 0.33 | x 2.48 to 2.68 and 4.16 to 4.36, y 0.02 to 0.74 |
+
+Over the VDD rail only the columns at 3.00 and 3.84 um are free. SAE's Metal3 takes the centre column, and another net's Metal3 starts at 9.215 um on both columns, so the Via2 sits at 8.86 um, 30 nm below the rail's middle, and the Metal3 landings reach down to 8.285 um beside SAE's Metal3.
+
+The cell keeps its size. `signoff run signoff/senseamp.toml --only drc,lvs,pex,lef,rebuilt -j 2 -v` gives 79.618 um2 on commit bcf5137 and on commit 5ea4fdc, and the wiring rises from 32.781 fF to 33.888 fF. By `bin/taysize wiring` on the two runs' extracted netlists, SAE gains 0.447 fF in all. It gains 0.576 fF to VDD beside the Metal3 landings and loses 0.141 fF to LN, RN, INP and INN, and its other pairs move by less. LN and RN gain 0.120 fF each and INP and INN 0.084 fF each, so each pair gains equally. `signoff sim -j 2 signoff/senseamp.toml offset decide --corner tt --samples 0` on the two commits gives the same offset with no mismatch, -0.82 mV. The same runs give 101.63 and 102.45 fJ of energy and 252.65 and 253.29 ps of delay at tt. `signoff sim -j 2 signoff/senseamp.toml decide --corner ss_cold --samples 0` gives 529.09 and 528.83 ps, where the delay row is worst.
+
+The three sizes variants draw with the stacks as well, with their areas unchanged, and pass `signoff run signoff/senseamp.toml --only drc,lvs,lef -D variant=variants/NAME` on commit 5ea4fdc. The least sizes leave no mirrored Metal3 landing over the VDD rail, since the routes of the two halves differ there, and each side takes its own Metal3 landing under mirrored Metal4 pads.
 
 ### Matching
 
