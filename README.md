@@ -44,7 +44,7 @@ A cell's Magic script, cells/CELL/CELL_layout.tcl, holds only its floorplan, wri
 | netlist.tcl | reads the devices and ports of the built netlist and checks them against the sizes |
 | rows.tcl | device cells from the kit's generator, rows of devices on shared diffusion with dummies and series stacks, folding and spreading, and the Metal1 of each row, where a device at a row's end whose gate sits on its outer contact's net is tied to that contact |
 | stack.tcl | stacks rows, rails and rings from the kit's spacing rules, and draws the guard ring, the NWell, the VDD rails and the ntaps |
-| router.tcl | routes the nets on a grid of Metal2 tracks and Metal3 columns, with Metal4 for the ports and the nets that the floorplan gives a trunk, mirrored for each pair of nets |
+| router.tcl | routes the nets on a grid of Metal2 tracks and Metal3 columns, with Metal4 for the ports and the nets that the floorplan gives a trunk, mirrored for each pair of nets, and drops via stacks from a supply's Metal1 to Metal4 pads after routing |
 
 | word | meaning |
 | --- | --- |
@@ -52,6 +52,7 @@ A cell's Magic script, cells/CELL/CELL_layout.tcl, holds only its floorplan, wri
 | `stack ITEMS` | rows, `rail`, `tap` and `ring` from the bottom |
 | `channel BELOW ABOVE NM` | room added between two items |
 | `route NET ...` | the nets in the order of routing, with their layers, port edge, symmetry and trunk |
+| `access NET ITEM ?SIDE?` | via stacks from a supply's Metal1, the stack's `rail` or a side of the `ring` (`bottom` or `top`), to Metal4 pads labelled as ports of NET, a pair mirrored about the centre or one on the centre column, and the build fails when no place is free |
 | `mirror {A B ...}` | pairs of nets whose routes mirror about the centre |
 | `cross NET BELOW ABOVE` | the channel where a pair whose halves lie on both sides crosses |
 | `apart NET OTHER WEIGHT` | the cost of a track beside the other net |

@@ -314,6 +314,20 @@ Metal4 carries SAE and the ports only. The router gives SAE one Metal4 trunk at 
 | VSS | Metal1 and Metal4 | bottom of the guard ring, and two Metal4 pads over it |
 | VDD | Metal1 and Metal4 | the VDD rail, and two Metal4 pads over it |
 
+### Abstract
+
+`make views` writes the cell's LEF abstract with Magic's LEF writer, `lef write -hide`, from the cell that the layout script saved beside the GDS, and `make abstract` copies it to cells/senseamp/senseamp.lef, which the rebuilt check holds equal to the built one. It is a block of 6.84 by 11.64 um. Each port is a pin on its label, with the direction of the netlist's PININFO line.
+
+| pin | use | layer and place |
+| --- | --- | --- |
+| BL, BLB | signal, in | Metal4 squares of 0.2 um at the top edge |
+| SAE | signal, in | Metal4 square at the centre column |
+| Q, QB | signal, out | Metal4 squares at the bottom edge |
+| VDD | power | the Metal1 rail between the pmos rows, and two Metal4 pads over it |
+| VSS | ground | the bottom side of the guard ring on Metal1, and two Metal4 pads over it |
+
+Every other layer is one obstruction over the cell, cut out round the pins. signoff's lef check passes on it (`signoff run signoff/senseamp.toml --only drc,lvs,pex,lef,rebuilt -j 2 -v` on commit 5ea4fdc). tests/test_symbol.py holds the symbol's pins, their directions and their order to the netlist's subcircuit through `bin/taysize pins`.
+
 ### Supplies from above
 
 An array reaches the signal ports on Metal4, and it needs VDD and VSS from above as well. With the rail alone, VDD was a pin on Metal1 inside the guard ring and under the routes on Metal2 to Metal4, which no wire from outside the cell could reach. The floorplan's words `access VDD rail` and `access VSS ring bottom` give each supply two Metal4 pads.
