@@ -68,7 +68,7 @@ PLACEMENTS := $(BUILT:%=$(VIEWS)/placement/%.gds)
 # save also writes the sized schematic back to cells/CELL/CELL.sch
 SCHEMATIC_MODE ?= netlist
 
-.PHONY: views netlist schematic layout placement test test-step figures size lock signoff FORCE
+.PHONY: views netlist schematic layout placement test test-step figures datasheet size lock signoff FORCE
 .DELETE_ON_ERROR:
 
 views: netlist layout
@@ -147,6 +147,12 @@ test-step:
 # signoff extracts the layout and simulates the extracted netlist
 figures: views
 	signoff sim -j $(JOBS) $(CONFIG) $(BENCHES) --corner tt $(SIM_VARIANT) $(SIM_FLAGS)
+
+# DATASHEET
+# CACE on the sense amplifier's datasheet, with the netlist that signoff
+# extracts from the layout, written to docs/senseamp-datasheet.md
+datasheet: $(PYTHON) views
+	JOBS=$(JOBS) bin/taysize datasheet senseamp
 
 # SIZING
 # The sizing loop of the sense amplifier from its committed sizes, or from

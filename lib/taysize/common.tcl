@@ -139,7 +139,9 @@ proc taysize::spice_lines {path} {
 # LIMITS FILE
 # The locked limits files use a small part of TOML: comments, key = value with
 # strings, numbers, booleans, arrays and inline tables, and [[table]] arrays.
-# Anything else is an error, so that a row is never silently lost.
+# A configuration also has the [table] sections that sections names. Anything
+# else is an error, so that a row is never silently lost, as it would be under
+# a [spec] written for [[spec]].
 
 # The one flat subcircuit of a netlist: its physical lines, its name and
 # ports, and each logical line other than .subckt and .ends with its first
@@ -223,13 +225,29 @@ proc taysize::replace_elements {lines changed command} {
     return [join $text \n]
 }
 
-proc taysize::read_limits {path} {
+proc taysize::read_limits {path {sections {}}} {
     set limits [dict create]
     set table {}
+    set section {}
+    set arrays {}
     foreach {number line} [data_lines $path] {
         if {[regexp {^\[\[([A-Za-z_]+)\]\]$} $line -> name]} {
+            if {[dict exists $limits $name] && $name ni $arrays} {
+                fail "$path:$number: \[\[$name\]\] after a key or section of that name"
+            }
+            lappend arrays $name
             dict lappend limits $name [dict create]
             set table $name
+            set section {}
+            continue
+        }
+        if {[regexp {^\[([A-Za-z_]+)\]$} $line -> name] && $name in $sections} {
+            if {[dict exists $limits $name]} {
+                fail "$path:$number: \[$name\] given twice"
+            }
+            dict set limits $name [dict create]
+            set table {}
+            set section $name
             continue
         }
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key text]} {
@@ -239,7 +257,12 @@ proc taysize::read_limits {path} {
         if {[catch {toml_value rest} value] || ![regexp {^\s*(#.*)?$} $rest]} {
             fail "$path:$number: cannot read the value of $key in '$line'"
         }
-        if {$table eq ""} {
+        if {$section ne ""} {
+            if {[dict exists $limits $section $key]} {
+                fail "$path:$number: $key given twice in \[$section\]"
+            }
+            dict set limits $section $key $value
+        } elseif {$table eq ""} {
             if {[dict exists $limits $key]} {
                 fail "$path:$number: $key given twice"
             }
