@@ -26,6 +26,8 @@ proc taysize::datasheet::main {arguments} {
     check_rows $sheet $rows $parameters [expr {[dict get $options only] eq ""}]
     set paths [paths $sheet $datasheet]
 
+    # the tree as the run starts, since the run takes minutes
+    set source [list [commit] [cace_version]]
     set netlist [extract $cell]
     set prepared [prepare $sheet $parameters $cell $netlist $paths]
     set run [run_cace $datasheet [dict get $prepared run] [dict get $paths runs] [taysize::jobs]]
@@ -43,7 +45,7 @@ proc taysize::datasheet::main {arguments} {
     set out [dict get $options out]
     set figures [plot $results $table [file rootname $out]]
     taysize::write_atomic $out [document $cell $limits $table $figures $out $run \
-        [dict get $options command]]
+        [dict get $options command] {*}$source]
     puts "wrote [relative $out]"
 }
 
@@ -905,11 +907,11 @@ proc taysize::datasheet::cace_version {} {
     return $number
 }
 
-proc taysize::datasheet::document {cell limits table figures out run command} {
+proc taysize::datasheet::document {cell limits table figures out run command commit version} {
     set corners [corner_names $limits]
     set lines {}
     lappend lines "# Sense amplifier datasheet" "" \
-        "`$command` wrote this datasheet on commit [commit]. It ran CACE [cace_version] on the datasheet cells/$cell/cace/$cell.yaml in batch mode with JOBS=[taysize::jobs] runs side by side, each ngspice run on the netlist that `signoff extract signoff/$cell.toml` draws from the layout build/gds/$cell.gds. The project's benches are CACE's testbenches, each in a schematic that the command writes from the bench. CACE's run folder was [relative $run]." ""
+        "`$command` wrote this datasheet on commit $commit. It ran CACE $version on the datasheet cells/$cell/cace/$cell.yaml in batch mode with JOBS=[taysize::jobs] runs side by side, each ngspice run on the netlist that `signoff extract signoff/$cell.toml` draws from the layout build/gds/$cell.gds. The project's benches are CACE's testbenches, each in a schematic that the command writes from the bench. CACE's run folder was [relative $run]." ""
     lappend lines "## Design" "" \
         "The sense amplifier `$cell` is a StrongARM latch with PMOS input isolation and buffered outputs, which decides which of two precharged bitlines sits lower when SAE rises. The sense amplifier note describes the circuit, its sizes and its layout." "" \
         "| port | direction | meaning |" "| --- | --- | --- |" \
