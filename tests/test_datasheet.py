@@ -307,10 +307,10 @@ def run_folder(tmp_path, data, log, error=""):
     return folder
 
 
-def run_values(tclsh, folder, figure="delay_ps"):
+def run_values(tclsh, folder, may_fail="qup qbup qmid"):
     return tcl(tclsh, f"""
         puts [taysize::datasheet::run_conditions {folder}]
-        puts [taysize::datasheet::run_values {folder} decide.delay_ps {figure}]
+        puts [taysize::datasheet::run_values {folder} decide.delay_ps delay_ps {{{may_fail}}}]
     """)
 
 
@@ -339,6 +339,21 @@ def test_offset_search_may_fail_its_own_measures(tclsh, tmp_path):
     log = " meas tran qbup find v(qb) at=1.58n failed!\ndelay_ps = 529.092\n"
     result = run_values(tclsh, run_folder(tmp_path, "5.29092e-10\n", log, error))
     assert result.returncode == 0, result.stdout
+
+
+@pytest.mark.parametrize("error, log", [
+    ("Error: measure  qmid  find(AT) : out of interval\n", "delay_ps = 529.092\n"),
+    ("", " meas tran qbup find v(qb) at=1.58n failed!\ndelay_ps = 529.092\n"),
+])
+def test_a_measure_that_the_bench_may_not_fail_fails(tclsh, tmp_path, error, log):
+    result = run_values(tclsh, run_folder(tmp_path, "5.29092e-10\n", log, error), may_fail="qup")
+    assert "ngspice reported an error" in tcl_error(result)
+
+
+def test_may_fail_comes_from_the_configuration(tclsh):
+    result = tcl(tclsh, "puts [taysize::datasheet::may_fail senseamp]")
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.strip() == "offset {qup qbup qdown qbdown qmid qbmid}"
 
 
 # WORST CORNER

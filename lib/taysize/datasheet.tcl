@@ -32,7 +32,7 @@ proc taysize::datasheet::main {arguments} {
     set prepared [prepare $sheet $parameters $cell $netlist $paths]
     set run [run_cace $datasheet [dict get $prepared run] [dict get $paths runs] [taysize::jobs]]
     puts "CACE ran in [relative $run]"
-    set results [read_run $run $sheet [dict get $prepared run]]
+    set results [read_run $run $sheet [dict get $prepared run] [may_fail $cell]]
     set values [file join [file dirname [dict get $paths runs]] values.csv]
     write_values $values $results $rows
     puts "wrote [relative $values]"
@@ -515,7 +515,7 @@ proc taysize::datasheet::statuses {run sheet} {
 # For each parameter, its status and its runs: each run's conditions, the
 # values of its script's variables in the base unit, and the values that its
 # ngspice runs wrote
-proc taysize::datasheet::read_run {run sheet parameters} {
+proc taysize::datasheet::read_run {run sheet parameters may_fail} {
     variable factors
     set statuses [statuses $run $sheet]
     set results {}
@@ -548,8 +548,12 @@ proc taysize::datasheet::read_run {run sheet parameters} {
         set runs {}
         foreach entry [summary_rows [file join $folder simulation_summary.csv] $variables] {
             lassign $entry label values
+            set expected {}
+            if {[dict exists $may_fail $bench]} {
+                set expected [dict get $may_fail $bench]
+            }
             set raw [run_values [file join $folder $label] \
-                [file rootname [dict get $settings template]] $figure]
+                [file rootname [dict get $settings template]] $figure $expected]
             lappend runs [dict create conditions [run_conditions [file join $folder $label]] \
                 values $values raw $raw]
         }
@@ -618,7 +622,7 @@ proc taysize::datasheet::run_conditions {folder} {
 # The values that the ngspice runs of a folder wrote, each checked against
 # the figure that its log prints, the collated runs in the order of their
 # folders
-proc taysize::datasheet::run_values {folder stem figure} {
+proc taysize::datasheet::run_values {folder stem figure may_fail} {
     set leaves [list $folder]
     if {![file isfile [file join $folder conditions.yaml]]} {
         set leaves [lsort -dictionary [glob -nocomplain -type d -directory $folder run_*]]
@@ -634,7 +638,7 @@ proc taysize::datasheet::run_values {folder stem figure} {
         }
         set written [written [lindex $data 0]]
         set printed [printed [file join $leaf ngspice_stdout.out] $figure]
-        check_log $leaf
+        check_log $leaf $may_fail
         if {[llength $written] != [llength $printed]} {
             taysize::fail "$leaf: the log prints [llength $printed] values of $figure and the result file holds [llength $written]"
         }
@@ -674,9 +678,9 @@ proc taysize::datasheet::printed {path figure} {
 }
 
 # ngspice exits 0 after a failed measure, which leaves an empty line in the
-# result file, so its messages decide. The offset search expects its
-# measures to fail at times, as its bench's may_fail in the configuration says.
-proc taysize::datasheet::check_log {folder} {
+# result file, so its messages decide. A search expects some of its measures
+# to fail, which its bench's may_fail in the configuration names.
+proc taysize::datasheet::check_log {folder may_fail} {
     set text ""
     foreach name {ngspice_stdout.out ngspice_stderr.out} {
         set path [file join $folder $name]
@@ -689,12 +693,24 @@ proc taysize::datasheet::check_log {folder} {
     }
     foreach line [split $text \n] {
         if {![regexp -nocase {error|failed|timestep too small|singular matrix} $line]} continue
-        if {[regexp {^\s*meas tran (q(?:b)?(?:up|down|mid)) } $line] \
-                || [regexp {^Error: measure\s+(q(?:b)?(?:up|down|mid))\s} $line]} {
+        if {([regexp {^\s*meas \w+ (\w+) .* failed!$} $line -> measure]
+                || [regexp {^Error: measure\s+(\w+)\s} $line -> measure]) && $measure in $may_fail} {
             continue
         }
         taysize::fail "ngspice reported an error in $folder: [string trim $line]"
     }
+}
+
+# The measures that each bench of the cell's configuration may fail
+proc taysize::datasheet::may_fail {cell} {
+    set config [taysize::read_limits [taysize::path signoff/$cell.toml] {vars library spice}]
+    set may_fail {}
+    foreach bench [dict get $config bench] {
+        if {[dict exists $bench may_fail]} {
+            dict set may_fail [dict get $bench name] [dict get $bench may_fail]
+        }
+    }
+    return $may_fail
 }
 
 # TABLE
