@@ -418,6 +418,56 @@ A read train also moves the offset by 0.2 to 0.3 mV whatever the data, because i
 
 **Developing read.** The figures of this paragraph are from the CI run of commit c207029. The develop bench sets its constant current so that the bitline split is 50 mV at the second read's enable edge, 300 ps after the current starts, for 20 fF of bitline and the amplifier's 16.5 fF. The input gates lag the bitline through the isolation time constant, so they see 20 to 35 mV of the 50 mV at the enable edge. At ss_cold the first read takes 614 ps and the read in a train 523 ps, against 529 ps and 416 ps for the same split held steady in the decide bench. The array's rule counts a read as an error when the split at the input gates is below 50 mV, so with these sizes the array has to develop 1.4 to 2.5 times that on its bitlines by the enable edge. Widening the isolation device shortens the time constant and raises kickback, and a smaller input node raises offset, so the isolation width, the hold capacitor and the input area are one trade.
 
+## CACE datasheet
+
+The sense amplifier datasheet comes from CACE, run on the datasheet cells/senseamp/cace/senseamp.yaml in CACE's own format. `bin/taysize datasheet senseamp`, or `make datasheet`, runs CACE in batch mode and writes the datasheet with every row at every corner, its limit, its result and two plots, the offset samples at the corner of the greatest sigma and the delay against the supply at three temperatures.
+
+### Parameters and testbenches
+
+- Each row of signoff/senseamp.toml and its locked limits file is a CACE parameter of the same name, with the row's limit and unit. A test holds the two to the same rows, limits, units, corners, temperatures and sample counts.
+- A corner of the locked limits file names its process, supply and temperature together, so the corner is CACE's one condition, and the command writes a file of libraries, temperature and supply for each corner.
+- The offset rows collate 40 runs at each corner with the seeds 1 to 40 and the kit's mismatch models, as signoff draws its samples. The standby rows take the temperature of 27 C and 85 C in place of the corner's, and the energy row runs at tt only.
+- The testbenches are the project's benches. The command wraps each bench in a schematic that holds the deck as a code block, with the corner's libraries, seed and temperature before it and the corner's supply after it, as signoff feeds a deck. Each value of the row's figure that the bench prints is also appended to CACE's result file.
+- The script cells/senseamp/cace/scripts/rows.py reduces the values at each corner as signoff judges the row: the greatest, the least for the develop split, the value of greatest magnitude for the systematic offset, the sample sigma with n - 1 and the mean less and plus three sigma for the offset rows.
+- The offset after ageing is a parameter with its limit. It has no aged bench yet, so the command skips it, and the datasheet says so.
+- One more parameter, delay_supply, runs the decide bench at the tt process with the supply from 1.08 to 1.32 V at -40, 27 and 85 C, for the plot.
+
+Every ngspice run uses the netlist that `signoff extract signoff/senseamp.toml` draws from the layout, the netlist that signoff judges the rows on. CACE extracts the layout with its own Magic run unless the netlist in its pex folder is newer than the layout, so the command copies signoff's netlist there after the layout is written. CACE still extracts a netlist of its own for LVS, which no row uses.
+
+### Steps of CACE that failed and what we did
+
+Each of these failed in our first runs of `build/venv/bin/cace cells/senseamp/cace/senseamp.yaml -s pex -j 2` with CACE 2.13.0, and the command now goes round it.
+
+- The ngspice tool takes only xschem schematics as templates. A SPICE template ends the parameter with the error "TODO: Implement substitution for spice templates!", so each bench is wrapped in a schematic.
+- xschem ends a code block at a quoted string that holds a space, and ngspice then stops with "Missing .endc statement" and "no simulations run". xschem writes a double quote into the netlist only when the schematic holds it after two backslashes, which the command writes. A test netlists each wrapped bench back with xschem and compares it with the bench line by line.
+- A failed measure makes ngspice print an empty value and exit 0, and CACE skips the empty line of its result file, so a run can silently give fewer values. The command counts the values of each result file against the figure lines of the run's log, and fails on any ngspice error other than the measures that the bench's may_fail lists.
+- CACE's exit code is that of the last parameter it judged, so an error of one parameter can hide behind the failed limit of another, and `--nofail` hides both. The command reads each parameter's status from CACE's summary, accepts only Pass and Fail, and accepts only the exit codes 0 and 2.
+- CACE scales a limit by the prefix of its unit, 400 ps to 4e-10 s, but leaves fJ as written, since it knows no unit J. Each result file holds its values in the unit that CACE scales the limit to, and a test compares the command's factors with CACE's own conversion.
+- CACE runs all ngspice runs of all parameters under one count, `-j`, which the command takes from JOBS. With JOBS unset it takes every core of the machine.
+- CACE's area is the box of the layout as Magic reads the GDS, 7.04 by 11.84 um or 83.35 um2, while the GDS and signoff's area figure give 6.84 by 11.64 um or 79.62 um2. Magic's box reaches 0.1 um beyond the drawn cell on every side, and we did not find which layer it grows. So CACE fails the area row, which signoff meets.
+
+### Results
+
+We compared the run of `JOBS=2 bin/taysize datasheet senseamp` on commit bacd089, which wrote the sense amplifier datasheet, with `signoff run signoff/senseamp.toml --only spec -j 2` on commit 46cc9cd. The sizes, schematic, layout script and benches of the two commits are the same.
+
+- Each of the 200 offset samples agrees with signoff's sample of the same seed and corner within 0.0001 mV, the precision that the bench prints.
+- Every value that the other benches print agrees within 0.001%, and every row's value at every corner within the four digits that CACE's summary keeps.
+- The area alone differs, 83.35 um2 against 79.62 um2, for the reason above.
+- CACE fails the delay and energy rows, as signoff does, and the area row, which signoff meets. Of the stretch rows it fails standby at 85 C and the develop delay, which signoff prints as missed.
+
+The CACE run took 14 minutes 6 seconds of wall time and 27.7 core-minutes with JOBS=2, by `/usr/bin/time`, against 6 minutes 45 seconds for signoff's spec check. The offset sigma and offset spread parameters each run the 200 searches, which signoff runs once for both rows, and they take most of the time.
+
+### Second simulation
+
+tests/test_datasheet.py runs the delay parameter at ss_cold alone, with `bin/taysize datasheet senseamp --only delay` on a copy of the datasheet cut to that corner, and `signoff sim signoff/senseamp.toml decide --corner ss_cold`. It compares the four delays that the bench prints, in their order, within 1%, and CACE's greatest with signoff's. Each of two deliberate test bugs applied to a clone of commit 1f3937a made it fail, which we ran with `patch -p1` and `build/venv/bin/python -m pytest tests/test_datasheet.py -k cace_delay`.
+
+| patch | what it plants | CACE's first delay | signoff's |
+| --- | --- | --- | --- |
+| tests/faults/cace_doubled_value.patch | each value written twice as large | 1058.18 ps | 529.092 ps |
+| tests/faults/cace_falling_edge.patch | the delay measured to the output's falling edge | 1972.71 ps | 529.092 ps |
+
+On the clean clone the four delays agree to the last printed digit, 529.092, 413.374, 526.508 and 415.65 ps. The test takes about 11 s, and the other tests of tests/test_datasheet.py about 7 s together.
+
 ## CI time
 
 We ran `.ci/run` on a clean clone of commit c207029 with CI=true and HOME empty, pinned with `taskset -c 0,1`, while studies ran on other cores. It took 29 minutes 13 seconds of wall time and 36.8 core-minutes of CPU time by `/usr/bin/time`, and it ended with SIGNOFF OPEN, every open item on the pending list.
