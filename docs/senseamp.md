@@ -459,7 +459,7 @@ The CACE run took 14 minutes 6 seconds of wall time and 27.7 core-minutes with J
 
 ### Second simulation
 
-tests/test_datasheet.py runs the delay parameter at ss_cold alone, with `bin/taysize datasheet senseamp --only delay` on a copy of the datasheet cut to that corner, and `signoff sim signoff/senseamp.toml decide --corner ss_cold`. It compares the four delays that the bench prints, in their order, within 1%, and CACE's greatest with signoff's. Each of two deliberate test bugs applied to a clone of commit 1f3937a made it fail, which we ran with `patch -p1` and `build/venv/bin/python -m pytest tests/test_datasheet.py -k cace_delay`.
+tests/test_datasheet.py runs the delay parameter at ss_cold alone, with `bin/taysize datasheet senseamp --only delay` on a copy of the datasheet cut to that corner, and `signoff sim signoff/senseamp.toml decide --corner ss_cold`. It compares the four delays that the bench prints, in their order, within 1%, and CACE's greatest with signoff's. Each of two deliberate test bugs applied to a clone of commit b75661e made it fail, which we ran with `patch -p1` and `build/venv/bin/python -m pytest tests/test_datasheet.py -k cace_delay`.
 
 | patch | what it plants | CACE's first delay | signoff's |
 | --- | --- | --- | --- |
