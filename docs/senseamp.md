@@ -436,7 +436,7 @@ Every ngspice run uses the netlist that `signoff extract signoff/senseamp.toml` 
 
 ### Steps of CACE that failed and what we did
 
-Each of these failed in our first runs of `build/venv/bin/cace cells/senseamp/cace/senseamp.yaml -s pex -j 2` with CACE 2.13.0, and the command now goes round it.
+We met each of these in our first runs of `build/venv/bin/cace cells/senseamp/cace/senseamp.yaml -s pex -j 2` with CACE 2.13.0, or in reading its source after them, and the command now goes round it.
 
 - The ngspice tool takes only xschem schematics as templates. A SPICE template ends the parameter with the error "TODO: Implement substitution for spice templates!", so each bench is wrapped in a schematic.
 - xschem ends a code block at a quoted string that holds a space, and ngspice then stops with "Missing .endc statement" and "no simulations run". xschem writes a double quote into the netlist only when the schematic holds it after two backslashes, which the command writes. A test netlists each wrapped bench back with xschem and compares it with the bench line by line.
