@@ -254,6 +254,11 @@ proc taysize::datasheet::extract {cell} {
     if {![file isfile $layout]} {
         taysize::fail "$layout is missing: run make views first"
     }
+    # CACE's area reads this cell, and without it the GDS, whose box Magic widens
+    set cell_view [taysize::path build/mag/$cell.mag]
+    if {![file isfile $cell_view]} {
+        taysize::fail "$cell_view is missing: run make views first"
+    }
     set netlist [taysize::path build/extracted/$cell.spice]
     file delete -force $netlist
     set here [pwd]
@@ -972,7 +977,7 @@ proc taysize::datasheet::document {cell limits table figures out run command com
         }
         lappend lines "| $label | [limit_text $row] | [join $cells { | }] | [join $worst {, }] | $status |"
     }
-    lappend lines "" "The area is the bounding box of the layout as Magic reads it from the GDS, which CACE's magic_area measures, and so it has no corner." ""
+    lappend lines "" "The area is the bounding box of the Magic cell that the layout script saves beside the GDS, which CACE's magic_area measures, and so it has no corner." ""
     lappend lines "## Plots" ""
     set folder [file tail [file rootname $out]]
     foreach {file title caption} $figures {

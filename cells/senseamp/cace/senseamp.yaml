@@ -13,6 +13,7 @@ paths:
   root: ../../..
   schematic: cells/senseamp
   layout: build/gds
+  magic: build/mag
   netlist: build/cace/netlist
   templates: build/cace/templates
   scripts: cells/senseamp/cace/scripts

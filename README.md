@@ -8,7 +8,7 @@ The first block is the sense amplifier `senseamp`. The repository holds the cell
 
 | path | what it holds |
 | --- | --- |
-| cells/CELL/ | xschem schematic and symbol, sizes file, the SPICE netlist that xschem writes and the LEF abstract that Magic writes (both committed, generated), the Magic layout script, and the behavioural Verilog model |
+| cells/CELL/ | xschem schematic and symbol, sizes file, the SPICE netlist that xschem writes and the LEF abstract that Magic writes (both committed, generated), the Magic layout script, the behavioural Verilog model, and cace/, the CACE datasheet of the cell with its post-processing script |
 | benches/CELL/ | ngspice decks that `signoff` runs, each printing its figures as `name = number` |
 | bin/taysize | the sizing tool's command line |
 | lib/taysize/ | the tool's Tcl code: the mismatch measurement, the first cut, the step routine, the wiring tables and the supply probes of extracted netlists, sizes.tcl, the one parser of sizes files, schematic.tcl, which applies a sizes file to a schematic inside xschem, pins.tcl, which reads an xschem symbol's pins and a netlist's .subckt and *.PININFO lines for `bin/taysize pins`, and layout/, the layout library that every cell's Magic script uses, with lef.tcl, which writes a cell's LEF abstract in Magic |
@@ -16,7 +16,7 @@ The first block is the sense amplifier `senseamp`. The repository holds the cell
 | studies/ | design studies run outside CI, each with its runner and its generated results |
 | signoff/ | the project's configuration of each block, the copies of the locked limits files, and the pending list |
 | tests/ | pytest suite, with inputs we write in tests/cases/, files taken from elsewhere in tests/fixtures/ and fault patches in tests/faults/ |
-| docs/ | design notes of each block, and the sizing method with its equations |
+| docs/ | design notes of each block, the sizing method with its equations, and the generated datasheet of each cell with its plots |
 | build/ | everything that is built (ignored by git) |
 
 A sizes file holds one line per device instance, and `#` starts a comment anywhere on a line:
@@ -65,6 +65,7 @@ We need these on PATH:
 
 - xschem, ngspice, Magic, netgen and KLayout
 - Verilator and Icarus Verilog (iverilog and vvp), for the tests of the behavioural model
+- cace, matplotlib and PyYAML, which the Makefile installs into build/venv from requirements.txt
 - tclsh 8.6 with tcllib
 - GNU make and Python 3 with venv (pytest is installed into build/venv from requirements.txt)
 - `signoff`, the sign-off command, which is required
@@ -80,6 +81,8 @@ The last line that `signoff run` prints is its verdict. Only `SIGNOFF PASS` mean
 AIM, `--aim ROWS` of the command, names binding rows, such as energy, that the run aims at their start values in place of their limits, for a row that no sizing on the present floorplan can bring to its limit. The limit stays the row's limit in sign-off, and the run log says which rows were aimed.
 
 `make figures` builds the sense amplifier's netlist and layout from its sizes file and prints the figures of the offset, decide, standby, develop and input benches at tt on the extracted netlist, with `signoff sim signoff/senseamp.toml offset decide standby develop input --corner tt`. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`, or `--schematic` for the schematic netlist.
+
+`make datasheet` runs `bin/taysize datasheet senseamp` on JOBS cores. It extracts the layout with `signoff extract`, runs CACE in batch mode on cells/senseamp/cace/senseamp.yaml with the project's benches as testbenches, and writes docs/senseamp-datasheet.md and its two plots. A run took 14 minutes on two cores. `--only PARAMETERS` runs only the named parameters and writes their values to build/cace/values.csv.
 
 `make test` is what CI runs: it makes the venv build/venv from requirements.txt when that file has changed, builds every netlist and every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
 
@@ -139,6 +142,7 @@ judges the layout of least.sizes against its own built netlist. Without -D it ju
 | `bin/taysize wiring NETLIST --scale NET,NET=FACTOR --out FILE` | a copy of the netlist with every capacitor on the named nets multiplied by FACTOR, for studies of the wiring |
 | `bin/taysize probes NETLIST --out FILE --nets NET,NET --list LIST` | a copy of an extracted netlist with a 0 V source in series with every device terminal and capacitor plate on the named nets (VDD by default), and the list of the probes, for the energy budget study. It fails on a line that it cannot read and when no terminal lies on a named net |
 | `bin/taysize pins SYMBOL NETLIST ...` | compares an xschem symbol's pins, their directions and their order with each netlist's .subckt and *.PININFO lines |
+| `bin/taysize datasheet senseamp` | the CACE datasheet: every row at every corner with its limit, its result and CACE's status, and plots of the offset samples and of the delay against the supply |
 | `bin/taysize help` | the usage message |
 
 The step routine (lib/taysize/step.tcl) has no command of its own, and the sizing loop calls it. `make test-step` runs its acceptance on known quadratics, which a planted fault of signoff/senseamp.toml also runs on a copy with the gradient's sign flipped.

@@ -502,7 +502,7 @@ We met each of these in our first runs of `build/venv/bin/cace cells/senseamp/ca
 - CACE's exit code is that of the last parameter it judged, so an error of one parameter can hide behind the failed limit of another, and `--nofail` hides both. The command reads each parameter's status from CACE's summary, accepts only Pass and Fail, and accepts only the exit codes 0 and 2.
 - CACE scales a limit by the prefix of its unit, 400 ps to 4e-10 s, but leaves fJ as written, since it knows no unit J. Each result file holds its values in the unit that CACE scales the limit to, and a test compares the command's factors with CACE's own conversion.
 - CACE runs all ngspice runs of all parameters under one count, `-j`, which the command takes from JOBS. With JOBS unset it takes every core of the machine.
-- CACE's area is the box of the layout as Magic reads the GDS, 7.04 by 11.84 um or 83.35 um2, while the GDS and signoff's area figure give 6.84 by 11.64 um or 79.62 um2. Magic's box reaches 0.1 um beyond the drawn cell on every side, and we did not find which layer it grows. So CACE fails the area row, which signoff meets.
+- CACE's area is the box of the layout as Magic reads it. Read from the GDS it is 7.04 by 11.84 um or 83.35 um2, while the GDS and signoff's area figure give 6.84 by 11.64 um or 79.62 um2, because Magic's reading of the GDS adds a pwell layer that reaches 0.1 um beyond the drawn shapes on every side, where the GDS holds no shape. The datasheet therefore also names the folder build/mag, where the layout script saves the Magic cell beside the GDS, which CACE prefers to the GDS, and its box is the GDS's. The command fails when that cell is missing.
 
 ### Results
 
