@@ -593,12 +593,23 @@ def test_unmirrored_routes_give_each_landing_its_own_pad(pdk_root, tmp_path, blo
     assert drc == 0
 
 
+@pytest.mark.parametrize("free, placed", [(4, 2160), (10, 4680)], ids=["left", "right"])
+def test_no_mirrored_place_gives_one_stack_off_the_centre(pdk_root, tmp_path, free, placed):
+    """With one column free on one side only, as an unmatched circuit such as
+    a planted fault can route, one stack takes it, in both orders."""
+    blocks = " ".join(f"{column} 1300 3000" for column in range(15) if column != free)
+    pads, nets, drc, said = reach(pdk_root, tmp_path, blocks)
+    assert centres(pads) == [placed]
+    assert said.endswith("one stack off the centre, since no mirrored place is free"), said
+    assert drc == 0
+
+
 def test_rail_without_a_free_place_fails(pdk_root, tmp_path):
     blocks = " ".join(f"{column} 1300 3000" for column in range(15))
     pads, nets, drc, message = reach(pdk_root, tmp_path, blocks)
     assert pads is None
     assert message == ("error: access: no free place over the VDD rail at x 0.510 to 6.330 um, "
-                       "y 1.000 to 1.240 um for a via stack to Metal4, mirrored about the centre")
+                       "y 1.000 to 1.240 um for a via stack to Metal4")
 
 
 @pytest.mark.parametrize(

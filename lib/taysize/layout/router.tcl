@@ -1927,5 +1927,25 @@ proc taysize::layout::supply_access {net rail} {
             return $pads
         }
     }
-    error "access: no free place over the $net rail at x [um $rx0] to [um $rx1] um, y [um $ry0] to [um $ry1] um for a via stack to Metal4, mirrored about the centre"
+    # An unmatched circuit, such as a planted fault with one input device
+    # wider, may leave no mirrored place. One stack then takes the free column
+    # nearest the centre, each pad centred on it.
+    set order [lsort -integer -index 1 [lmap x $columns {list $x [expr {abs(2 * $x - $xs2)}]}]]
+    foreach entry $order {
+        set x [lindex $entry 0]
+        if {$x - 145 < $rx0 || $x + 145 > $rx1} continue
+        foreach y $ys {
+            set shapes [stack_at $drawn $net $x $y [expr {2 * $x}]]
+            if {$shapes eq ""} continue
+            set pads {}
+            foreach s $shapes {
+                rect {*}$s
+                lappend stacks [concat $s [list $net]]
+                if {[lindex $s 0] eq "m4"} {lappend pads [lrange $s 1 4]}
+            }
+            puts "access: $net reaches its rail at x [um $x] um, y [um $y] um, one stack off the centre, since no mirrored place is free"
+            return $pads
+        }
+    }
+    error "access: no free place over the $net rail at x [um $rx0] to [um $rx1] um, y [um $ry0] to [um $ry1] um for a via stack to Metal4"
 }

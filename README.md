@@ -52,7 +52,7 @@ A cell's Magic script, cells/CELL/CELL_layout.tcl, holds only its floorplan, wri
 | `stack ITEMS` | rows, `rail`, `tap` and `ring` from the bottom |
 | `channel BELOW ABOVE NM` | room added between two items |
 | `route NET ...` | the nets in the order of routing, with their layers, port edge, symmetry and trunk |
-| `access NET ITEM ?SIDE?` | via stacks from a supply's Metal1, the stack's `rail` or a side of the `ring` (`bottom` or `top`), to Metal4 pads labelled as ports of NET, a pair mirrored about the centre or one on the centre column, and the build fails when no place is free |
+| `access NET ITEM ?SIDE?` | via stacks from a supply's Metal1, the stack's `rail` or a side of the `ring` (`bottom` or `top`), to Metal4 pads labelled as ports of NET, a pair mirrored about the centre or one on the centre column, else one stack on the free column nearest the centre, and the build fails when no place is free |
 | `mirror {A B ...}` | pairs of nets whose routes mirror about the centre |
 | `cross NET BELOW ABOVE` | the channel where a pair whose halves lie on both sides crosses |
 | `apart NET OTHER WEIGHT` | the cost of a track beside the other net |

@@ -332,7 +332,7 @@ Every other layer is one obstruction over the cell, cut out round the pins. sign
 
 An array reaches the signal ports on Metal4, and it needs VDD and VSS from above as well. With the rail alone, VDD was a pin on Metal1 inside the guard ring and under the routes on Metal2 to Metal4, which no wire from outside the cell could reach. The floorplan's words `access VDD rail` and `access VSS ring bottom` give each supply two Metal4 pads.
 
-Once every net is routed, the library drops a via stack from the supply's Metal1 to Metal4 where the routes leave room. A stack is a Via1, a Via2 and a Via3 on one spot of a column, with pads of the minimum area on Metal2 to Metal4 and the kit's via endcaps. Each pad keeps the metal space from every drawn shape of another net, and of its choices a pad takes the one that runs beside the least of other nets. The stacks come as a pair mirrored about the centre, the pair nearest the centre first, or as one stack on the centre column, never as one stack off the centre. The cuts and the Metal4 pads are always mirrored. Where the routes of the two halves differ, a landing pad below Metal4 whose mirror image is not free takes its own choice on each side, and the build log says on which layer. When no place is free the build fails with a message, and the cell does not grow.
+Once every net is routed, the library drops a via stack from the supply's Metal1 to Metal4 where the routes leave room. A stack is a Via1, a Via2 and a Via3 on one spot of a column, with pads of the minimum area on Metal2 to Metal4 and the kit's via endcaps. Each pad keeps the metal space from every drawn shape of another net, and of its choices a pad takes the one that runs beside the least of other nets. The stacks come as a pair mirrored about the centre, the pair nearest the centre first, or as one stack on the centre column. Only where neither is free, as in an unmatched circuit such as the planted double_input fault, one stack takes the free column nearest the centre, and the build log says so. The committed cell's pads are mirrored, which tests/test_lef.py holds on the built abstract. The cuts and the Metal4 pads are always mirrored. Where the routes of the two halves differ, a landing pad below Metal4 whose mirror image is not free takes its own choice on each side, and the build log says on which layer. When no place is free the build fails with a message, and the cell does not grow.
 
 The Metal4 pads carry port labels of their supply, so the abstract lists them as pins of the supply beside its Metal1. The figures below are from `make views` on commit 5ea4fdc.
 
