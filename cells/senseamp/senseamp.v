@@ -4,7 +4,7 @@
 module senseamp #(
     // Enable to output, the worst entry of the delay row in the results of
     // the sense amplifier note, the first decision at ss_cold
-    parameter real DELAY_PS = 529.1
+    parameter real DELAY_PS = 528.8
 ) (
     input  wire BL,
     input  wire BLB,

@@ -207,7 +207,7 @@ In the runs above the hold capacitors' length stayed between 0.50 and 0.57 um, b
 | 1.00 um hold, two latch nmos fingers | 418.4 | 91.7 | 8.01 |
 | 1.00 um hold, two latch nmos fingers of 2.00 by 0.20 um | 398.1 | 78.3 | 8.21 |
 
-- At schematic level the first decision from the DC point is the slow one, 781.7 ps against 408.9 ps for the second. On the extracted netlist the same sizes give 529.1 ps, because the wiring on INP and INN adds to the hold capacitance.
+- At schematic level the first decision from the DC point is the slow one, 781.7 ps against 408.9 ps for the second. On the extracted netlist the same sizes gave 529.1 ps in the CI run of commit c207029, because the wiring on INP and INN adds to the hold capacitance.
 - The hold capacitor is the strongest handle on the delay that we found. Twice its length cuts the schematic delay by half.
 - Every point that keeps more overdrive on the input pair raises the offset sigma at ff_hot. The input pair integrates for a shorter time, and the latch nmos takes a larger share, as the runs on the stacked floorplan found for a stronger tail. A longer latch nmos, which should match better, made this worse (10.79 mV at 0.40 um), because it slows the latch against the input pair.
 - No point holds both rows. The nearest, two latch nmos fingers with the 1.00 um hold capacitors, reaches 398 to 418 ps at 8.01 to 8.21 mV and 78 to 92 fJ, before the wiring adds to all three.
@@ -417,40 +417,42 @@ The wiring of the nets that are charged each cycle, SAE, RN, X, Y and QB, adds u
 
 ## Results
 
-The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit c207029 with CI=true and an empty HOME, pinned to cores 0 and 1. Every figure is from the netlist that `signoff` extracts from the layout, with 32.8 fF of wiring capacitance by `bin/taysize wiring` and no wire resistance. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples, and the systematic offset is the search with no mismatch. The delay and kickback entries are the worse of the two input senses, given for the first decision, from the DC point, and for the second, in a read train. The energy row is specified at tt only and is the worse sense of the second decision's cycle. The standby rows are at 27 C and at 85 C at each process corner.
+The table gives every row at every corner from the run of `.ci/run` on a clean clone of commit 2cb83d9 with CI=true and an empty HOME, pinned to cores 0 and 1. Every figure is from the netlist that `signoff` extracts from the layout, with 33.9 fF of wiring capacitance by its pex check and no wire resistance. The offset rows are the sigma, and the mean plus and minus three sigma, of 40 mismatch samples, and the systematic offset is the search with no mismatch. The delay and kickback entries are the worse of the two input senses, given for the first decision, from the DC point, and for the second, in a read train. The energy row is specified at tt only and is the worse sense of the second decision's cycle. The standby rows are at 27 C and at 85 C at each process corner.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| offset_sigma (mV) | at most 8 | 6.92 | 6.69 | 6.80 | 7.01 | 7.39 |
-| offset_spread (mV) | within -24 and 24 | -21.5 to 20.1 | -20.6 to 19.5 | -21.0 to 19.8 | -21.8 to 20.3 | -22.9 to 21.5 |
+| offset_sigma (mV) | at most 8 | 6.92 | 6.68 | 6.80 | 7.02 | 7.41 |
+| offset_spread (mV) | within -24 and 24 | -21.4 to 20.1 | -20.6 to 19.5 | -21.0 to 19.8 | -21.8 to 20.3 | -22.9 to 21.6 |
 | offset_systematic (mV), stretch | none | -0.82 | -0.51 | -0.66 | -0.98 | -1.13 |
-| delay, first decision (ps) | at most 400 | 252.7 | 529.1 | 435.0 | 160.2 | 178.5 |
-| delay, second decision (ps) | at most 400 | 240.3 | 415.6 | 420.7 | 153.6 | 176.0 |
-| energy (fJ) | at most 60 | 101.6 |  |  |  |  |
+| delay, first decision (ps) | at most 400 | 253.3 | 528.8 | 435.9 | 160.6 | 179.1 |
+| delay, second decision (ps) | at most 400 | 241.2 | 417.1 | 422.8 | 154.1 | 176.7 |
+| energy (fJ) | at most 60 | 102.5 |  |  |  |  |
 | standby at 27 C (nA) | at most 10 | 0.771 | 0.0763 | 0.0763 | 5.45 | 5.45 |
-| kickback, first decision (mV) | at most 20 | 16.3 | 16.2 | 16.2 | 15.5 | 16.7 |
-| kickback, second decision (mV) | at most 20 | 15.7 | 15.5 | 15.6 | 14.9 | 16.4 |
+| kickback, first decision (mV) | at most 20 | 16.4 | 16.2 | 16.2 | 15.7 | 16.9 |
+| kickback, second decision (mV) | at most 20 | 15.8 | 15.6 | 15.7 | 15.1 | 16.5 |
 | standby at 85 C (nA), stretch | at most 10 | 6.4 | 0.712 | 0.712 | 35.7 | 35.7 |
-| develop delay, first read (ps), stretch | at most 400 | 276.9 | 613.7 | 502.6 | 169.4 | 188.8 |
-| develop delay, second read (ps), stretch | at most 400 | 267.6 | 522.8 | 543.4 | 163.1 | 186.7 |
-| develop input split, least (mV), stretch | none | 29.2 | 24.7 | 20.0 | 35.1 | 32.2 |
-| input capacitance (fF), stretch | none | 16.5 | 16.4 | 16.2 | 16.8 | 16.1 |
-| input time constant (ps), stretch | none | 113 | 134 | 176 | 73 | 98 |
+| develop delay, first read (ps), stretch | at most 400 | 277.7 | 613.1 | 504.0 | 169.9 | 189.5 |
+| develop delay, second read (ps), stretch | at most 400 | 268.7 | 525.6 | 548.1 | 163.6 | 187.4 |
+| develop input split, least (mV), stretch | none | 29.1 | 24.6 | 19.9 | 35.1 | 32.2 |
+| input capacitance (fF), stretch | none | 16.6 | 16.4 | 16.3 | 16.9 | 16.2 |
+| input time constant (ps), stretch | none | 114 | 134 | 177 | 74 | 98 |
 | area (um2) | at most 80 | 79.618 |  |  |  |  |
 | offset after ageing (mV), stretch | at most 8 | not measured, no aged bench |  |  |  |  |
 
-Two binding rows are unmet, and each stands on the pending list with its figure. The offset sigma, offset spread, standby, kickback and area rows are met, and the offset spread leaves the pending list.
+Two binding rows are unmet, and each stands on the pending list with its figure. The offset sigma, offset spread, standby, kickback and area rows are met.
 
 | row | worst | gap |
 | --- | --- | --- |
-| delay | 529.1 ps at ss_cold, first decision | 129 ps, 32% over the limit. The second decision takes 415.6 ps there, and ss_hot's first 435.0 ps |
-| energy | 101.6 fJ at tt | 41.6 fJ, 69% over. The energy budget section gives where it goes |
+| delay | 528.8 ps at ss_cold, first decision | 128.8 ps, 32% over the limit. The second decision takes 417.1 ps there, and ss_hot's first 435.9 ps |
+| energy | 102.5 fJ at tt | 42.5 fJ, 71% over. The energy budget section gives where it goes |
 
-Two stretch rows miss as well, standby at 85 C with 35.7 nA at the fast corners and the develop delay with 613.7 ps at ss_cold. `signoff run` prints both as missed, and neither gates the verdict. The locked pending list has no key for a stretch row, so they are not on signoff/pending.
+Two stretch rows miss as well, standby at 85 C with 35.7 nA at the fast corners and the develop delay with 613.1 ps at ss_cold. `signoff run` prints both as missed, and neither gates the verdict. The locked pending list has no key for a stretch row, so they are not on signoff/pending.
+
+Against the CI run of commit c207029, before the supply access of the layout section, the wiring rose from 32.8 to 33.9 fF, the delay at ss_cold fell from 529.1 to 528.8 ps, the energy rose from 101.6 to 102.5 fJ and the offset sigma at ff_hot from 7.39 to 7.41 mV, and the area stayed at 79.618 um2.
 
 **Corner crossings.** The corner crossings study (`JOBS=3 bash studies/crossings/run.sh` on commit d2a25be) ran the decide, standby and input benches and the offset bench's nominal search at all 27 crossings of the locked corners' processes, supplies and temperatures. Delay, energy, standby, the input figures and the offset with no mismatch are worst at one of the five locked corners. Kickback is worse at 8 crossings, most at ss with 1.32 V and 85 C, 18.58 mV against 16.74 mV at ff_hot, still within the 20 mV row. Those crossings stand on the pending list under taysize:crossings.
 
-**Against the previous floorplan.** The CI run of commit 274403c gave the figures of the previous version of this note, on the previous floorplan with the sizes of the final run. The stack and the sizes of run balanced cut the delay at ss_cold from 627.3 ps to 529.1 ps and the energy at tt from 105.1 to 101.6 fJ, and the offset spread at ff_hot from -24.3 mV to -22.9 mV, which brings the spread row within its limit. The offset sigma at ff_hot rose from 6.63 to 7.39 mV, within its row, and the area from 76.68 to 79.62 um2. Kickback rose from 12.9 to 16.7 mV, the input capacitance from 13.2 to 16.5 fF and standby at 27 C from 2.81 to 5.45 nA, all with the wider tail and the wider input pair and latch of the 2.50 um stack. Standby at 85 C rose from 10.3 to 35.7 nA at the fast corners.
+**Against the previous floorplan.** The CI run of commit 274403c gave the figures of the note on the previous floorplan with the sizes of the final run, and the CI run of commit c207029 those of the stacked floorplan before the supply access. The stack and the sizes of run balanced cut the delay at ss_cold from 627.3 ps to 529.1 ps and the energy at tt from 105.1 to 101.6 fJ, and the offset spread at ff_hot from -24.3 mV to -22.9 mV, which brings the spread row within its limit. The offset sigma at ff_hot rose from 6.63 to 7.39 mV, within its row, and the area from 76.68 to 79.62 um2. Kickback rose from 12.9 to 16.7 mV, the input capacitance from 13.2 to 16.5 fF and standby at 27 C from 2.81 to 5.45 nA, all with the wider tail and the wider input pair and latch of the 2.50 um stack. Standby at 85 C rose from 10.3 to 35.7 nA at the fast corners.
 
 ## Datasheet
 
@@ -506,14 +508,15 @@ We met each of these in our first runs of `build/venv/bin/cace cells/senseamp/ca
 
 ### Results
 
-We compared the run of `JOBS=2 bin/taysize datasheet senseamp` on commit bacd089, which wrote the sense amplifier datasheet, with `signoff run signoff/senseamp.toml --only spec -j 2` on commit 46cc9cd. The sizes, schematic, layout script and benches of the two commits are the same.
+We compared two runs. The first is `JOBS=2 bin/taysize datasheet senseamp` on commit bacd089 against `signoff run signoff/senseamp.toml --only spec -j 2` on commit 46cc9cd. The sizes, schematic, layout script and benches of those two commits are the same.
 
 - Each of the 200 offset samples agrees with signoff's sample of the same seed and corner within 0.0001 mV, the precision that the bench prints.
 - Every value that the other benches print agrees within 0.001%, and every row's value at every corner within the four digits that CACE's summary keeps.
-- The area alone differs, 83.35 um2 against 79.62 um2, for the reason above.
-- CACE fails the delay and energy rows, as signoff does, and the area row, which signoff meets. Of the stretch rows it fails standby at 85 C and the develop delay, which signoff prints as missed.
+- The area alone differed, 83.35 um2 against 79.62 um2, for the reason above, which led us to name the Magic cell.
 
-The CACE run took 14 minutes 6 seconds of wall time and 27.7 core-minutes with JOBS=2, by `/usr/bin/time`, against 6 minutes 45 seconds for signoff's spec check. The offset sigma and offset spread parameters each run the 200 searches, which signoff runs once for both rows, and they take most of the time.
+The datasheet in the repository is the second run, `JOBS=4 bin/taysize datasheet senseamp` on commit 2cb83d9 with the Magic cell named. Each of its 61 entries at a corner agrees with the CI run of the same commit within the digits that it prints, and its area is 79.62 um2 as signoff's. CACE fails the delay and energy rows, as signoff does, and of the stretch rows standby at 85 C and the develop delay, which signoff prints as missed.
+
+The first CACE run took 14 minutes 6 seconds of wall time and 27.7 core-minutes with JOBS=2, by `/usr/bin/time`, against 6 minutes 45 seconds for signoff's spec check, and the second 6 minutes 55 seconds of wall time with JOBS=4. The offset sigma and offset spread parameters each run the 200 searches, which signoff runs once for both rows, and they take most of the time.
 
 ### Second simulation
 
@@ -537,7 +540,7 @@ cells/senseamp/senseamp.v is a Verilog model of the amplifier for digital simula
 | Q, QB | out | decision, Q high when BL is above BLB |
 | VDD, VSS | inout | supplies, with USE_POWER_PINS only |
 
-While SAE is low both outputs are low. On SAE rising the model samples BL and BLB, and after the enable-to-output delay the decision appears on Q or QB and holds until SAE falls. The delay is the worst entry of the delay row in the results above, 529.1 ps in the first decision at ss_cold, held in the parameter DELAY_PS. Faster corners decide sooner, so a design must not rely on the outputs staying low until then.
+While SAE is low both outputs are low. On SAE rising the model samples BL and BLB, and after the enable-to-output delay the decision appears on Q or QB and holds until SAE falls. The delay is the worst entry of the delay row in the results above, 528.8 ps in the first decision at ss_cold, held in the parameter DELAY_PS. Faster corners decide sooner, so a design must not rely on the outputs staying low until then.
 
 Equal or unknown bitlines at the edge give X on both outputs, as does an unknown SAE, or with USE_POWER_PINS a supply other than VDD at 1 and VSS at 0. An SAE pulse shorter than the delay leaves both outputs low, and a read that starts soon after it waits its own full delay. The outputs fall with SAE, whereas the transistors hold them about 270 ps longer at tt, which the model does not credit.
 
