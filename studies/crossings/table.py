@@ -7,10 +7,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+# the studies' shared readers, beside this study's folder
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from reading import Unreadable, number, read  # noqa: E402
+
 USAGE = "usage: table.py FOLDER TARGET"
 COMMAND = "bash studies/crossings/run.sh"
 LIMITS = Path("signoff/senseamp.limits.toml")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 BENCHES = ("decide", "standby", "input", "offset")
 # The standby bench is a bare operating point, and its log lists no node voltage
@@ -45,23 +48,6 @@ ROWS = {
 # Both standby rows judge the same figure, each at a temperature of its own
 STANDBY = ("standby", "standby_hot")
 ORDER = ("delay", "energy", "kickback", "standby", "input_capacitance", "input_time_constant", "offset_systematic")
-
-
-class Unreadable(Exception):
-    pass
-
-
-def read(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise Unreadable(f"{path}: {error.strerror}") from None
-
-
-def number(text, where):
-    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-        raise Unreadable(f"{where}: cannot read the number '{text}'")
-    return float(text)
 
 
 def named(process, vdd, temp):

@@ -1,17 +1,19 @@
 import csv
 import difflib
-import math
 import os
 import re
 import sys
 from pathlib import Path
+
+# the studies' shared readers, beside this study's folder
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from reading import Unreadable, number, read  # noqa: E402
 
 USAGE = "usage: table.py FOLDER TARGET"
 COMMAND = "bash studies/energy_budget/run.sh"
 RUN = Path("runs/budget/spec/budget/tt")
 DECIDE = Path("runs/decide/spec/values.csv")
 FIGURE = re.compile(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SOURCES = {"VDD": "VDD", "SAE": "SAE, the enable source"}
 TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
 # The second decision of each sense of the decide bench
@@ -23,23 +25,6 @@ SUM_LIMIT = 0.01
 AGREEMENT_LIMIT = 0.005
 # Rows of less energy than this, either way, are summed in one row
 SMALL_FJ = 0.01
-
-
-class Unreadable(Exception):
-    pass
-
-
-def read(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise Unreadable(f"{path}: {error.strerror}") from None
-
-
-def number(text, where):
-    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-        raise Unreadable(f"{where}: cannot read the number '{text}'")
-    return float(text)
 
 
 # INPUTS

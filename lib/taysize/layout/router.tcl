@@ -1500,33 +1500,42 @@ proc taysize::layout::close_gaps {list} {
 }
 
 proc taysize::layout::draw_routes {} {
+    foreach shape [route_shapes] {
+        rect {*}[lrange $shape 0 4]
+    }
+}
+
+# the routes' shapes with their nets: {{layer x0 y0 x1 y1 net} ...}
+proc taysize::layout::route_shapes {} {
     variable elements
     variable tracks
     variable columns
+    set shapes {}
     dict for {net list} $elements {
         foreach e [close_gaps $list] {
             switch [lindex $e 0] {
                 m2 {
                     lassign $e layer r a b
                     set y [lindex $tracks $r]
-                    rect m2 $a [expr {$y - 100}] $b [expr {$y + 100}]
+                    lappend shapes [list m2 $a [expr {$y - 100}] $b [expr {$y + 100}] $net]
                 }
                 m3 - m4 {
                     lassign $e layer c a b
                     set x [lindex $columns $c]
-                    rect $layer [expr {$x - 100}] $a [expr {$x + 100}] $b
+                    lappend shapes [list $layer [expr {$x - 100}] $a [expr {$x + 100}] $b $net]
                 }
                 via1 - via2 - via3 {
                     lassign $e layer x y
-                    rect $layer [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+                    lappend shapes [list $layer [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}] $net]
                 }
                 m1 {
                     lassign $e layer x0 y0 x1 y1
-                    rect m1 $x0 $y0 $x1 $y1
+                    lappend shapes [list m1 $x0 $y0 $x1 $y1 $net]
                 }
             }
         }
     }
+    return $shapes
 }
 
 # GRID
@@ -1671,34 +1680,18 @@ proc taysize::layout::port_places {nets height} {
 # Metal2 to Metal4.  Its cut may sit off the tracks, so every pad is
 # checked against the drawn shapes rather than a track's occupancy.  The
 # stacks come as a pair mirrored about the centre, or one on the centre
-# column, never alone off the centre, which would unbalance a pair's nets.
+# column. One alone off the centre, which would unbalance a pair's nets,
+# is the last choice, for an unmatched circuit with no mirrored place free.
 
 # every drawn shape with its net, by layer: layer -> {{x0 y0 x1 y1 net} ...}
 proc taysize::layout::drawn_shapes {} {
-    variable elements
-    variable tracks
-    variable columns
     variable bylayer
     variable stacks
     set drawn [dict create]
-    dict for {net list} $elements {
-        foreach e [close_gaps $list] {
-            switch [lindex $e 0] {
-                m2 {
-                    lassign $e layer r a b
-                    set y [lindex $tracks $r]
-                    dict lappend drawn m2 [list $a [expr {$y - 100}] $b [expr {$y + 100}] $net]
-                }
-                m3 - m4 {
-                    lassign $e layer c a b
-                    set x [lindex $columns $c]
-                    dict lappend drawn $layer [list [expr {$x - 100}] $a [expr {$x + 100}] $b $net]
-                }
-                via1 - via2 - via3 {
-                    lassign $e layer x y
-                    dict lappend drawn $layer [list [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}] $net]
-                }
-            }
+    # the routes' own Metal1 is also among the router's shapes below
+    foreach shape [route_shapes] {
+        if {[lindex $shape 0] ne "m1"} {
+            dict lappend drawn [lindex $shape 0] [lrange $shape 1 5]
         }
     }
     # the Metal1 of rows, rails and vias, which the router's own shapes hold
