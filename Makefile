@@ -11,7 +11,11 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-CELLS := senseamp
+CELLS := senseamp bitcell
+# The cells with a LEF abstract
+ABSTRACTS := senseamp
+# The cells whose layout script is still to come
+UNDRAWN := bitcell
 CONFIG := signoff/senseamp.toml
 BENCHES := offset decide standby develop input
 JOBS ?= 2
@@ -62,9 +66,9 @@ endif
 endif
 
 NETLISTS := $(BUILT:%=$(VIEWS)/netlist/%.spice)
-LAYOUTS := $(BUILT:%=$(VIEWS)/gds/%.gds)
-PLACEMENTS := $(BUILT:%=$(VIEWS)/placement/%.gds)
-LEFS := $(BUILT:%=$(VIEWS)/lef/%.lef)
+LAYOUTS := $(patsubst %,$(VIEWS)/gds/%.gds,$(filter-out $(UNDRAWN),$(BUILT)))
+PLACEMENTS := $(patsubst %,$(VIEWS)/placement/%.gds,$(filter-out $(UNDRAWN),$(BUILT)))
+LEFS := $(patsubst %,$(VIEWS)/lef/%.lef,$(filter $(ABSTRACTS),$(BUILT)))
 
 # save also writes the sized schematic back to cells/CELL/CELL.sch
 SCHEMATIC_MODE ?= netlist
@@ -145,7 +149,7 @@ FORCE:
 # The committed abstracts, which the rebuilt check holds equal to the built ones
 abstract: lef
 	$(if $(VARIANT),$(error make abstract writes the committed views, so it takes no VARIANT))
-	for cell in $(BUILT); do \
+	for cell in $(filter $(ABSTRACTS),$(BUILT)); do \
 		cp $(VIEWS)/lef/$$cell.lef cells/$$cell/$$cell.lef || exit 1; done
 
 # TESTS

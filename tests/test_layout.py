@@ -475,7 +475,7 @@ def test_committed_cell_draws_clean(tmp_path, pdk_root):
 def test_loop_sizes_draw_clean():
     views = "build/tests/drc_miss"
     result = subprocess.run(
-        [require_tool("make"), "views", f"VIEWS={views}", "SIZES=tests/cases/layout/drc_miss.sizes"],
+        [require_tool("make"), "views", f"VIEWS={views}", "CELLS=senseamp", "SIZES=tests/cases/layout/drc_miss.sizes"],
         cwd=ROOT, capture_output=True, text=True, timeout=300,
     )
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]

@@ -941,7 +941,7 @@ proc taysize::size::script {folder plan jobs} {
     set config [dict get $options config]
     set sim "signoff sim $config -D variant=$variant -j $jobs"
     set lines [list "set -u" "cd [shell $root]" \
-        "make views VIEWS=$views SIZES=$views/[dict get $options cell].sizes SCHEMATIC=[shell [relative [dict get $options schematic]]] > $views/build.log 2>&1 || {" \
+        "make views VIEWS=$views CELLS=[dict get $options cell] SIZES=$views/[dict get $options cell].sizes SCHEMATIC=[shell [relative [dict get $options schematic]]] > $views/build.log 2>&1 || {" \
         "  if grep -E -m 1 [shell "[dict get $options cell] layout: .*($undrawable)"] $views/build.log > $views/undrawable; then exit 0; fi" \
         "  echo 'make views failed'; exit 1" "}" \
         "signoff run $config --only lvs -D variant=$variant --out $views/lvs > $views/lvs.log 2>&1"]
