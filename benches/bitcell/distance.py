@@ -36,6 +36,7 @@ FAN = [math.radians(angle) for angle in range(-90, 91, 15)]
 STEPS = 12
 HOLD = 10e-9
 MARGIN = 0.05
+START_TOLERANCE = 1e-3
 
 # The adverse pattern: +1 weakens a device (its threshold magnitude raised),
 # -1 strengthens it. The low side ends the pulse with its storage node low,
@@ -294,8 +295,9 @@ class Simulator:
             "",
         ])
 
-    def run(self, title, body, labels):
-        """The state (V(Q), V(QB)) of each labelled cell at the end of the run."""
+    def run(self, title, body, starts):
+        """The state (V(Q), V(QB)) at the end of the run of each cell, started at the given states."""
+        labels = list(starts)
         self.runs += 1
         folder = self.folder / f"run{self.runs:02d}"
         if folder.exists():
@@ -311,23 +313,31 @@ class Simulator:
         if result.returncode != 0 or bad:
             shown = "\n".join(bad[:5] or log.splitlines()[-5:])
             raise BenchFailed(f"ngspice failed in {folder} (exit {result.returncode}):\n{shown}")
-        states = {}
+        found = {"start": {}, "state": {}}
         for line in log.splitlines():
-            match = re.fullmatch(rf"\s*state (\S+) ({NUMBER}) ({NUMBER})\s*", line)
+            match = re.fullmatch(rf"\s*(start|state) (\S+) ({NUMBER}) ({NUMBER})\s*", line)
             if match:
-                states[match.group(1)] = (float(match.group(2)), float(match.group(3)))
-        missing = [label for label in labels if label not in states]
+                found[match.group(1)][match.group(2)] = (float(match.group(3)), float(match.group(4)))
+        missing = [label for label in labels if label not in found["state"] or label not in found["start"]]
         if missing:
             raise BenchFailed(f"ngspice gave no state of {', '.join(missing)} in {folder}")
-        return states
+        # ngspice may go on from an initial point that did not converge
+        for label, state in starts.items():
+            start = found["start"][label]
+            if max(abs(start[0] - state[0]), abs(start[1] - state[1])) > START_TOLERANCE:
+                raise BenchFailed(f"ngspice started cell {label} at ({start[0]:.4f}, {start[1]:.4f}) V, not at the "
+                                  f"initial condition ({state[0]:.4f}, {state[1]:.4f}) V, in {folder}")
+        return found["state"]
 
 
 def control(stop, step, labels, maximum=None):
     lines = [".control", f"tran {step:.6g} {stop:.6g}" + (f" 0 {maximum:.6g}" if maximum else ""),
              "let last = length(time) - 1"]
     for label in labels:
-        lines.append(f"let q_{label} = v(x{label}.q)[last]")
-        lines.append(f"let qb_{label} = v(x{label}.qb)[last]")
+        for node in ("q", "qb"):
+            lines.append(f"let {node}_start_{label} = v(x{label}.{node})[0]")
+            lines.append(f"let {node}_{label} = v(x{label}.{node})[last]")
+        lines.append(f'echo "start {label} $&q_start_{label} $&qb_start_{label}"')
         lines.append(f'echo "state {label} $&q_{label} $&qb_{label}"')
     lines.append(".endc")
     return lines
@@ -338,10 +348,11 @@ def initial(label, state):
 
 
 def pulse_end(simulator, operation, vdd, patterns):
-    """The state of each sense at the end of the pulse, the 50% point of the falling edge."""
+    """The state of each sense where the word line starts to fall, the most disturbed for a read."""
     width = PULSE[operation]
-    stop = SETTLE + EDGE / 2 + width
+    stop = SETTLE + width
     lines = [f"Vwl wl 0 pulse(0 {{vdd}} {SETTLE:.6g} {EDGE:.6g} {EDGE:.6g} {width - EDGE:.6g} 1)"]
+    starts = {}
     for sense, shift in patterns.items():
         low = SENSES[sense]
         if operation == "read":
@@ -356,21 +367,23 @@ def pulse_end(simulator, operation, vdd, patterns):
         lines.append(f"Vblb_{sense} blb_{sense} 0 {levels['right']}")
         lines.append(instance(f"x{sense}", (f"bl_{sense}", f"blb_{sense}"), shift))
         lines.append(initial(sense, start))
+        starts[sense] = start
     lines += control(stop, 5e-12, list(patterns), maximum=5e-12)
-    return simulator.run(f"{operation} pulse", "\n".join(lines), list(patterns))
+    return simulator.run(f"{operation} pulse", "\n".join(lines), starts)
 
 
 def released(simulator, points, patterns, vdd):
     """The side (+1 Q high, -1 Q low) to which each point settles with the word line off."""
     lines = ["Vwl wl 0 0", "Vbl bl 0 {vdd}", "Vblb blb 0 {vdd}"]
-    labels = []
+    starts = {}
     for index, (sense, point) in enumerate(points):
         label = f"p{index}"
-        labels.append(label)
+        starts[label] = point
         lines.append(instance(f"x{label}", ("bl", "blb"), patterns[sense]))
         lines.append(initial(label, point))
+    labels = list(starts)
     lines += control(HOLD, 10e-12, labels, maximum=100e-12)
-    states = simulator.run("release", "\n".join(lines), labels)
+    states = simulator.run("release", "\n".join(lines), starts)
     sides = []
     for label, (sense, point) in zip(labels, points):
         q, qb = states[label]
