@@ -165,12 +165,16 @@ def identify(cell):
     storage = {}
     for side in SIDES:
         bitline = ports[BITLINES[side]]
-        found = {frozenset(channel(device) - {bitline}) for device in cell.devices
-                 if device.kind == "nmos" and net(device.gate) == ports["wl"] and bitline in channel(device)}
-        if len(found) != 1 or len(next(iter(found))) != 1:
-            raise BenchFailed(f"no single storage node behind an access device from {BITLINES[side].upper()} "
-                              f"gated by WL (found {len(found)})")
-        storage[side] = next(iter(next(iter(found))))
+        found = set()
+        for device in cell.devices:
+            if device.kind == "nmos" and net(device.gate) == ports["wl"] and bitline in channel(device):
+                found |= channel(device) - {bitline} or {bitline}
+        if not found:
+            raise BenchFailed(f"no access device from {BITLINES[side].upper()} gated by WL")
+        if len(found) > 1:
+            raise BenchFailed(f"access devices from {BITLINES[side].upper()} gated by WL lead to "
+                              f"{len(found)} nets ({', '.join(sorted(found))}), expected one storage node")
+        storage[side] = found.pop()
     if storage["left"] == storage["right"] or set(storage.values()) & set(ports.values()):
         raise BenchFailed("the storage nodes Q and QB are not two nets apart from the ports")
     other = {"left": storage["right"], "right": storage["left"]}
@@ -180,18 +184,22 @@ def identify(cell):
         wanted[f"pulldown_{side}"] = ("nmos", {storage[side], ports["vss"]}, other[side])
         wanted[f"pullup_{side}"] = ("pmos", {storage[side], ports["vdd"]}, other[side])
     roles = {role: [] for role in ROLES}
+    strays = []
     for device in cell.devices:
         fits = [role for role, (kind, terminals, gate) in wanted.items()
                 if device.kind == kind and channel(device) == terminals and net(device.gate) == gate]
-        if not fits:
-            raise BenchFailed(f"device {device.name} ({device.kind} {device.drain} {device.gate} {device.source}) "
-                              "has no place in the 6T cell")
-        roles[fits[0]].append(device)
+        if fits:
+            roles[fits[0]].append(device)
+        else:
+            strays.append(device)
     for role, devices in roles.items():
         if not devices:
             kind, terminals, gate = wanted[role]
             raise BenchFailed(f"no {role.replace('_', ' ')} device ({kind} between {' and '.join(sorted(terminals))}, "
                               f"gate {gate})")
+    for device in strays:
+        raise BenchFailed(f"device {device.name} ({device.kind} {device.drain} {device.gate} {device.source}) "
+                          "has no place in the 6T cell")
     return roles, storage
 
 
@@ -500,7 +508,7 @@ def distances(simulator, operation, vdd, patterns):
             brackets[sense][line][0 if side == start[sense] else 1] = middle
 
     result = {}
-    record = ["# sense  line  v_q  v_qb  (line end: the end state of the pulse)"]
+    record = ["# sense, line of the fan (end: the end state of the pulse), V(Q) and V(QB) in volts"]
     for sense in senses:
         low = SENSES[sense]
         # the safe side: read keeps the stored value, write takes the written one
@@ -516,9 +524,9 @@ def distances(simulator, operation, vdd, patterns):
         record.append(f"{sense}  end  {ends[sense][0]:.6f}  {ends[sense][1]:.6f}")
         record += [f"{sense}  {line}  {crossing[0]:.6f}  {crossing[1]:.6f}"
                    for line, crossing in enumerate(crossings) if crossing is not None]
-        (simulator.folder / "separatrix.txt").write_text("\n".join(record) + "\n")
         distance = nearest(ends[sense], crossings)
         result[sense] = distance if start[sense] == safe else -distance
+    (simulator.folder / "separatrix.txt").write_text("\n".join(record) + "\n")
     return result, ends
 
 
