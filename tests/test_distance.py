@@ -169,20 +169,33 @@ def test_no_crossing_fails():
 # STAND-IN CELLS
 # The cell that flips has wide access devices and narrow pull-downs, so a read
 # flips it and a write goes through; the cell that holds has wide pull-ups and
-# long access devices, so a read leaves it and a write fails
+# long access devices, so a read leaves it and a write fails. The extracted
+# form of a cell and its schematic form run beside them.
+STAND_INS = [("flips", "read"), ("flips", "write"), ("holds", "read"), ("holds", "write"),
+             ("extracted", "read"), ("split", "read")]
+
+
+@pytest.fixture(scope="module")
+def stand_ins(header, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stand_ins")
+    with ThreadPoolExecutor(2) as pool:
+        runs = {(case, operation): pool.submit(bench, operation, CASES / f"{case}.spice", header,
+                                               folder / f"{case}_{operation}")
+                for case, operation in STAND_INS}
+        return {key: run.result() for key, run in runs.items()}
+
+
 @pytest.mark.parametrize("case, operation, sign", [
     ("flips", "read", -1), ("flips", "write", +1), ("holds", "read", +1), ("holds", "write", -1),
 ])
-def test_stand_in_cells(header, tmp_path, case, operation, sign):
-    value = printed(bench(operation, CASES / f"{case}.spice", header, tmp_path))
+def test_stand_in_cells(stand_ins, case, operation, sign):
+    value = printed(stand_ins[case, operation])
     assert sign * value > 300, value
 
 
-def test_extracted_form_reads_as_its_schematic(header, tmp_path):
+def test_extracted_form_reads_as_its_schematic(stand_ins):
     # the extracted form's small parasitic capacitances move the distance little
-    extracted = printed(bench("read", CASES / "extracted.spice", header, tmp_path / "extracted"))
-    schematic = printed(bench("read", CASES / "split.spice", header, tmp_path / "schematic"))
-    assert extracted == pytest.approx(schematic, abs=5)
+    assert printed(stand_ins["extracted", "read"]) == pytest.approx(printed(stand_ins["split", "read"]), abs=5)
 
 
 # A time step that the tolerances cannot reach, and an initial point that
@@ -203,10 +216,10 @@ def test_run_that_does_not_converge_fails_without_figure(header, tmp_path, optio
 # (-1) against the operation, for Q low at the end of the pulse. The other
 # sense mirrors it.
 ADVERSE = {
-    "read": {"MACCESS_L": -1, "MPULLDOWN_L": +1, "MPULLUP_L": -1,
-             "MACCESS_R": +1, "MPULLDOWN_R": -1, "MPULLUP_R": +1},
-    "write": {"MACCESS_L": +1, "MPULLDOWN_L": +1, "MPULLUP_L": -1,
-              "MACCESS_R": +1, "MPULLDOWN_R": -1, "MPULLUP_R": +1},
+    "read": {"XMACCESS_L": -1, "XMPULLDOWN_L": +1, "XMPULLUP_L": -1,
+             "XMACCESS_R": +1, "XMPULLDOWN_R": -1, "XMPULLUP_R": +1},
+    "write": {"XMACCESS_L": +1, "XMPULLDOWN_L": +1, "XMPULLUP_L": -1,
+              "XMACCESS_R": +1, "XMPULLDOWN_R": -1, "XMPULLUP_R": +1},
 }
 WIDTH = {"read": 5e-9, "write": 1e-9}
 MARGIN = 0.02
@@ -319,22 +332,6 @@ def second_simulation(operation, header, folder, script=BENCH):
     return scale
 
 
-@pytest.fixture(scope="module")
-def crossings(header, tmp_path_factory):
-    """Both operations side by side, one core each."""
-    folder = tmp_path_factory.mktemp("crossing")
-    with ThreadPoolExecutor(2) as pool:
-        runs = {operation: pool.submit(second_simulation, operation, header, folder / operation)
-                for operation in ("read", "write")}
-        return {operation: run.result() for operation, run in runs.items()}
-
-
-@pytest.mark.parametrize("operation", ["read", "write"])
-def test_zero_crossing_flips_cell(crossings, operation):
-    # three sigma must hold at tt, so the crossing lies beyond the bench's scale of 1
-    assert crossings[operation] > 1
-
-
 def patched_bench(patch, folder):
     copy = folder / "copy"
     for path in ("benches/bitcell/distance.py", "sizing/mismatch.txt", ".spiceinit"):
@@ -346,15 +343,48 @@ def patched_bench(patch, folder):
     return copy / "benches/bitcell/distance.py"
 
 
+# The committed bench for each operation, and copies with a deliberate test bug
+SECOND = [(None, "read"), (None, "write"), ("doubled_shift", "read"), ("flipped_sign", "read"),
+          ("flipped_sign", "write")]
+
+
+def outcome(patch, operation, header, folder):
+    script = BENCH if patch is None else patched_bench(patch, folder)
+    try:
+        return second_simulation(operation, header, folder / "run", script)
+    except CrossingFailed as failure:
+        return failure
+
+
+@pytest.fixture(scope="module")
+def second(header, tmp_path_factory):
+    """Every second simulation, two side by side, one core each."""
+    folder = tmp_path_factory.mktemp("second")
+    with ThreadPoolExecutor(2) as pool:
+        runs = {(patch, operation): pool.submit(outcome, patch, operation, header,
+                                                folder / f"{patch or 'committed'}_{operation}")
+                for patch, operation in SECOND}
+        return {key: run.result() for key, run in runs.items()}
+
+
+@pytest.mark.parametrize("operation", ["read", "write"])
+def test_zero_crossing_flips_cell(second, operation):
+    scale = second[None, operation]
+    if isinstance(scale, Exception):
+        raise scale
+    # three sigma must hold at tt, so the crossing lies beyond the bench's scale of 1
+    assert scale > 1
+
+
 @pytest.mark.parametrize("patch, operation, says", [
     ("flipped_sign", "read", "not positive without shifts"),
     ("flipped_sign", "write", "not positive without shifts"),
     ("doubled_shift", "read", "but the plain transient"),
 ])
-def test_deliberate_test_bug_fails_second_simulation(header, tmp_path, patch, operation, says):
-    script = patched_bench(patch, tmp_path)
-    with pytest.raises(CrossingFailed, match=says):
-        second_simulation(operation, header, tmp_path / "run", script)
+def test_deliberate_test_bug_fails_second_simulation(second, patch, operation, says):
+    failure = second[patch, operation]
+    assert isinstance(failure, CrossingFailed), f"the second simulation passed at {failure} with {patch}"
+    assert re.search(says, str(failure)), str(failure)
 
 
 # HOLD

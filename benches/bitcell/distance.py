@@ -30,11 +30,13 @@ SETTLE = 0.2e-9
 
 # SEPARATRIX SEARCH
 # Lines from the end state in a fan of 13 directions, 15 degrees apart, about
-# the direction towards the diagonal, each bisected 12 times. A released state
-# must have settled to within a quarter of vdd of a rail pair after HOLD.
+# the direction towards the diagonal, each bisected 10 times inside the plane
+# from -5% to 105% of vdd. A released cell whose V(Q) and V(QB) are less than
+# vdd/2 apart after HOLD fails the run, and so does a cell that ngspice starts
+# more than 1 mV away from its initial condition.
 FAN = [math.radians(angle) for angle in range(-90, 91, 15)]
-STEPS = 12
-HOLD = 10e-9
+STEPS = 10
+HOLD = 5e-9
 MARGIN = 0.05
 START_TOLERANCE = 1e-3
 
@@ -295,6 +297,9 @@ class Simulator:
             f"* bitcell {title}",
             f".include {self.header}",
             f".include {self.netlist}",
+            # the trapezoidal rule stopped on too small a time step in 2 of 99
+            # release runs, at steps of up to 100 ps, and Gear's did not
+            ".option method=gear",
             self.subcircuit,
             "VDD vdd 0 {vdd}",
             "VSS vss 0 0",
