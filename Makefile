@@ -14,8 +14,9 @@ endif
 CELLS := senseamp bitcell
 # The cells with a LEF abstract
 ABSTRACTS := senseamp
-# The cells whose layout script is still to come
-UNDRAWN := bitcell
+# Tiles of a cell, each described by cells/TILE/TILE.tcl, built with the
+# committed sizes only
+TILES := tile4x4
 CONFIG := signoff/senseamp.toml
 BENCHES := offset decide standby develop input
 JOBS ?= 2
@@ -66,9 +67,15 @@ endif
 endif
 
 NETLISTS := $(BUILT:%=$(VIEWS)/netlist/%.spice)
-LAYOUTS := $(patsubst %,$(VIEWS)/gds/%.gds,$(filter-out $(UNDRAWN),$(BUILT)))
-PLACEMENTS := $(patsubst %,$(VIEWS)/placement/%.gds,$(filter-out $(UNDRAWN),$(BUILT)))
+LAYOUTS := $(BUILT:%=$(VIEWS)/gds/%.gds)
+PLACEMENTS := $(BUILT:%=$(VIEWS)/placement/%.gds)
 LEFS := $(patsubst %,$(VIEWS)/lef/%.lef,$(filter $(ABSTRACTS),$(BUILT)))
+
+ifeq ($(VARIANT)$(SIZES)$(SCHEMATIC),)
+TILED := $(TILES)
+endif
+TILE_NETLISTS := $(TILED:%=$(VIEWS)/netlist/%.spice)
+TILE_LAYOUTS := $(TILED:%=$(VIEWS)/gds/%.gds)
 
 # save also writes the sized schematic back to cells/CELL/CELL.sch
 SCHEMATIC_MODE ?= netlist
@@ -78,9 +85,9 @@ SCHEMATIC_MODE ?= netlist
 
 views: netlist layout lef
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(TILE_NETLISTS)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(TILE_LAYOUTS)
 
 lef: $(LEFS)
 
@@ -90,7 +97,7 @@ placement: $(PLACEMENTS)
 schematic:
 	$(if $(VARIANT),$(error make schematic writes the committed views, so it takes no VARIANT))
 	$(MAKE) netlist SCHEMATIC_MODE=save
-	for cell in $(BUILT); do \
+	for cell in $(BUILT) $(TILED); do \
 		cp $(VIEWS)/netlist/$$cell.spice cells/$$cell/$$cell.spice || exit 1; done
 
 # VIEWS
@@ -143,6 +150,24 @@ $(VIEWS)/lef/%.lef: $(VIEWS)/gds/%.gds FORCE
 		echo "make: the LEF script of $* stopped on an error"; exit 1; fi
 	@test -s $@ \
 		|| { cat $(@:.lef=.log); echo "make: magic wrote no $@"; exit 1; }
+
+# TILES
+# The bitcell tile's netlist from the bitcell's, and its layout from the
+# bitcell's that the cell's build saved in $(VIEWS)/mag. Magic exits 0 after
+# some script errors, hence the checks after it.
+$(VIEWS)/netlist/tile4x4.spice: $(VIEWS)/netlist/bitcell.spice FORCE
+	tclsh lib/taysize/tile.tcl tile4x4 $< $@
+
+$(VIEWS)/gds/tile4x4.gds: $(VIEWS)/netlist/tile4x4.spice $(VIEWS)/gds/bitcell.gds FORCE
+	@mkdir -p $(@D)
+	@rm -f $@
+	TAYSIZE_NETLIST=$< TAYSIZE_CELL_GDS=$(VIEWS)/gds/bitcell.gds TAYSIZE_GDS=$@ \
+		$(MAGIC) cells/tile4x4/tile4x4_layout.tcl < /dev/null > $(@:.gds=.log) 2>&1 \
+		|| { cat $(@:.gds=.log); echo "make: magic failed on tile4x4"; exit 1; }
+	@if grep -n 'Error parsing' $(@:.gds=.log); then \
+		echo "make: the layout script of tile4x4 stopped on an error"; exit 1; fi
+	@test -s $@ \
+		|| { cat $(@:.gds=.log); echo "make: magic wrote no $@"; exit 1; }
 
 FORCE:
 
