@@ -42,7 +42,7 @@ RUN_VARIANT :=
 SIM_VARIANT :=
 else
 VIEWS ?= build/variants/$(VARIANT)
-BUILT := $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/variants/$(VARIANT).sizes),$(cell)))
+BUILT := $(strip $(foreach cell,$(CELLS),$(if $(wildcard cells/$(cell)/variants/$(VARIANT).sizes),$(cell))))
 sizes = cells/$(1)/variants/$(VARIANT).sizes
 schematic = $(firstword $(wildcard cells/$(1)/variants/$(VARIANT)/$(1).sch) cells/$(1)/$(1).sch)
 RUN_VARIANT := -D variant=variants/$(VARIANT) --out $(VIEWS)/signoff
@@ -60,9 +60,12 @@ endif
 ifneq ($(SCHEMATIC),)
 schematic = $(SCHEMATIC)
 endif
+# make size takes SCHEMATIC as the circuit of its start, and builds nothing
 ifneq ($(SIZES)$(SCHEMATIC),)
+ifneq ($(MAKECMDGOALS),size)
 ifneq ($(words $(BUILT)),1)
 $(error SIZES and SCHEMATIC build one cell, and CELLS names $(words $(BUILT)))
+endif
 endif
 endif
 

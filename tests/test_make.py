@@ -163,3 +163,31 @@ def test_size_refuses_a_variant():
     result = dry_run("size", "VARIANT=least")
     assert result.returncode != 0
     assert "make size starts from START and SCHEMATIC, not a VARIANT" in result.stderr
+
+
+# TILES
+def test_tile_follows_its_cell():
+    lines = dry_run("views").stdout.splitlines()
+    cell_netlist = next(number for number, line in enumerate(lines) if "netlist build/netlist/bitcell.spice" in line)
+    tile_netlist = next(number for number, line in enumerate(lines) if line.startswith("tclsh lib/taysize/tile.tcl"))
+    cell_layout = next(number for number, line in enumerate(lines) if "cells/bitcell/bitcell_layout.tcl" in line)
+    tile_layout = next(number for number, line in enumerate(lines) if "cells/tile4x4/tile4x4_layout.tcl" in line)
+    assert cell_netlist < tile_netlist < tile_layout
+    assert cell_layout < tile_layout
+    assert lines[tile_netlist] == "tclsh lib/taysize/tile.tcl tile4x4 build/netlist/bitcell.spice build/netlist/tile4x4.spice"
+
+
+def test_variant_builds_no_tile():
+    result = dry_run("views", "VARIANT=least")
+    assert result.returncode == 0, result.stderr
+    assert "tile4x4" not in result.stdout
+    assert "bitcell" not in result.stdout
+
+
+def test_sizes_name_one_cell():
+    result = dry_run("views", "SIZES=cells/senseamp/variants/least.sizes")
+    assert result.returncode != 0
+    assert "SIZES and SCHEMATIC build one cell, and CELLS names 2" in result.stderr
+    result = dry_run("views", "CELLS=senseamp", "SIZES=cells/senseamp/variants/least.sizes", "VIEWS=build/trial")
+    assert result.returncode == 0, result.stderr
+    assert "tile4x4" not in result.stdout

@@ -1,0 +1,2 @@
+set tile(cell) pair
+set tile(column_ports) {BL
