@@ -400,4 +400,4 @@ def test_hold_prints_current_of_each_value(ngspice, tool_env, pdk_root, tmp_path
 def test_hold_cell_that_loses_its_value_prints_no_figure(ngspice, tool_env, pdk_root, tmp_path):
     runner = Runner(ngspice, tool_env, pdk_root, tmp_path)
     log = runner.run(HOLD.read_text().split("\n", 1)[1], cell=CASES / "one_sided.spice")
-    assert len(figures(log, "current_pa", 1)) == 1
+    assert "current_pa" not in log

@@ -23,12 +23,12 @@ op
 * bitlines into the low storage node
 let low = -1e12*(i(VDDlow) + i(Vbllow) + i(Vblblow))
 let high = -1e12*(i(VDDhigh) + i(Vblhigh) + i(Vblbhigh))
-* A cell that lost its value prints no figure, which fails the run
+* Both figures or none, so that a cell that lost its value fails the run
 if v(xlow.qb) - v(xlow.q) > 0.5
-  echo "current_pa = $&low"
-end
-if v(xhigh.q) - v(xhigh.qb) > 0.5
-  echo "current_pa = $&high"
+  if v(xhigh.q) - v(xhigh.qb) > 0.5
+    echo "current_pa = $&low"
+    echo "current_pa = $&high"
+  end
 end
 .endc
 .end
