@@ -20,3 +20,11 @@ def number(text, where):
     if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
         raise Unreadable(f"{where}: cannot read the number '{text}'")
     return float(text)
+
+
+def source(path):
+    """The commit that run.sh found when it started, with 'with changes' for a changed tree."""
+    text = read(path).strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}( with changes)?", text):
+        raise Unreadable(f"{path}: expected a commit, and 'with changes' for a changed tree")
+    return text

@@ -7,7 +7,7 @@ from pathlib import Path
 
 # the studies' shared readers, beside this study's folder
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from reading import Unreadable, number, read  # noqa: E402
+from reading import Unreadable, number, read, source  # noqa: E402
 
 USAGE = "usage: table.py FOLDER TARGET"
 COMMAND = "bash studies/energy_budget/run.sh"
@@ -28,14 +28,6 @@ SMALL_FJ = 0.01
 
 
 # INPUTS
-def source(path):
-    """The commit that run.sh found when it started, with 'with changes' for a changed tree."""
-    text = read(path).strip()
-    if not re.fullmatch(r"[0-9a-f]{7,40}( with changes)?", text):
-        raise Unreadable(f"{path}: expected a commit, and 'with changes' for a changed tree")
-    return text
-
-
 def timing(path):
     values = {}
     for line in read(path).splitlines():

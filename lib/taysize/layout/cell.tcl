@@ -430,15 +430,7 @@ proc taysize::layout::build {cell floorplan gds} {
     load $cell
 
     # CHECK AND OUTPUT
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set count [drc list count total]
-    puts "magic drc: $count"
-    foreach {why boxes} [drc listall why] {
-        puts "  [llength $boxes] x $why: [lmap b [lrange $boxes 0 2] {lmap v $b {format %.3f $v}}]"
-    }
+    set count [drc_count]
     # an unrouted drawing is for looking at, and Magic's DRC is not asked of it
     if {!$routed} {
         gds write $gds
@@ -450,4 +442,19 @@ proc taysize::layout::build {cell floorplan gds} {
     cellname filepath $cell $magdir
     save
     gds write $gds
+}
+
+# Magic's DRC of the loaded cell: prints the count and the first places of
+# each rule, and returns the count
+proc taysize::layout::drc_count {} {
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "magic drc: $count"
+    foreach {why boxes} [drc listall why] {
+        puts "  [llength $boxes] x $why: [lmap b [lrange $boxes 0 2] {lmap v $b {format %.3f $v}}]"
+    }
+    return $count
 }

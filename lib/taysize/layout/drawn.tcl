@@ -276,15 +276,7 @@ proc taysize::layout::drawn::label_ports {ports order} {
 
 # Magic's DRC of the loaded cell, an error when it finds any
 proc taysize::layout::drawn::magic_drc {cell} {
-    select top cell
-    drc on
-    drc check
-    drc catchup
-    set count [drc list count total]
-    puts "magic drc: $count"
-    foreach {why boxes} [drc listall why] {
-        puts "  [llength $boxes] x $why: [lmap b [lrange $boxes 0 2] {lmap v $b {format %.3f $v}}]"
-    }
+    set count [taysize::layout::drc_count]
     if {$count != 0} {
         error "Magic's DRC finds $count errors in $cell"
     }

@@ -1870,9 +1870,20 @@ proc taysize::layout::halves {drawn layer net choices xs2} {
 # centre column; along a column the cut goes from the rail's middle out to
 # its edges.  Draws them and returns their Metal4 pads, which the caller
 # labels as ports of net.
+# draws a stack's shapes on the net and returns its Metal4 pads
+proc taysize::layout::draw_stack {shapes net} {
+    variable stacks
+    set pads {}
+    foreach s $shapes {
+        rect {*}$s
+        lappend stacks [concat $s [list $net]]
+        if {[lindex $s 0] eq "m4"} {lappend pads [lrange $s 1 4]}
+    }
+    return $pads
+}
+
 proc taysize::layout::supply_access {net rail} {
     variable columns
-    variable stacks
     lassign $rail rx0 ry0 rx1 ry1
     set ncol [llength $columns]
     if {$ncol == 0} {
@@ -1904,12 +1915,7 @@ proc taysize::layout::supply_access {net rail} {
         foreach y $ys {
             set shapes [stack_at $drawn $net $x $y $xs2]
             if {$shapes eq ""} continue
-            set pads {}
-            foreach s $shapes {
-                rect {*}$s
-                lappend stacks [concat $s [list $net]]
-                if {[lindex $s 0] eq "m4"} {lappend pads [lrange $s 1 4]}
-            }
+            set pads [draw_stack $shapes $net]
             # the layers whose pads the image does not mirror
             set unmirrored {}
             foreach s $shapes {
@@ -1930,12 +1936,7 @@ proc taysize::layout::supply_access {net rail} {
         foreach y $ys {
             set shapes [stack_at $drawn $net $x $y [expr {2 * $x}]]
             if {$shapes eq ""} continue
-            set pads {}
-            foreach s $shapes {
-                rect {*}$s
-                lappend stacks [concat $s [list $net]]
-                if {[lindex $s 0] eq "m4"} {lappend pads [lrange $s 1 4]}
-            }
+            set pads [draw_stack $shapes $net]
             puts "access: $net reaches its rail at x [um $x] um, y [um $y] um, one stack off the centre, since no mirrored place is free"
             return $pads
         }
