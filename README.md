@@ -163,6 +163,6 @@ The step routine (lib/taysize/step.tcl) has no command of its own, and the sizin
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages it uses and builds the three sizes variants of the sense amplifier. It then runs `make test`, which also makes the venv, and `signoff run signoff/senseamp.toml --only drc,lvs` on each variant. Last it runs `signoff run` whole on every configuration in signoff/, prints the sense amplifier's area (the lvs check's figure senseamp.area_um2) for the committed sizes and each variant, and prints signoff/pending.
+`.ci/run` installs the Debian packages it uses and builds the three sizes variants of the sense amplifier. It then runs `make test`, which also makes the venv, and `signoff run signoff/senseamp.toml --only drc,lvs` on each variant. Last it runs `signoff run` whole on every configuration in signoff/, prints the sense amplifier's area (the lvs check's figure senseamp.area_um2) for the committed sizes and each variant, the bitcell's read and write safety distance at each corner from the sram8x8 run, and signoff/pending.
 
 Each of the four builds runs Magic's DRC and fails on an error. A failing `make test` stops CI at once. Any other failed build or run, and a missing area, fail it after all configurations have run. It works with an empty HOME, in which case xschem's folder goes under build/.
