@@ -103,7 +103,7 @@ At tt, tests/test_distance.py scales every shift by a factor k and bisects on k 
 
 ## Results
 
-The distances are from `taskset -c 0,1 signoff sim -j 2 signoff/sram8x8.toml read write hold` on the extracted netlist at commit 386df46. Both senses give the same value at every corner.
+The distances and hold currents are from the run of `.ci/run` on a clean clone of commit 5465dc7 with CI=true and an empty HOME, pinned to two cores, on the extracted netlist. They equal those of `signoff sim -j 2 signoff/sram8x8.toml read write hold` on commit 386df46. Both senses give the same value at every corner.
 
 | corner | read distance (mV) | write distance (mV) |
 | --- | --- | --- |

@@ -548,14 +548,15 @@ tests/test_verilog.py lints the model with Verilator and checks each behaviour i
 
 ## CI time
 
-We ran `.ci/run` on a clean clone of commit c207029 with CI=true and HOME empty, pinned with `taskset -c 0,1`, while studies ran on other cores. It took 29 minutes 13 seconds of wall time and 36.8 core-minutes of CPU time by `/usr/bin/time`, and it ended with SIGNOFF OPEN, every open item on the pending list.
+We ran `.ci/run` on a clean clone of commit 5465dc7 with CI=true and HOME empty, pinned with `taskset -c 2,3`, while another CI run used two other cores. It took 31 minutes 59 seconds of wall time and 41.8 core-minutes of CPU time by `/usr/bin/time`, and it ended with SIGNOFF OPEN on both configurations, every open item on the pending list.
 
 | part | measured | budget |
 | --- | --- | --- |
-| builds and the project's own tests | the four sizes files built, pytest 172 s, 670 passed and the three listed misses | 20 core-minutes |
+| builds and the project's own tests | the four sizes files and the bitcell and tile built, pytest 284 s, 943 passed and the three listed misses | 20 core-minutes |
 | sizes variants | `signoff run --only drc,lvs` on three variants, under 20 s each | |
-| senseamp sign-off run, spec check | DRC, LVS and extraction under 20 s, the spec check 402 s | 40 core-minutes |
-| senseamp sign-off run, faults check | 1136 s for the three faults | |
-| CI whole | 29 minutes 13 seconds on 2 cores, 36.8 core-minutes | 120 core-minutes |
+| senseamp sign-off run, spec check | DRC, LVS, LEF and extraction under 20 s, the spec check 402 s | 40 core-minutes |
+| senseamp sign-off run, faults check | 1142 s for the five faults | |
+| sram8x8 sign-off run | DRC, LVS and extraction under 15 s, the spec check 31 s | |
+| CI whole | 31 minutes 59 seconds on 2 cores, 41.8 core-minutes | 120 core-minutes |
 
-signoff now counts double_input as caught, by the offset spread row, whose worst entry with the fault is 67.5 mV at ff_cold. It still counts quarter_tail as not caught, because the delay row fails without it too. The quarter-tail fault gives 758.2 ps at ss_cold against 529.1 ps without it. The run of commit 02a19e1 took 44 minutes 4 seconds on two cores, and most of the difference lies in the faults check, 1136 s against 1920 s. Its double_input offsets were 115 to 159 mV, which the offset search reaches only after doubling its bracket to 160 mV.
+In that run signoff counts double_input as caught by the offset spread row, whose worst entry with the fault is 69.5 mV at ff_hot, and the two planted bugs of the CACE second simulation as caught by tests/test_datasheet.py. It still counts quarter_tail as not caught, because the delay row fails without it too, and it no longer simulates the fault, which takes the faults check from 1920 s in the run of commit 02a19e1 to about 1140 s. In the CI run of commit c207029 the quarter-tail fault gave 758.2 ps at ss_cold against 529.1 ps without it. The double_input offsets of the run of commit 02a19e1 were 115 to 159 mV, which the offset search reaches only after doubling its bracket to 160 mV.
