@@ -559,4 +559,4 @@ We ran `.ci/run` on a clean clone of commit 5465dc7 with CI=true and HOME empty,
 | sram8x8 sign-off run | DRC, LVS and extraction under 15 s, the spec check 31 s | |
 | CI whole | 31 minutes 59 seconds on 2 cores, 41.8 core-minutes | 120 core-minutes |
 
-In that run signoff counts double_input as caught by the offset spread row, whose worst entry with the fault is 69.5 mV at ff_hot, and the two planted bugs of the CACE second simulation as caught by tests/test_datasheet.py. It still counts quarter_tail as not caught, because the delay row fails without it too, and it no longer simulates the fault, which takes the faults check from 1920 s in the run of commit 02a19e1 to about 1140 s. In the CI run of commit c207029 the quarter-tail fault gave 758.2 ps at ss_cold against 529.1 ps without it. The double_input offsets of the run of commit 02a19e1 were 115 to 159 mV, which the offset search reaches only after doubling its bracket to 160 mV.
+In that run signoff counts double_input as caught by the offset spread row, whose worst entry with the fault is 69.5 mV at ff_hot, and the two planted bugs of the CACE second simulation as caught by tests/test_datasheet.py. It still counts quarter_tail as not caught, because the delay row fails without it too. In the CI run of commit c207029 the quarter-tail fault gave 758.2 ps at ss_cold against 529.1 ps without it. The double_input offsets of the run of commit 02a19e1 were 115 to 159 mV, which the offset search reaches only after doubling its bracket to 160 mV.
