@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -28,3 +29,10 @@ def source(path):
     if not re.fullmatch(r"[0-9a-f]{7,40}( with changes)?", text):
         raise Unreadable(f"{path}: expected a commit, and 'with changes' for a changed tree")
     return text
+
+
+def write_whole(path, text):
+    """Writes the file whole or not at all."""
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)

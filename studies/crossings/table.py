@@ -1,7 +1,6 @@
 import csv
 import itertools
 import math
-import os
 import re
 import sys
 import tomllib
@@ -9,7 +8,7 @@ from pathlib import Path
 
 # the studies' shared readers, beside this study's folder
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from reading import Unreadable, number, read, source  # noqa: E402
+from reading import Unreadable, number, read, source, write_whole  # noqa: E402
 
 USAGE = "usage: table.py FOLDER TARGET"
 COMMAND = "bash studies/crossings/run.sh"
@@ -401,10 +400,7 @@ def main(arguments):
         text = results(folder)
     except Unreadable as error:
         sys.exit(f"table.py: {error}")
-    path = Path(target) / "results.md"
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    write_whole(Path(target) / "results.md", text)
     print(text, end="")
 
 

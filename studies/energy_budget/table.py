@@ -1,13 +1,12 @@
 import csv
 import difflib
-import os
 import re
 import sys
 from pathlib import Path
 
 # the studies' shared readers, beside this study's folder
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from reading import Unreadable, number, read, source  # noqa: E402
+from reading import Unreadable, number, read, source, write_whole  # noqa: E402
 
 USAGE = "usage: table.py FOLDER TARGET"
 COMMAND = "bash studies/energy_budget/run.sh"
@@ -373,10 +372,7 @@ def main(arguments):
     if not holds:
         sys.stderr.write(checks)
         sys.exit("table.py: a check does not hold, so no table is written")
-    path = Path(target) / "results.md"
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    write_whole(Path(target) / "results.md", text)
     print(text, end="")
 
 
