@@ -50,7 +50,7 @@ The cell holds no well or substrate tie. The 4x4 tile, cells/tile4x4/, mirrors i
 | LVS, pins and sizes | 6 devices, 5 ports match | 96 devices, 14 ports match |
 | extracted wiring | 3.30 fF | 46.72 fF |
 
-The lone cell fails LU.a and LU.b because it has no tie, and the tile with its tie row passes them. A tie needs about 0.72 um between the mirrored nmos strips, where there are 0.54 um, and none fits between the nmos and pmos strips under the NWell rules. The lone cell's failure stays on the pending list. In the lone cell the two pieces of VDD and of VSS are joined by the level above, and the NWell and the substrate are labelled as VDD and VSS.
+The lone cell fails LU.a and LU.b because it has no tie, and the tile with its tie row passes them. A tie needs about 0.72 um between the mirrored nmos strips, where there are 0.54 um, and none fits between the nmos and pmos strips under the NWell rules. The lone cell's failure stays on the pending list as a row of the tool, since signoff judges a lone cell as a block whose wells are tied inside it and has no setting for a slice whose array carries the ties, and the tile's run of the full deck stands in. In the lone cell the two pieces of VDD and of VSS are joined by the level above, and the NWell and the substrate are labelled as VDD and VSS.
 
 `signoff extract signoff/sram8x8.toml bitcell` gives every device its sizes file's width and length, which tests/test_drawn.py holds. These are drawn widths, and we did not study the printed width of the narrowed devices, an open point of the floorplan note.
 
