@@ -118,19 +118,24 @@ $(VIEWS)/netlist/%.spice: FORCE
 	@if grep -n 'IS MISSING' $@; then \
 		echo "make: symbols are missing in $@"; exit 1; fi
 
-# $(call draw,ROUTE) runs the layout script of cell $* on its netlist $<.
-# The script fails on a Magic DRC error. Magic exits 0 after some script
-# errors too, hence the checks after it.
-define draw
+# $(call magic,ENVIRONMENT,SCRIPT,WHAT) runs a Magic script that writes $@,
+# with its log beside it. Magic exits 0 after some script errors, hence the
+# checks after it.
+define magic
 	@mkdir -p $(@D)
 	@rm -f $@
-	TAYSIZE_SIZES=$(call sizes,$*) TAYSIZE_NETLIST=$< TAYSIZE_GDS=$@ TAYSIZE_ROUTE=$(1) \
-		$(MAGIC) cells/$*/$*_layout.tcl < /dev/null > $(@:.gds=.log) 2>&1 \
-		|| { cat $(@:.gds=.log); echo "make: magic failed on $*"; exit 1; }
-	@if grep -n 'Error parsing' $(@:.gds=.log); then \
-		echo "make: the layout script of $* stopped on an error"; exit 1; fi
+	$(1) $(MAGIC) $(2) < /dev/null > $(basename $@).log 2>&1 \
+		|| { cat $(basename $@).log; echo "make: magic failed on $(3)"; exit 1; }
+	@if grep -n 'Error parsing' $(basename $@).log; then \
+		echo "make: the script of $(3) stopped on an error"; exit 1; fi
 	@test -s $@ \
-		|| { cat $(@:.gds=.log); echo "make: magic wrote no $@"; exit 1; }
+		|| { cat $(basename $@).log; echo "make: magic wrote no $@"; exit 1; }
+endef
+
+# $(call draw,ROUTE) runs the layout script of cell $* on its netlist $<,
+# which fails on a Magic DRC error
+define draw
+	$(call magic,TAYSIZE_SIZES=$(call sizes,$*) TAYSIZE_NETLIST=$< TAYSIZE_GDS=$@ TAYSIZE_ROUTE=$(1),cells/$*/$*_layout.tcl,$*)
 endef
 
 # The routed drawing also saves the cell in $(VIEWS)/mag, which the LEF reads
@@ -142,35 +147,18 @@ $(VIEWS)/placement/%.gds: $(VIEWS)/netlist/%.spice FORCE
 	$(call draw,0)
 
 # The abstract of the layout that the layout script saved in $(VIEWS)/mag
-# beside the GDS. Magic exits 0 after script errors, hence the checks after it.
+# beside the GDS
 $(VIEWS)/lef/%.lef: $(VIEWS)/gds/%.gds FORCE
-	@mkdir -p $(@D)
-	@rm -f $@
-	TAYSIZE_CELL=$* TAYSIZE_MAG=$(VIEWS)/mag TAYSIZE_NETLIST=$(VIEWS)/netlist/$*.spice TAYSIZE_LEF=$@ \
-		$(MAGIC) lib/taysize/layout/lef.tcl < /dev/null > $(@:.lef=.log) 2>&1 \
-		|| { cat $(@:.lef=.log); echo "make: magic failed on the LEF of $*"; exit 1; }
-	@if grep -n 'Error parsing' $(@:.lef=.log); then \
-		echo "make: the LEF script of $* stopped on an error"; exit 1; fi
-	@test -s $@ \
-		|| { cat $(@:.lef=.log); echo "make: magic wrote no $@"; exit 1; }
+	$(call magic,TAYSIZE_CELL=$* TAYSIZE_MAG=$(VIEWS)/mag TAYSIZE_NETLIST=$(VIEWS)/netlist/$*.spice TAYSIZE_LEF=$@,lib/taysize/layout/lef.tcl,the LEF of $*)
 
 # TILES
 # The bitcell tile's netlist from the bitcell's, and its layout from the
-# bitcell's that the cell's build saved in $(VIEWS)/mag. Magic exits 0 after
-# some script errors, hence the checks after it.
+# bitcell's that the cell's build saved in $(VIEWS)/mag
 $(VIEWS)/netlist/tile4x4.spice: $(VIEWS)/netlist/bitcell.spice FORCE
 	tclsh lib/taysize/tile.tcl tile4x4 $< $@
 
 $(VIEWS)/gds/tile4x4.gds: $(VIEWS)/netlist/tile4x4.spice $(VIEWS)/gds/bitcell.gds FORCE
-	@mkdir -p $(@D)
-	@rm -f $@
-	TAYSIZE_NETLIST=$< TAYSIZE_CELL_GDS=$(VIEWS)/gds/bitcell.gds TAYSIZE_GDS=$@ \
-		$(MAGIC) cells/tile4x4/tile4x4_layout.tcl < /dev/null > $(@:.gds=.log) 2>&1 \
-		|| { cat $(@:.gds=.log); echo "make: magic failed on tile4x4"; exit 1; }
-	@if grep -n 'Error parsing' $(@:.gds=.log); then \
-		echo "make: the layout script of tile4x4 stopped on an error"; exit 1; fi
-	@test -s $@ \
-		|| { cat $(@:.gds=.log); echo "make: magic wrote no $@"; exit 1; }
+	$(call magic,TAYSIZE_NETLIST=$< TAYSIZE_CELL_GDS=$(VIEWS)/gds/bitcell.gds TAYSIZE_GDS=$@,cells/tile4x4/tile4x4_layout.tcl,tile4x4)
 
 FORCE:
 

@@ -36,3 +36,16 @@ def write_whole(path, text):
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text)
     os.replace(partial, path)
+
+
+def timing(path, keys):
+    """The whole numbers of a run's timing file, one line for each of keys."""
+    values = {}
+    for line in read(path).splitlines():
+        fields = line.split()
+        if len(fields) != 2 or not fields[1].isdigit():
+            raise Unreadable(f"{path}: cannot read '{line}'")
+        values[fields[0]] = int(fields[1])
+    if sorted(values) != sorted(keys):
+        raise Unreadable(f"{path}: expected {', '.join(keys[:-1])} and {keys[-1]}")
+    return values

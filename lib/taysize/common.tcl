@@ -12,6 +12,16 @@ proc taysize::path {relative} {
     return [file join $root $relative]
 }
 
+# A path inside the project relative to its root, any other path whole
+proc taysize::relative {path} {
+    set root [file normalize [path .]]
+    set path [file normalize $path]
+    if {[string first $root/ $path] != 0} {
+        return $path
+    }
+    return [string range $path [string length $root/] end]
+}
+
 proc taysize::read_text {path} {
     if {![file isfile $path] || ![file readable $path]} {
         fail "$path is not a readable file"

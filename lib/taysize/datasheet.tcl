@@ -31,11 +31,11 @@ proc taysize::datasheet::main {arguments} {
     set netlist [extract $cell]
     set prepared [prepare $sheet $parameters $cell $netlist $paths]
     set run [run_cace $datasheet [dict get $prepared run] [dict get $paths runs] [taysize::jobs]]
-    puts "CACE ran in [relative $run]"
+    puts "CACE ran in [taysize::relative $run]"
     set results [read_run $run $sheet [dict get $prepared run] [may_fail $cell]]
     set values [file join [file dirname [dict get $paths runs]] values.csv]
     write_values $values $results $rows
-    puts "wrote [relative $values]"
+    puts "wrote [taysize::relative $values]"
     if {[dict get $options only] ne ""} {
         return
     }
@@ -46,7 +46,7 @@ proc taysize::datasheet::main {arguments} {
     set figures [plot $results $table [file rootname $out]]
     taysize::write_atomic $out [document $cell $limits $table $figures $out $run \
         [dict get $options command] {*}$source]
-    puts "wrote [relative $out]"
+    puts "wrote [taysize::relative $out]"
 }
 
 # ARGUMENTS
@@ -79,16 +79,6 @@ proc taysize::datasheet::parse {arguments} {
         taysize::fail "--out '[dict get $options out]' is not a .md file"
     }
     return $options
-}
-
-# A path inside the project, as seen from its root
-proc taysize::datasheet::relative {path} {
-    set root [file normalize [taysize::path .]]
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
 }
 
 # A finite number, which string is double alone does not make sure of
@@ -453,7 +443,7 @@ proc taysize::datasheet::run_cace {datasheet parameters runs jobs} {
     }
     # 2 is a limit that a parameter failed
     if {$status ni {0 2}} {
-        taysize::fail "CACE exited with $status, see [relative $log]"
+        taysize::fail "CACE exited with $status, see [taysize::relative $log]"
     }
     set found [glob -nocomplain -type d -directory $runs RUN_*]
     if {[llength $found] != 1} {
@@ -932,7 +922,7 @@ proc taysize::datasheet::document {cell limits table figures out run command com
     set corners [corner_names $limits]
     set lines {}
     lappend lines "# Sense amplifier datasheet" "" \
-        "`$command` wrote this datasheet on commit $commit. It ran CACE $version on the datasheet cells/$cell/cace/$cell.yaml in batch mode with JOBS=[taysize::jobs] runs side by side, each ngspice run on the netlist that `signoff extract signoff/$cell.toml` draws from the layout build/gds/$cell.gds. The project's benches are CACE's testbenches, each in a schematic that the command writes from the bench. CACE's run folder was [relative $run]." ""
+        "`$command` wrote this datasheet on commit $commit. It ran CACE $version on the datasheet cells/$cell/cace/$cell.yaml in batch mode with JOBS=[taysize::jobs] runs side by side, each ngspice run on the netlist that `signoff extract signoff/$cell.toml` draws from the layout build/gds/$cell.gds. The project's benches are CACE's testbenches, each in a schematic that the command writes from the bench. CACE's run folder was [taysize::relative $run]." ""
     lappend lines "## Design" "" \
         "The sense amplifier `$cell` is a StrongARM latch with PMOS input isolation and buffered outputs, which decides which of two precharged bitlines sits lower when SAE rises. The sense amplifier note describes the circuit, its sizes and its layout." "" \
         "| port | direction | meaning |" "| --- | --- | --- |" \

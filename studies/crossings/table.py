@@ -8,7 +8,7 @@ from pathlib import Path
 
 # the studies' shared readers, beside this study's folder
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from reading import Unreadable, number, read, source, write_whole  # noqa: E402
+from reading import Unreadable, number, read, source, timing, write_whole  # noqa: E402
 
 USAGE = "usage: table.py FOLDER TARGET"
 COMMAND = "bash studies/crossings/run.sh"
@@ -54,18 +54,6 @@ def named(process, vdd, temp):
 
 
 # INPUTS
-def timing(path):
-    values = {}
-    for line in read(path).splitlines():
-        fields = line.split()
-        if len(fields) != 2 or not fields[1].isdigit():
-            raise Unreadable(f"{path}: cannot read '{line}'")
-        values[fields[0]] = int(fields[1])
-    if sorted(values) != ["cores", "jobs", "seconds"]:
-        raise Unreadable(f"{path}: expected seconds, jobs and cores")
-    return values
-
-
 def corners(path):
     """The locked corners by name, each as its process, supply and temperature, in the file's order."""
     try:
@@ -303,7 +291,7 @@ def marked(crossing, held):
 def results(folder, limits=LIMITS):
     folder = Path(folder)
     commit = source(folder / "commit.txt")
-    spent = timing(folder / "timing.txt")
+    spent = timing(folder / "timing.txt", ("seconds", "jobs", "cores"))
     known = corners(limits)
     crossings = grid(known)
     runs(folder / "crossings", known, crossings)

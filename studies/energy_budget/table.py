@@ -6,7 +6,7 @@ from pathlib import Path
 
 # the studies' shared readers, beside this study's folder
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from reading import Unreadable, number, read, source, write_whole  # noqa: E402
+from reading import Unreadable, number, read, source, timing, write_whole  # noqa: E402
 
 USAGE = "usage: table.py FOLDER TARGET"
 COMMAND = "bash studies/energy_budget/run.sh"
@@ -27,18 +27,6 @@ SMALL_FJ = 0.01
 
 
 # INPUTS
-def timing(path):
-    values = {}
-    for line in read(path).splitlines():
-        fields = line.split()
-        if len(fields) != 2 or not fields[1].isdigit():
-            raise Unreadable(f"{path}: cannot read '{line}'")
-        values[fields[0]] = int(fields[1])
-    if sorted(values) != ["cores", "jobs", "runs", "seconds"]:
-        raise Unreadable(f"{path}: expected seconds, runs, jobs and cores")
-    return values
-
-
 def bench_title(path):
     first = read(path).split("\n", 1)[0].strip()
     if not first.startswith("*"):
@@ -248,7 +236,7 @@ def rest(charges, noun, supply, total, blanks):
 def results(folder):
     folder = Path(folder)
     commit = source(folder / "commit.txt")
-    spent = timing(folder / "timing.txt")
+    spent = timing(folder / "timing.txt", ("seconds", "runs", "jobs", "cores"))
     follows(folder / "bench.sp", folder / "study.sp")
     title = bench_title(folder / "study.sp")
     probed = probes(folder / RUN / "probes.txt")

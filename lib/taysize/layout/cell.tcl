@@ -90,7 +90,8 @@ proc taysize::layout::words::cross {net below above} {
 }
 
 # access NET ITEM ?SIDE?: via stacks from the Metal1 of a supply up to
-# Metal4 pads labelled as ports of NET, mirrored about the centre; ITEM is
+# Metal4 pads labelled as ports of NET, mirrored about the centre where a
+# place is free (supply_access); ITEM is
 # "rail", the stack's VDD rail, or "ring" with SIDE bottom or top, a side
 # of the VSS ring
 proc taysize::layout::words::access {net item {side ""}} {

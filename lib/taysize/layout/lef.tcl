@@ -66,9 +66,7 @@ proc taysize::lef::write {} {
     if {![file isfile $lef.partial]} {
         error "Magic wrote no $lef.partial"
     }
-    set channel [open $lef.partial r]
-    set text [read $channel]
-    close $channel
+    set text [taysize::read_text $lef.partial]
     file delete $lef.partial
     if {![string match "*MACRO $cell\n*END $cell\n*" $text]} {
         error "Magic's LEF of $cell has no MACRO $cell ... END $cell"

@@ -1706,12 +1706,6 @@ proc taysize::layout::drawn_shapes {} {
     return $drawn
 }
 
-proc taysize::layout::touching {a b} {
-    lassign $a x0 y0 x1 y1
-    lassign $b u0 v0 u1 v1
-    return [expr {max($x0, $u0) <= min($x1, $u1) && max($y0, $v0) <= min($y1, $v1)}]
-}
-
 # the box between two rectangles that do not touch: the gap beside them
 # where they overlap along one axis, or the corner between them
 proc taysize::layout::gap_box {a b} {
@@ -1743,7 +1737,8 @@ proc taysize::layout::place_clear {drawn layer rect net} {
         set other [lrange $s 0 3]
         if {![too_close $rect $other $space]} continue
         if {$cut || [lindex $s 4] ne $net} {return 0}
-        if {[touching $rect $other]} continue
+        # touching, closer than 1 nm
+        if {[too_close $rect $other 1]} continue
         lassign [gap_box $rect $other] g0 h0 g1 h1
         set filled 0
         foreach o $own {
@@ -1797,7 +1792,7 @@ proc taysize::layout::stack_at {drawn net x y xs2} {
     set long [expr {[dict get $rule m2_area] / [dict get $rule m2_width]}]
     set choices [dict create \
         m1 [list [list [expr {$x - 145}] [expr {$y - 105}] [expr {$x + 145}] [expr {$y + 105}]] \
-            [list [expr {$x - 105}] [expr {$y - 145}] [expr {$x + 105}] [expr {$y + 145}]]] \
+            [lrange [via1_pad $x $y] 1 4]] \
         via1 [list [list [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]]] \
         m2 [list [list [expr {$x + 145 - $long}] [expr {$y - 100}] [expr {$x + 145}] [expr {$y + 100}]] \
             [list [expr {$x - $long / 2}] [expr {$y - 100}] [expr {$x + $long / 2}] [expr {$y + 100}]] \
@@ -1865,11 +1860,6 @@ proc taysize::layout::halves {drawn layer net choices xs2} {
     return [list $total $pair]
 }
 
-# Drops the via stacks of net on its Metal1 rail {x0 y0 x1 y1}: a pair
-# mirrored about the centre, nearest the centre first, then one on the
-# centre column; along a column the cut goes from the rail's middle out to
-# its edges.  Draws them and returns their Metal4 pads, which the caller
-# labels as ports of net.
 # draws a stack's shapes on the net and returns its Metal4 pads
 proc taysize::layout::draw_stack {shapes net} {
     variable stacks
@@ -1882,6 +1872,12 @@ proc taysize::layout::draw_stack {shapes net} {
     return $pads
 }
 
+# Drops the via stacks of net on its Metal1 rail {x0 y0 x1 y1}: a pair
+# mirrored about the centre, nearest the centre first, then one on the
+# centre column, and only where neither is free one stack on the free
+# column nearest the centre; along a column the cut goes from the rail's
+# middle out to its edges.  Draws them and returns their Metal4 pads, which
+# the caller labels as ports of net.
 proc taysize::layout::supply_access {net rail} {
     variable columns
     lassign $rail rx0 ry0 rx1 ry1

@@ -96,7 +96,7 @@ AIM, `--aim ROWS` of the command, names binding rows, such as energy, that the r
 
 `make figures` builds the sense amplifier's netlist and layout from its sizes file and prints the figures of the offset, decide, standby, develop and input benches at tt on the extracted netlist, with `signoff sim signoff/senseamp.toml offset decide standby develop input --corner tt`. It runs on 2 cores unless JOBS says otherwise, and SIM_FLAGS passes more options to `signoff sim`, such as `--samples 0`, or `--schematic` for the schematic netlist.
 
-`make datasheet` runs `bin/taysize datasheet senseamp` on JOBS cores. It extracts the layout with `signoff extract`, runs CACE in batch mode on cells/senseamp/cace/senseamp.yaml with the project's benches as testbenches, and writes docs/senseamp-datasheet.md and its two plots. A run took 14 minutes on two cores. `--only PARAMETERS` runs only the named parameters and writes their values to build/cace/values.csv.
+`make datasheet` runs `bin/taysize datasheet senseamp` on JOBS cores. It extracts the layout with `signoff extract`, runs CACE in batch mode on cells/senseamp/cace/senseamp.yaml with the project's benches as testbenches, and writes docs/senseamp-datasheet.md and its two plots. The run on commit bacd089 took 14 minutes with JOBS=2. `--only PARAMETERS` runs only the named parameters and writes their values to build/cace/values.csv.
 
 `make test` is what CI runs: it makes the venv build/venv from requirements.txt when that file has changed, builds every netlist and every layout from source and runs the pytest suite. The suite fails, and never skips, when a tool or the kit is missing.
 

@@ -54,7 +54,7 @@ The lone cell fails LU.a and LU.b because it has no tie, and the tile with its t
 
 `signoff extract signoff/sram8x8.toml bitcell` gives every device its sizes file's width and length, which tests/test_drawn.py holds. These are drawn widths, and we did not study the printed width of the narrowed devices, an open point of the floorplan note.
 
-signoff's area figure is the bounding box of all shapes, 8.232 um2 for the bitcell and 107.23 um2 for the tile with its tie row and strap, since the cell draws edge shapes whole and its NWell reaches 0.46 um past the row edge. The pitch is 4.04 um2 per cell, and the 16 cells of the tile cover 64.57 um2.
+signoff's area figure is the bounding box of all shapes, in the CI run of commit 5465dc7 8.232 um2 for the bitcell and 107.23 um2 for the tile with its tie row and strap, since the cell draws edge shapes whole and its NWell reaches 0.46 um past the row edge. The pitch is 4.04 um2 per cell, and the 16 cells of the tile cover 64.57 um2.
 
 ## Benches
 
