@@ -246,7 +246,7 @@ Each bench is a plain ngspice deck in benches/senseamp/ that instantiates the ce
 | input | cin_ff, tau_ps | with SAE low, the capacitance that each bitline sees through the amplifier at 1 MHz, and the time from a 20 mV step on the bitline to 63.2% of the change at its input gate |
 | standby | current_na | current drawn from VDD and from both bitline sources, all held at vdd, with SAE low, from an operating point |
 
-In the decide and develop benches the first decision starts from the DC operating point, as a read after a long idle does. The SAE-low time between the two decisions is 1.1 ns, at or above the datasheet's minimum after a read. The precharge switch opens 100 ps before each enable edge in the decide bench, and when the cell current starts in the develop bench, and it closes again once SAE is low. TAIL has no reset device, so a read train leaves it lower than its DC value, which makes the second decision faster at the slow corners. The rows judge every printed value, so the first decision, the slower of the two, sets the delay row.
+In the decide and develop benches the first decision starts from the DC operating point, as a read after a long idle does. The SAE-low time between the two decisions is 1.1 ns, below the datasheet's minimum after a read, so the second decision carries some memory of the first. The precharge switch opens 100 ps before each enable edge in the decide bench, and when the cell current starts in the develop bench, and it closes again once SAE is low. TAIL has no reset device, so a read train leaves it lower than its DC value, which makes the second decision faster at the slow corners. The rows judge every printed value, so the first decision, the slower of the two, sets the delay row.
 
 The standby figure counts the bitline sources, because the hold capacitors' gate leakage flows from BL and BLB to VSS while SAE is low, and the array's precharge supplies it. Current that passes from one held source to another cancels in the sum.
 
@@ -462,11 +462,11 @@ These are the figures that the array needs from the amplifier. Each names the ru
 | --- | --- | --- |
 | input capacitance per bitline, SAE low | 16.1 fF at ff_hot to 16.8 fF at ff_cold, 16.5 fF at tt | `.ci/run` of commit c207029, input bench |
 | input time constant, SAE low | 113 ps at tt, 134 ps at ss_cold, 176 ps at ss_hot | `.ci/run` of commit c207029, input bench |
-| minimum SAE-low time after a read | 1.4 ns, set at ss_cold | `bash studies/sae_low/run.sh` on commit c207029 |
-| minimum SAE-low time after a write, from the end of the write | 1.2 ns, set at ss_cold | `bash studies/sae_low/run.sh` on commit c207029 |
+| minimum SAE-low time after a read | 1.4 ns over tt, ss_cold and ff_hot, the corners that the study ran, set at ss_cold. At ss_hot, which the study did not run, this time leaves a shift of more than 1 mV | `bash studies/sae_low/run.sh` on commit c207029 |
+| minimum SAE-low time after a write, from the end of the write | 1.2 ns over tt, ss_cold and ff_hot, the corners that the study ran, set at ss_cold. At ss_hot, which the study did not run, this time leaves a shift of more than 1 mV | `bash studies/sae_low/run.sh` on commit c207029 |
 | largest SAE transition, 0 to vdd | 150 ps, set by kickback at ff_hot | `bash studies/sae_transition/run.sh` on commit c207029 |
 | develop delay, 50 mV developed over 300 ps | 614 ps at ss_cold after a long idle, 543 ps in a read train at ss_hot | `.ci/run` of commit c207029, develop bench |
-| input split at the enable edge, 50 mV on the bitlines | 20.0 mV at ss_hot to 35.1 mV at ff_cold | `.ci/run` of commit c207029, develop bench |
+| input split at the enable edge, 50 mV developed on the bitlines over 300 ps | 20.0 mV at ss_hot to 35.1 mV at ff_cold. A faster development leaves less at the input gates | `.ci/run` of commit c207029, develop bench |
 
 **Input capacitance.** With SAE low each bitline drives its input node through the isolation device. At schematic level the bitline sees 10.68 fF at tt, from `signoff sim signoff/senseamp.toml input --corner tt --schematic` on commit c207029. A calculation from the kit's oxide thickness and the device areas, written out in tests/test_input.py, gives 9.69 fF for the committed sizes, of which 4.24 fF is the hold capacitor, whose gate sits at vdd over an inverted channel, 5.10 fF the overlaps of the input pair, whose channel is below threshold, and 0.34 fF the isolation device. A test compares the two within 25%. The CI run of commit c207029 gives 16.5 fF on the extracted netlist, so extraction adds about 5.8 fF. A cell must deliver the charge of 36.5 fF per bitline, the 20 fF of the bench's bitline and the amplifier's 16.5 fF, for a given split, so the array budgets its read current against the sum.
 
