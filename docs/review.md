@@ -19,7 +19,7 @@ This table follows each finding of the design review of the plan, DR1 to DR8, ea
 
 | case | outcome | where |
 | --- | --- | --- |
-| 1, the array passes with a split below the amplifier's offset | not built yet | The array's pending row carries the rule: a read counts as an error when the split at the amplifier's input gates as SAE rises, signed towards the stored value, is below 50 mV, at every corner |
+| 1, the array passes with a split below the amplifier's offset | not built yet | The array's pending row carries the rule on the split at the amplifier's input gates as SAE rises |
 | 2, the energy figure cancels the enable drive | fixed | The decide bench counts vdd times the charge that SAE delivers on its rising edge, with no credit for the falling edge, and the enable-path sweep uses the same definition. tests/test_benches.py recomputes the energy from the waveforms with that definition |
 | 3, the aged offset row cannot see the shift that ageing causes | not built yet | The ageing pending row carries the rule: the review fails unless the aged mean plus and minus three sigma stays within 24 mV, with a stress case that always reads the same value |
 | 4, with a separate ISO input, isolation kickback and drive energy fall outside the figures | already handled | We chose direct drive, so SAE is the only enable and its edge is the reference. The sweep's ISO candidate takes its reference before the first of ISO and SAE moves and counts the ISO drive |
@@ -34,7 +34,7 @@ Case 2 holds for the plan's definition, because an ideal source integrated over 
 | R1, the standby bench misses the current drawn through the bitlines | benches/senseamp/standby.sp counts the current of VDD and of both bitline sources, all held at vdd | tests/test_standby.py: stand-in cells with 1.2 GOhm from VDD, from BL and from BLB to VSS print 1.0 nA each, three leaks print their sum, current that passes between the sources prints 0, 118 MOhm prints 10.17 nA, just past the row, and cells with no operating point fail. The figures at every corner are in the results of the sense amplifier note |
 | R2, the isolated input lags a developing bitline | benches/senseamp/develop.sp with the stretch rows develop_delay and develop_split of signoff/senseamp.toml, printed at every corner | tests/test_benches.py: the split on the bitlines reaches 50 mV, the printed splits and delays match the waveforms, an RC stand-in gives the current and the lag known from its parts, a stand-in 401 ps late prints past the row, and a cell without input nodes fails. The sizing loop varies isolation width, hold capacitor and input area together and prints the develop delay at every step, and the lean start of the sense amplifier note trades them against each other. The array's reading at the input gates is not built yet (array) |
 | R3, each bitline carries 22 fF through the amplifier | benches/senseamp/input.sp with the stretch rows input_capacitance and input_time_constant, and the datasheet section of the sense amplifier note | tests/test_input.py: the schematic figure at tt against a calculation from the kit's oxide thickness and the device areas, within 25%, and stand-ins with known capacitance and time constant in both orders. The array's budget for it is not built yet (array) |
-| R4, every bench starts from a DC operating point | the decide bench takes two decisions of opposite data, separated by 1.1 ns of SAE low, below the minimum SAE-low time after a read, and prints delay and kickback of both and the energy of the second cycle. studies/sae_low/ measures the minimum SAE-low time after a read and after a write | tests/test_benches.py: energy, delay and kickback recomputed from the waveforms, stand-ins just past the delay, energy and kickback rows, the larger bitline kick taken in both orders, a cell that never resolves fails. tests/test_studies.py tests the study's table, and tests/test_recovery.py compares the shift after a write with the split still left at the input gates in a plain transient. The array's back-to-back reads and read after a write are not built yet (array) |
+| R4, every bench starts from a DC operating point | the decide bench takes two decisions of opposite data, separated by an SAE-low time below the datasheet's minimum after a read, and prints delay and kickback of both and the energy of the second cycle. studies/sae_low/ measures the minimum SAE-low time after a read and after a write | tests/test_benches.py: energy, delay and kickback recomputed from the waveforms, stand-ins just past the delay, energy and kickback rows, the larger bitline kick taken in both orders, a cell that never resolves fails. tests/test_studies.py tests the study's table, and tests/test_recovery.py compares the shift after a write with the split still left at the input gates in a plain transient. The array's back-to-back reads and read after a write are not built yet (array) |
 | R5, kickback holds only with the bench's 50 ps enable edge | studies/sae_transition/ sweeps the decide bench's SAE transition at the fast corners, and the datasheet states the largest transition at which the kickback row holds | tests/test_studies.py tests the study's table. The array's SAE driver is not built yet (array) |
 | R6, one Metal4 trunk per net is the main source of wiring | the cell is redrawn in five rows and a VDD rail, 6.84 um by 11.67 um, and routed on Metal2 tracks and Metal3 columns; Metal4 carries the ports and SAE only. Each pair's route is the mirror image of the other's, but for the latch nets' two crossings, which stand in a channel of their own. The input pair stands in one row of 2 um fingers with dummies on shared diffusion, side by side rather than interleaved, for the reason the layout section of the sense amplifier note gives | `signoff run` (DRC, LVS, extraction), the wiring table by net before and after in the note, and the offset rows at no mismatch, which show what is left of the asymmetry |
 | R7, the energy attribution in the note is three times too high | `bin/taysize wiring` sums the extracted capacitance by net pair and by net. The attribution study that removed each group's wiring in turn is replaced by the energy budget of R13, studies/energy_budget/. The note and the energy row's pending reason follow the attribution study's last table, on commit 915d9a6 | tests/test_wiring.py: sums, both orders of a pair, ranking in both orders, every value suffix, garbled and missing inputs, and one net's total against an ngspice AC run of the capacitors alone |
